@@ -5,7 +5,10 @@
 * wake_us: from the EN edge to V(VBG) within 0.5 mV of its final value (taken at 90 us, 38 us into
 * the second wake), worst of the two wakes. vb_settle_us: the same for V(VB), within 0.3 mV.
 * vb_err_mv: V(VB) - V(VBG) 16 us after the second enable (end of the sample window).
-* A final V(VBG) outside 1.0-1.4 V means the bandgap did not start: wake_us = 38, the whole window.
+* A final V(VBG) outside 1.0-1.4 V means the bandgap did not start: each wake is then 38 us, the
+* whole window. wake_us, the worse of the two wakes, is picked by the post script (pavsc.pick).
+* vce_q1_v, vce_q2_v: the largest collector-emitter voltage of each HBT over the run, with VDD at
+* the corner (the specification holds every V_CE below 1.5 V at 3.6 V); vce_max_v is the larger.
 VDD vdd 0 {vdd}
 * enables: on 2-19 us and 52-92 us
 VEN en0 0 PWL(0 0 2u 0 2.02u {vdd} 19u {vdd} 19.02u 0 52u 0 52.02u {vdd})
@@ -23,7 +26,7 @@ XCS bp 0 cap_cmim w=73u l=73u m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vbg) v(vb) v(en) i(vdd)
+save v(vbg) v(vb) v(en) i(vdd) v(xbg.c1) v(xbg.ec) v(xbg.c2) v(xbg.e2)
 tran 10n 92u 0 20n
 let t = time
 meas tran vbg2 find v(vbg) at=90u
@@ -33,15 +36,14 @@ let w1 = (t gt 2u) * (t lt 19u) * (abs(v(vbg)-vbg2) gt 0.5m) * t
 let w2 = (t gt 52u) * (abs(v(vbg)-vbg2) gt 0.5m) * t
 let wake1 = (vecmax(w1) - 2.01u) * 1e6
 let wake2 = (vecmax(w2) - 52.01u) * 1e6
-let wake_us = wake2
-if wake1 gt wake2
-  let wake_us = wake1
-end
 * A bandgap that settles anywhere but near its working voltage (1.0-1.4 V) did not start: its
 * wake time is then the whole 38 us window it was given, never a short time to a dead level.
 if (vbg2 lt 1.0) | (vbg2 gt 1.4)
-  let wake_us = 38
+  let wake1 = 38
+  let wake2 = 38
 end
+let vce1 = vecmax(v(xbg.c1) - v(xbg.ec))
+let vce2 = vecmax(v(xbg.c2) - v(xbg.e2))
 let s1 = (t gt 2u) * (t lt 19u) * (abs(v(vb)-vb2) gt 0.3m) * t
 let s2 = (t gt 52u) * (abs(v(vb)-vb2) gt 0.3m) * t
 let vs1 = (vecmax(s1) - 2.01u) * 1e6
@@ -58,7 +60,8 @@ meas tran iav avg i(vdd) from=60u to=90u
 meas tran ioff avg i(vdd) from=45u to=51u
 let idd_on_ua = -iav * 1e6
 let idd_off_na = -ioff * 1e9
-echo "wake_us = $&wake_us"
+echo "vce_q1_v = $&vce1"
+echo "vce_q2_v = $&vce2"
 echo "wake1_us = $&wake1"
 echo "wake2_us = $&wake2"
 echo "vbg_v = $&vbg_v"

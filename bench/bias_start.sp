@@ -16,7 +16,7 @@ VLO lo 0 0
 VHI hi 0 {vdd}
 XB vddb 0 en enb ibota ibcn ibcp ibrmp pavsc_ibias
 XR 0 0 0 0 0 lo hi lo hi 0 ibrmp pavsc_rampsink
-XO vddo 0 en enb lo hi 0 out out lo hi lo hi lo hi lo hi hi lo ibota ibcn ibcp pavsc_ota
+XO vddo 0 en enb lo hi 0 out out lo hi lo hi lo hi lo hi hi lo 0 ibota ibcn ibcp pavsc_ota
 XCO out 0 cparasitic C=0.3p
 .control
 set num_threads=1

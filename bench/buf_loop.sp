@@ -2,7 +2,8 @@
 * Two buffers on one bandgap, each with C_S (cap_cmim) behind s1 (transmission gate, on) and
 * 50 fF of wiring. The loop is broken at the buffer's 0.7 kOhm feedback resistor RT (OUT to the
 * gate INM): an AC current across RT is the Norton form of a series voltage injection, and INM is
-* a gate, so T = -V(OUT)/V(INM). One buffer is injected at a time. pm_deg is the worse of the two.
+* a gate, so T = -V(OUT)/V(INM). One buffer is injected at a time. pm_deg, the worse of the
+* two, is picked by the post script (pavsc.pick).
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
@@ -52,13 +53,8 @@ meas ac phb find tbph at=ugfb
 meas ac a0b find tbdb at=10
 let pm2 = $pm2v
 let pm8 = 180 + phb
-let pm_deg = pm2
-if pm8 lt pm2
-  let pm_deg = pm8
-end
 let ugf2_khz = $ugf2v
 let ugf8_khz = ugfb/1e3
-echo "pm_deg = $&pm_deg"
 echo "pm_2p_deg = $&pm2"
 echo "pm_8p_deg = $&pm8"
 echo "ugf_2p_khz = $&ugf2_khz"

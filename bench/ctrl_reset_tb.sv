@@ -9,18 +9,18 @@
 module ctrl_reset_tb;
   logic clk = 1'b0, rst_n = 1'b0, en, cmp;
   logic [3:0] code;
-  logic en_bg, en_ota, boost, ramp, slow, s2, s5, s6, s3, ready;
+  logic az, en_bg, en_ota, boost, ramp, slow, s2, s5, s6, s3, ready;
   logic [4:0] s1, s4, trim;
 
-  pavsc_ctrl dut (.clk, .rst_n, .en, .code, .cmp, .en_bg, .en_ota, .boost, .ramp, .slow, .s1, .s4,
+  pavsc_ctrl dut (.clk, .rst_n, .en, .code, .cmp, .az, .en_bg, .en_ota, .boost, .ramp, .slow, .s1, .s4,
                   .s2, .s5, .s6, .s3, .trim, .ready);
 
   always #500 clk = ~clk;
 
-  wire [24:0] outs = {en_bg, en_ota, boost, ramp, slow, s1, s4, s2, s5, s6, s3, trim, ready};
+  wire [25:0] outs = {az, en_bg, en_ota, boost, ramp, slow, s1, s4, s2, s5, s6, s3, trim, ready};
   // bit i of outs, from the top: the names in the order of the concatenation above
   function automatic string name_of(input int i);
-    string names = "en_bg en_ota boost ramp slow s1[4] s1[3] s1[2] s1[1] s1[0] s4[4] s4[3] s4[2] s4[1] s4[0] s2 s5 s6 s3 trim[4] trim[3] trim[2] trim[1] trim[0] ready";
+    string names = "az en_bg en_ota boost ramp slow s1[4] s1[3] s1[2] s1[1] s1[0] s4[4] s4[3] s4[2] s4[1] s4[0] s2 s5 s6 s3 trim[4] trim[3] trim[2] trim[1] trim[0] ready";
     int word = 0, start = 0;
     for (int k = 0; k <= names.len(); k++)
       if (k == names.len() || names[k] == " ") begin
@@ -30,13 +30,13 @@ module ctrl_reset_tb;
       end
     return "?";
   endfunction
-  logic [24:0] seen_unknown = '0;
+  logic [25:0] seen_unknown = '0;
   int samples = 0;
 
   always @(negedge clk) begin
     samples++;
-    for (int i = 0; i < 25; i++)
-      if (outs[24 - i] !== 1'b0 && outs[24 - i] !== 1'b1) seen_unknown[24 - i] = 1'b1;
+    for (int i = 0; i < 26; i++)
+      if (outs[25 - i] !== 1'b0 && outs[25 - i] !== 1'b1) seen_unknown[25 - i] = 1'b1;
   end
 
   initial begin
@@ -53,8 +53,8 @@ module ctrl_reset_tb;
     end
     @(negedge clk);
     #1;
-    for (int i = 0; i < 25; i++)
-      if (seen_unknown[24 - i]) $display("unknown output: %s", name_of(i));
+    for (int i = 0; i < 26; i++)
+      if (seen_unknown[25 - i]) $display("unknown output: %s", name_of(i));
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(seen_unknown));
     $finish;

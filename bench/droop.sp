@@ -12,7 +12,7 @@ vhi hi 0 {vddl}
 rlo lo l 2k
 rhi hi h 2k
 * EN_BG EN_OTA BOOST RAMP SLOW S1_0..4 S4_0..4 S2 S5 S6 S3 T0..T4 (trim at mid-code 10000)
-xdut vdd vddl 0 vref l l l l l l l l l l h h h h h h h h l l l l l h cmp pavsc_top
+xdut vdd vddl 0 vref l l l l l l l l l l h h h h h h h h l l l l l h cmp l pavsc_top
 xgate 0 vref 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
 .ic v(vref)=2.4
 

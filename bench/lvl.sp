@@ -24,7 +24,7 @@ xlp  vdd outb vdd vdd sg13_hv_pmos w=20u l=5u ng=4 m=1
 vota ota 0 pwl(0 0 2u 0 2.1u 0.4 4u 0.4 4.1u 2.0 6u 2.0 6.1u {vdd} 8u {vdd} 8.1u 0.4 10u 0.4
 + 10.1u 0 12u 0)
 rota ota dn_in 20k
-xdn  vddld 0 dn_in dn_out pavsc_lvldn
+xdn  vddld 0 dn_in dn_out 0 pavsc_lvldn
 xcw  dn_out 0 cparasitic C=5f
 
 .control

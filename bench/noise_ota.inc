@@ -8,7 +8,7 @@ xo_bias o_vdd 0 o_hi o_lo o_ibota o_ibcn o_ibcp o_ibrmp pavsc_ibias
 * the ramp sink, idle, as the bias's other load
 xo_ramp 0 0 0 0 0 o_lo o_hi o_lo o_hi 0 o_ibrmp pavsc_rampsink
 xo_ota o_vdd 0 o_hi o_lo o_lo o_hi o_inp o_x o_out o_lo o_hi o_lo o_hi o_lo o_hi o_lo o_hi o_hi o_lo
-+ o_ibota o_ibcn o_ibcp pavsc_ota
++ 0 o_ibota o_ibcn o_ibcp pavsc_ota
 xo_arr 0 0 0 0 0 o_x o_outa 0 pavsc_caparray
 * s6 and s3 closed, as in pavsc_pga
 xo_s6n o_outa o_hi o_out 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1

@@ -3,9 +3,12 @@
 A command bench (signoff runs it once for each process corner): for each temperature it writes a
 deck from this corner's header ($SIGNOFF_HEADER, with .temp set), the leaf cells
 ($SIGNOFF_NETLIST) and the whole-circuit stimulus of the top benches (bench/top.inc), runs ngspice
-on it to 200 us, past the first steady refresh, and reads V_REF 1 us after that refresh's s3
-opens. Prints vref_m40 .. vref_105 (V) and tc_ppm. Any run that fails or prints no V_REF fails the
-bench (exit 1). The five runs go in parallel, one ngspice thread each.
+on it to 262 us, past two steady refreshes, and reads V_REF 1 us after each refresh's s3 opens,
+as the top benches do (pavsc.top.refresh_reads). Prints vref_m40 .. vref_105 (V, the last read),
+tc_ppm, and tc_step_mv: the largest difference of the last two reads over the five temperatures
+(the drift is taken on a settled V_REF, design review G6). Any run that fails, or holds fewer
+than two refreshes after the start-up period, fails the bench (exit 1). The five runs go in
+parallel, one ngspice thread each.
 """
 import sys
 import subprocess
@@ -14,15 +17,23 @@ from concurrent.futures import ThreadPoolExecutor
 from . import MeasureError
 from .drift import TEMPS_C, box_ppm, figure_name
 from .ngrun import ROOT, corner, expand, header_at, run
+from .spiceout import read_table
+from .top import edges, refresh_reads
+from .worst import worst
 
 CONTROL = """
 .control
-save v(vref) v(s3)
-tran 10n 200u
-meas tran ts3 when v(s3)=0.5 fall=last
-let tread = ts3 + 1u
-meas tran vr find v(vref) at=$&tread
-echo "vref_tc = $&vr"
+save v(vref) v(s3) v(en) v(vddl)
+tran 10n 262u
+let vref = v(vref)
+let s3 = v(s3)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tc.txt vref s3 en
+let vddl_v = v(vddl)[length(v(vddl)) - 1]
+echo "vddl = $&vddl_v"
 .endc
 .end
 """
@@ -30,21 +41,40 @@ echo "vref_tc = $&vr"
 
 def deck_text(header, netlist, temp_c):
     """One temperature's deck: this corner's header at temp_c, the cells, code 15, the stimulus."""
-    return (f"* pavsc tc: code 15 at {temp_c} C\n{header_at(header, temp_c)}\n.param code=15\n"
+    return (f"* pavsc tc: code 15 at {temp_c} C\n{header_at(header, temp_c)}\n.param code=15 code_to=15 tstep=1\n"
             f".include {netlist}\n{expand(ROOT / 'bench' / 'top.inc')}\n{CONTROL}")
+
+
+def settled_read(table, vddl):
+    """(last refresh read, |difference of the last two|) after the enable edge of a run's table."""
+    half = vddl / 2
+    en_rise = edges(table["time"], table["en"], half, True)
+    if len(en_rise) == 0:
+        raise MeasureError("no enable edge")
+    reads, volts = refresh_reads(table["time"], table["vref"], table["s3"], half)
+    volts = volts[reads > en_rise[0]]
+    if len(volts) < 3:
+        raise MeasureError("the run holds fewer than two refreshes after the start-up period")
+    return float(volts[-1]), abs(float(volts[-1] - volts[-2]))
 
 
 def main():
     workdir, header, netlist = corner()
 
     def one(temp_c):
-        deck = deck_text(header, netlist, temp_c)
-        return run(workdir / f"tc_{figure_name(temp_c)}", deck, ["vref_tc"])["vref_tc"]
+        folder = workdir / f"tc_{figure_name(temp_c)}"
+        vddl = run(folder, deck_text(header, netlist, temp_c), ["vddl"])["vddl"]
+        return settled_read(read_table(folder / "tc.txt", ["time", "vref", "s3", "en"]), vddl)
 
     with ThreadPoolExecutor(max_workers=len(TEMPS_C)) as pool:
-        volts = list(pool.map(one, TEMPS_C))
+        reads = list(pool.map(one, TEMPS_C))
+    volts = [volt for volt, _ in reads]
+    steps = {figure_name(temp_c): step * 1e3 for temp_c, (_, step) in zip(TEMPS_C, reads)}
     for temp_c, volt in zip(TEMPS_C, volts):
         print(f"{figure_name(temp_c)} = {volt:.6g}")
+    where, step = worst(steps, "max")
+    print(f"* tc_step_mv is the step of the last two refresh reads at {where}")
+    print(f"tc_step_mv = {step:.4g}")
     print(f"tc_ppm = {box_ppm(TEMPS_C, volts):.4g}")
 
 

@@ -1,20 +1,25 @@
 """Figures of the whole-circuit benches (top15, top0) from their wrdata table.
 
 The deck writes, one row a time point: time, vref, vbg, x, idd (current out of the VDD source),
-and the controller's en, en_bg, s2, s3 and t0..t4 at logic level; its log holds 'code = N' and
-'vddl = V'. Definitions (architecture, Budgets, and the benches' table):
+the bottom plates bp0..bp4, and the controller's en, en_bg, s2, s3, s4_0..s4_4 and t0..t4 at logic
+level; its log holds 'code = N' and 'vddl = V'. Definitions (architecture, Budgets, and the
+benches' table):
 
-  vref_v       V(VREF) 1 us after s3 opens, in the last refresh that leaves that 1 us in the run
-  err_mv       |vref_v - G*V_BG|, G = (5 + code)/10, V_BG averaged over the last clock (1 us) of the
-               wake before that refresh (en_bg falls at its end)
-  settle_us    from the enable edge to the last time V(VREF) lies more than 12 mV from its value at
-               the end of the run
-  idd_ua       mean VDD current over the last whole steady period (between two wakes 50 us apart)
-  x_min_v      lowest V(X) while s2 is open, from enable on (design review F1: above -0.1 V). While
-               s2 is closed X holds no charge that counts (C_A is being reset through it).
-  trim         the trim code that calibration left (t4 the MSB)
-  ota_offset_mv  the OTA's input offset before calibration, estimated from that code and the
-               nominal trim step: (trim - 15.5) * 0.5 mV (a larger code pulls OUT lower)
+  vref_v        V(VREF) 1 us after s3 opens, in the last refresh that leaves that 1 us in the run
+  vref_step_mv  |difference of the last two such refresh reads| (the run has settled: G6)
+  startup_err_mv  |V(VREF) 1 us after s3 first opens (the end of the start-up period) - vref_v|
+  err_mv        |vref_v - G*V_BG|, G = (5 + code)/10, V_BG averaged over the last clock (1 us) of the
+                wake before that refresh (en_bg falls at its end)
+  settle_us     from the enable edge to the last time V(VREF) lies more than 12 mV from its value at
+                the end of the run
+  idd_ua        mean VDD current over the last whole steady period (between two wakes 50 us apart)
+  x_min_v       lowest V(X) while s2 is open, from enable on (design review F1: above -0.1 V). While
+                s2 is closed X holds no charge that counts (C_A is being reset through it).
+  residual_mv   |mean V(X)| over the last clock of amplify before the last refresh (the clock before
+                s4_0 closes): the OTA's input offset left by calibration, plus OUT/A0
+  bp_at_s4_mv   the highest V(BP_k) 20 ns before s4_k closes, over every closing of a selected
+                plate's s4 after enable (the ramp must have brought it to VSS first: G2)
+  trim          the trim code that calibration left (t4 the MSB)
 """
 import sys
 
@@ -26,8 +31,10 @@ from .spiceout import read_figures, read_table
 CLOCK_S = 1e-6
 PERIOD_S = 50e-6
 SETTLE_BAND_V = 12e-3
-TRIM_STEP_MV = 0.5
-COLUMNS = ["time", "vref", "vbg", "x", "idd", "en", "en_bg", "s2", "s3", "t0", "t1", "t2", "t3", "t4"]
+BEFORE_EDGE_S = 20e-9
+COLUMNS = (["time", "vref", "vbg", "x", "idd", "en", "en_bg", "s2", "s3"]
+           + [f"s4_{k}" for k in range(5)] + [f"bp{k}" for k in range(5)]
+           + [f"t{k}" for k in range(5)])
 
 
 def edges(time, logic, threshold, rising):
@@ -51,6 +58,14 @@ def mean_over(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def refresh_reads(time, vref, s3, half):
+    """V(VREF) 1 us after each opening of s3 that leaves that 1 us in the run: (times, volts)."""
+    falls = edges(time, s3, half, False)
+    falls = falls[falls + CLOCK_S <= time[-1]]
+    reads = falls + CLOCK_S
+    return reads, np.interp(reads, time, vref)
+
+
 def measure(table, code, vddl):
     """All the top benches' figures from a table (dict of arrays) at a code and logic supply."""
     if not 0 <= code <= 15:
@@ -61,17 +76,20 @@ def measure(table, code, vddl):
     if len(en_rise) == 0:
         raise MeasureError("no enable edge")
     t_en = en_rise[0]
-    s3_fall = edges(t, table["s3"], half, False)
-    s3_fall = s3_fall[s3_fall + CLOCK_S <= t[-1]]
-    if len(s3_fall) == 0:
+    reads, volts = refresh_reads(t, table["vref"], table["s3"], half)
+    keep = reads > t_en
+    reads, volts = reads[keep], volts[keep]
+    if len(reads) == 0:
         raise MeasureError("no refresh ends with 1 us left in the run")
-    t_read = s3_fall[-1] + CLOCK_S
+    if len(reads) < 3:
+        raise MeasureError("the run holds fewer than two refreshes after the start-up period")
+    t_read = reads[-1]
     bg_fall = edges(t, table["en_bg"], half, False)
-    bg_fall = bg_fall[bg_fall < s3_fall[-1]]
+    bg_fall = bg_fall[bg_fall < t_read - CLOCK_S]
     if len(bg_fall) == 0:
         raise MeasureError("no wake before the last refresh")
     vbg = mean_over(t, table["vbg"], bg_fall[-1] - CLOCK_S, bg_fall[-1])
-    vref = float(np.interp(t_read, t, table["vref"]))
+    vref = float(volts[-1])
     gain = (5 + code) / 10
     v_end = table["vref"][-1]
     outside = np.nonzero(np.abs(table["vref"] - v_end) > SETTLE_BAND_V)[0]
@@ -84,16 +102,34 @@ def measure(table, code, vddl):
     floating = (t >= t_en) & (table["s2"] < half)
     if not np.any(floating):
         raise MeasureError("s2 never opens after enable")
+    # residual: the last clock of amplify before the last refresh, which ends as s4_0 closes
+    s4_rise = edges(t, table["s4_0"], half, True)
+    s4_rise = s4_rise[(s4_rise > t_en) & (s4_rise < t_read)]
+    if len(s4_rise) == 0:
+        raise MeasureError("s4_0 never closes after enable before the last refresh")
+    residual = mean_over(t, table["x"], s4_rise[-1] - CLOCK_S, s4_rise[-1] - BEFORE_EDGE_S)
+    # every closing of a selected plate's s4 after enable
+    plates = []
+    for k in [0] + [k + 1 for k in range(4) if code >> k & 1]:
+        closes = edges(t, table[f"s4_{k}"], half, True)
+        closes = closes[closes > t_en]
+        if len(closes) == 0:
+            raise MeasureError(f"s4_{k} of a selected plate never closes after enable")
+        plates.extend(np.interp(closes - BEFORE_EDGE_S, t, table[f"bp{k}"]))
     trim = sum((1 << k) for k in range(5) if table[f"t{k}"][-1] > half)
     return {
         "vref_v": vref,
         "vbg_v": vbg,
         "err_mv": abs(vref - gain * vbg) * 1e3,
+        "vref_step_mv": abs(volts[-1] - volts[-2]) * 1e3,
+        "startup_err_mv": abs(volts[0] - vref) * 1e3,
         "settle_us": settle * 1e6,
         "idd_ua": idd * 1e6,
         "x_min_v": float(np.min(table["x"][floating])),
+        "residual_mv": abs(residual) * 1e3,
+        "residual_signed_mv": residual * 1e3,
+        "bp_at_s4_mv": float(np.max(plates)) * 1e3,
         "trim": trim,
-        "ota_offset_mv": (trim - 15.5) * TRIM_STEP_MV,
     }
 
 
@@ -103,7 +139,6 @@ def main(argv):
         raise SystemExit("usage: python3 -m pavsc.top RUN_LOG TABLE")
     fig = read_figures(argv[1], ["code", "vddl"])
     result = measure(read_table(argv[2], COLUMNS), int(round(fig["code"])), fig["vddl"])
-    print("* ota_offset_mv is estimated from the trim code and the nominal trim step")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

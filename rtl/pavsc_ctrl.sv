@@ -10,17 +10,24 @@
 // Phases (clock numbers count from the first clock of the phase):
 //   IDLE     reset or disabled: all off, s4 = all 1, s2 = s5 = s6 = 1. trim keeps its value
 //            (it is cleared at the start of the next calibration and by rst_n).
-//   CAL      57 clocks, OTA open loop on grounded inputs, s6 open: clocks 0-1 s5 = 1, trim = 0;
-//            then for b = 4..0, 11 clocks each: first clock trim[b] = 1 with s5 = 1, then 10
-//            clocks with s5 = 0; at the end of the 10th, cmp = 0 clears trim[b].
+//   CAL      47 clocks, OTA open loop on grounded inputs, s6 and s5 open: clocks 0-1 az = 1,
+//            trim = 0; then for b = 4..0, 9 clocks each: first clock trim[b] = 1 with az = 1
+//            (the comparator's first inverter holds OUT at its own trip point), then 8 clocks
+//            with az = 0, OUT moving away from the trip point by the sign of the offset; at the
+//            end of the 8th, cmp (through its two-flop synchroniser, so as it was 6 us after
+//            the release) = 0 clears trim[b]. The OTA's calibration cell (on while s6 is open)
+//            holds the search half an LSB off, so that it rounds instead of truncating.
 //   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1.
-//   STARTUP  62 clocks: 0 s2 = s5 = 0; 1 s1 = 0, en_bg = 0, boost = 1, s3 = 1; 2-49 ramp, slow
-//            (48 clocks: the slow ramp takes up to ~44 us at slow_cold); 50 s4 = all 1; s3 and
-//            boost stay on to let C_L settle at boost; 61 s3 = 0, boost = 0; then clock 40 (the
-//            first sleep clock) of STEADY.
-//   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 40-49.
-//            0 wake (en_bg), 1 s1, 13 en_ota, 16 s2 = s5 = 0, 17 s1 = 0 and ramp, 32 s4,
-//            33-38 s3 (refresh), 40 s5 = s2 = 1 and the OTA off (sleep).
+//   STARTUP  85 clocks: 0 s2 = s5 = 0; 1 s1 = 0, en_bg = 0, boost = 1, s3 = 1; 2-61 ramp, slow
+//            (60 clocks: the slow ramp takes up to ~58 us at slow_cold, whose sink is PTAT);
+//            62 s4 = all 1 (plates already at VSS); boost stays on to 69 while OUT catches up
+//            with C_L; 70 boost = 0, then s3 stays closed at normal bias for 14 clocks (the trim
+//            was found at normal bias); 84 s3 = 0; then clock 42 (the first sleep clock) of
+//            STEADY, where s5 and s2 close.
+//   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 42-49.
+//            0 wake (en_bg), 1 s1, 13 en_ota, 16 s2 = s5 = 0, 17 s1 = 0 and ramp (19 clocks:
+//            the plates reach VSS in ~16 us at slow_cold, then X settles), 36 s4, 37-40 s3
+//            (refresh), 41 s3 open, 42 s5 = s2 = 1 and the OTA off (sleep).
 //   DOPEN    disable with s3 closed: s3 opens first.
 //   DCLOSE   s5 and s2 close (and s1, ramp, slow open), then IDLE.
 // ready = 1 in STEADY only (0 while a code change reruns SAMPLE and STARTUP).
@@ -33,6 +40,7 @@ module pavsc_ctrl (
     input  logic       en,
     input  logic [3:0] code,
     input  logic       cmp,
+    output logic       az,
     output logic       en_bg,
     output logic       en_ota,
     output logic       boost,
@@ -49,11 +57,15 @@ module pavsc_ctrl (
 );
 
   // ---- phase lengths (clocks) ------------------------------------------------------------
-  localparam int unsigned CalLen     = 57;
+  localparam int unsigned CalLen     = 47;
   localparam int unsigned SampleLen  = 16;
-  localparam int unsigned StartupLen = 62;
+  localparam int unsigned StartupLen = 85;
+  localparam int unsigned RampFirst  = 2;   // start-up: first clock of the slow ramp
+  localparam int unsigned RampLast   = 61;  // start-up: last clock of the slow ramp
+  localparam int unsigned BoostLast  = 69;  // start-up: BOOST released after this clock
+  localparam int unsigned HoldLast   = 83;  // start-up: s3 opens after this clock
   localparam int unsigned PeriodLen  = 50;
-  localparam int unsigned SleepFirst = 40;  // first sleep clock of a steady period
+  localparam int unsigned SleepFirst = 42;  // first sleep clock of a steady period
 
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
@@ -66,54 +78,59 @@ module pavsc_ctrl (
   } state_t;
 
   // ---- synchronisers for the asynchronous inputs -----------------------------------------
-  logic [1:0] en_sync;
+  // cmp comes from the comparator's shifter, which may sit mid-swing at a decision edge: two
+  // flops, and the decision is taken on the second.
+  logic [1:0] en_sync, cmp_sync;
   logic [3:0] code_m, code_s;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      en_sync <= 2'b00;
-      code_m  <= 4'd0;
-      code_s  <= 4'd0;
+      en_sync  <= 2'b00;
+      cmp_sync <= 2'b00;
+      code_m   <= 4'd0;
+      code_s   <= 4'd0;
     end else begin
-      en_sync <= {en_sync[0], en};
-      code_m  <= code;
-      code_s  <= code_m;
+      en_sync  <= {en_sync[0], en};
+      cmp_sync <= {cmp_sync[0], cmp};
+      code_m   <= code;
+      code_s   <= code_m;
     end
   end
-  wire en_s = en_sync[1];
+  wire en_s  = en_sync[1];
+  wire cmp_s = cmp_sync[1];
 
   // ---- state ----------------------------------------------------------------------------
   state_t     state_q, state_d;
-  logic [5:0] cnt_q, cnt_d;
+  logic [6:0] cnt_q, cnt_d;
   logic [3:0] code_q, code_d;  // latched code
   logic [4:0] trim_d;
 
   // Output vector (registered): the flops are the outputs themselves.
-  logic en_bg_d, en_ota_d, boost_d, ramp_d, slow_d, s2_d, s5_d, s6_d, s3_d, ready_d;
+  logic en_bg_d, en_ota_d, boost_d, ramp_d, slow_d, s2_d, s5_d, s6_d, s3_d, az_d, ready_d;
   logic [4:0] s1_d, s4_d;
 
   wire active = (state_q == CAL) || (state_q == SAMPLE) || (state_q == STARTUP) ||
                 (state_q == STEADY);
 
   // SAR: {valid, b} for the clock of CAL at which bit b is set (the first clock of its
-  // step), and for the clock at whose end it is decided (the 10th clock with s5 open).
-  function automatic logic [3:0] set_clock(input logic [5:0] c);
+  // step), and for the clock at whose end it is decided (the 10th clock with az open).
+  function automatic logic [3:0] set_clock(input logic [6:0] c);
     case (c)
-      6'd2:    set_clock = {1'b1, 3'd4};
-      6'd13:   set_clock = {1'b1, 3'd3};
-      6'd24:   set_clock = {1'b1, 3'd2};
-      6'd35:   set_clock = {1'b1, 3'd1};
-      6'd46:   set_clock = {1'b1, 3'd0};
+      7'd2:    set_clock = {1'b1, 3'd4};
+      7'd11:   set_clock = {1'b1, 3'd3};
+      7'd20:   set_clock = {1'b1, 3'd2};
+      7'd29:   set_clock = {1'b1, 3'd1};
+      7'd38:   set_clock = {1'b1, 3'd0};
       default: set_clock = 4'd0;
     endcase
   endfunction
 
-  function automatic logic [3:0] decide_clock(input logic [5:0] c);
+  function automatic logic [3:0] decide_clock(input logic [6:0] c);
     case (c)
-      6'd12:   decide_clock = {1'b1, 3'd4};
-      6'd23:   decide_clock = {1'b1, 3'd3};
-      6'd34:   decide_clock = {1'b1, 3'd2};
-      6'd45:   decide_clock = {1'b1, 3'd1};
-      6'd56:   decide_clock = {1'b1, 3'd0};
+      7'd10:   decide_clock = {1'b1, 3'd4};
+      7'd19:   decide_clock = {1'b1, 3'd3};
+      7'd28:   decide_clock = {1'b1, 3'd2};
+      7'd37:   decide_clock = {1'b1, 3'd1};
+      7'd46:   decide_clock = {1'b1, 3'd0};
       default: decide_clock = 4'd0;
     endcase
   endfunction
@@ -126,53 +143,53 @@ module pavsc_ctrl (
   // ---- next state -------------------------------------------------------------------------
   always_comb begin
     state_d = state_q;
-    cnt_d   = cnt_q + 6'd1;
+    cnt_d   = cnt_q + 7'd1;
     code_d  = code_q;
     if (!en_s && active) begin
       // Disable: open s3 first if it is closed, then close s5 and s2, then idle.
       if (s3) state_d = DOPEN;
       else state_d = DCLOSE;
-      cnt_d   = 6'd0;
+      cnt_d   = 7'd0;
     end else begin
       case (state_q)
         IDLE: begin
-          cnt_d = 6'd0;
+          cnt_d = 7'd0;
           if (en_s) begin
             state_d = CAL;
             code_d  = code_s;
           end
         end
         CAL:
-          if (cnt_q == 6'(CalLen - 1)) begin
+          if (cnt_q == 7'(CalLen - 1)) begin
             state_d = SAMPLE;
-            cnt_d   = 6'd0;
+            cnt_d   = 7'd0;
           end
         SAMPLE:
-          if (cnt_q == 6'(SampleLen - 1)) begin
+          if (cnt_q == 7'(SampleLen - 1)) begin
             state_d = STARTUP;
-            cnt_d   = 6'd0;
+            cnt_d   = 7'd0;
           end
         STARTUP:
-          if (cnt_q == 6'(StartupLen - 1)) begin
+          if (cnt_q == 7'(StartupLen - 1)) begin
             state_d = STEADY;
-            cnt_d   = 6'(SleepFirst);
+            cnt_d   = 7'(SleepFirst);
           end
         STEADY:
-          if (cnt_q >= 6'(SleepFirst) && code_s != code_q) begin
+          if (cnt_q >= 7'(SleepFirst) && code_s != code_q) begin
             // Code change, taken in sleep: sample with the new code and start up again.
             state_d = SAMPLE;
-            cnt_d   = 6'd0;
+            cnt_d   = 7'd0;
             code_d  = code_s;
-          end else if (cnt_q == 6'(PeriodLen - 1)) begin
-            cnt_d = 6'd0;
+          end else if (cnt_q == 7'(PeriodLen - 1)) begin
+            cnt_d = 7'd0;
           end
         DOPEN: begin
           state_d = DCLOSE;
-          cnt_d   = 6'd0;
+          cnt_d   = 7'd0;
         end
         default: begin  // DCLOSE and unused codes
           state_d = IDLE;
-          cnt_d   = 6'd0;
+          cnt_d   = 7'd0;
         end
       endcase
     end
@@ -181,9 +198,9 @@ module pavsc_ctrl (
   // ---- trim SAR -------------------------------------------------------------------------
   always_comb begin
     trim_d = trim;
-    if (state_q == CAL && dec_v && !cmp) trim_d[dec_b] = 1'b0;
+    if (state_q == CAL && dec_v && !cmp_s) trim_d[dec_b] = 1'b0;
     if (state_d == CAL) begin
-      if (cnt_d < 6'd2) trim_d = 5'd0;
+      if (cnt_d < 7'd2) trim_d = 5'd0;
       else if (set_v) trim_d[set_b] = 1'b1;
     end
   end
@@ -205,6 +222,7 @@ module pavsc_ctrl (
     s5_d     = 1'b1;
     s6_d     = 1'b1;
     s3_d     = 1'b0;
+    az_d     = 1'b0;
     ready_d  = 1'b0;
 
     case (state_d)
@@ -212,37 +230,39 @@ module pavsc_ctrl (
         en_bg_d  = 1'b1;
         en_ota_d = 1'b1;
         s6_d     = 1'b0;
-        // s5 resets OUT in clocks 0-1 and in the first clock of each step
-        s5_d     = (cnt_d < 6'd2) || set_v;
+        s5_d     = 1'b0;
+        // the comparator's auto-zero holds OUT at its trip point in clocks 0-1 and in the
+        // first clock of each step
+        az_d     = (cnt_d < 7'd2) || set_v;
       end
       SAMPLE: begin
         en_bg_d  = 1'b1;
         en_ota_d = 1'b1;
         s4_d     = ~sel;                          // clock 0: selected s4 open
-        s1_d     = (cnt_d >= 6'd1) ? sel : 5'd0;  // clock 1: their s1 close
+        s1_d     = (cnt_d >= 7'd1) ? sel : 5'd0;  // clock 1: their s1 close
       end
       STARTUP: begin
         en_ota_d = 1'b1;
-        en_bg_d  = (cnt_d == 6'd0);
+        en_bg_d  = (cnt_d == 7'd0);
         s2_d     = 1'b0;
         s5_d     = 1'b0;
-        s1_d     = (cnt_d == 6'd0) ? sel : 5'd0;
-        s4_d     = (cnt_d >= 6'd50) ? 5'b11111 : ~sel;
-        boost_d  = (cnt_d >= 6'd1) && (cnt_d <= 6'd60);
-        s3_d     = (cnt_d >= 6'd1) && (cnt_d <= 6'd60);
-        ramp_d   = (cnt_d >= 6'd2) && (cnt_d <= 6'd49);
-        slow_d   = (cnt_d >= 6'd2) && (cnt_d <= 6'd49);
+        s1_d     = (cnt_d == 7'd0) ? sel : 5'd0;
+        s4_d     = (cnt_d > 7'(RampLast)) ? 5'b11111 : ~sel;
+        boost_d  = (cnt_d >= 7'd1) && (cnt_d <= 7'(BoostLast));
+        s3_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'(HoldLast));
+        ramp_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));
+        slow_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));
       end
       STEADY: begin
         ready_d  = 1'b1;
-        en_bg_d  = (cnt_d <= 6'd16);
-        en_ota_d = (cnt_d >= 6'd13) && (cnt_d <= 6'd39);
-        s4_d     = (cnt_d <= 6'd31) ? ~sel : 5'b11111;
-        s1_d     = (cnt_d >= 6'd1) && (cnt_d <= 6'd16) ? sel : 5'd0;
-        s2_d     = !((cnt_d >= 6'd16) && (cnt_d <= 6'd39));
-        s5_d     = !((cnt_d >= 6'd16) && (cnt_d <= 6'd39));
-        ramp_d   = (cnt_d >= 6'd17) && (cnt_d <= 6'd31);
-        s3_d     = (cnt_d >= 6'd33) && (cnt_d <= 6'd38);
+        en_bg_d  = (cnt_d <= 7'd16);
+        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);
+        s4_d     = (cnt_d <= 7'd35) ? ~sel : 5'b11111;
+        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd16) ? sel : 5'd0;
+        s2_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
+        s5_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
+        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd35);
+        s3_d     = (cnt_d >= 7'd37) && (cnt_d <= 7'd40);
       end
       DOPEN: begin  // hold everything, open s3
         en_bg_d  = en_bg;
@@ -272,7 +292,7 @@ module pavsc_ctrl (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q <= IDLE;
-      cnt_q   <= 6'd0;
+      cnt_q   <= 7'd0;
       code_q  <= 4'd0;
       trim    <= 5'd0;
       en_bg   <= 1'b0;
@@ -286,6 +306,7 @@ module pavsc_ctrl (
       s5      <= 1'b1;
       s6      <= 1'b1;
       s3      <= 1'b0;
+      az      <= 1'b0;
       ready   <= 1'b0;
     end else begin
       state_q <= state_d;
@@ -303,6 +324,7 @@ module pavsc_ctrl (
       s5      <= s5_d;
       s6      <= s6_d;
       s3      <= s3_d;
+      az      <= az_d;
       ready   <= ready_d;
     end
   end

@@ -9,7 +9,7 @@
 *
 * Ports (all 0..VDDL logic levels):
 *   inputs : CLK (1 MHz), RST_N (async, active low), EN, CODE0..CODE3 (CODE0 = LSB), CMP
-*   outputs: EN_BG EN_OTA BOOST RAMP SLOW S1_0..S1_4 S4_0..S4_4 S2 S5 S6 S3 T0..T4 READY
+*   outputs: AZ EN_BG EN_OTA BOOST RAMP SLOW S1_0..S1_4 S4_0..S4_4 S2 S5 S6 S3 T0..T4 READY
 *            (bit k of S1/S4 is bottom plate k; T0..T4 = trim[0..4]; 1 = switch closed)
 * The bridges refer to the global ground (node 0), which is the benches' VSS.
 *
@@ -20,7 +20,7 @@
 * root (the deck runs in a folder of its own).
 
 .subckt pavsc_ctrl_cosim CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CMP
-+ EN_BG EN_OTA BOOST RAMP SLOW S1_0 S1_1 S1_2 S1_3 S1_4 S4_0 S4_1 S4_2 S4_3 S4_4
++ AZ EN_BG EN_OTA BOOST RAMP SLOW S1_0 S1_1 S1_2 S1_3 S1_4 S4_0 S4_1 S4_2 S4_3 S4_4
 + S2 S5 S6 S3 T0 T1 T2 T3 T4 READY
 
 * inputs: threshold at VDDL/2
@@ -30,17 +30,18 @@ aain [CLK RST_N EN CODE3 CODE2 CODE1 CODE0 CMP]
 
 * the controller
 actrl [dclk drst den dc3 dc2 dc1 dc0 dcmp]
-+     [den_bg den_ota dboost dramp dslow d1_4 d1_3 d1_2 d1_1 d1_0 d4_4 d4_3 d4_2 d4_1 d4_0
++     [daz den_bg den_ota dboost dramp dslow d1_4 d1_3 d1_2 d1_1 d1_0 d4_4 d4_3 d4_2 d4_1 d4_0
 +      ds2 ds5 ds6 ds3 dt4 dt3 dt2 dt1 dt0 dready] ctrl_vlog
 .model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pavsc_ctrl.vvp"]
 
 * outputs: 0..VDDL, 3 ns edges, then 2 kOhm
-aaout [den_bg den_ota dboost dramp dslow d1_0 d1_1 d1_2 d1_3 d1_4 d4_0 d4_1 d4_2 d4_3 d4_4
+aaout [daz den_bg den_ota dboost dramp dslow d1_0 d1_1 d1_2 d1_3 d1_4 d4_0 d4_1 d4_2 d4_3 d4_4
 +      ds2 ds5 ds6 ds3 dt0 dt1 dt2 dt3 dt4 dready]
-+     [aen_bg aen_ota aboost aramp aslow a1_0 a1_1 a1_2 a1_3 a1_4 a4_0 a4_1 a4_2 a4_3 a4_4
++     [aaz aen_bg aen_ota aboost aramp aslow a1_0 a1_1 a1_2 a1_3 a1_4 a4_0 a4_1 a4_2 a4_3 a4_4
 +      as2 as5 as6 as3 at0 at1 at2 at3 at4 aready] ctrl_dac
 .model ctrl_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 + t_rise=3n t_fall=3n input_load=1e-15
+raz     aaz     AZ     2k
 ren_bg  aen_bg  EN_BG  2k
 ren_ota aen_ota EN_OTA 2k
 rboost  aboost  BOOST  2k

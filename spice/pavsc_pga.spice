@@ -58,8 +58,9 @@ xs3p VREF S3B OUT VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 
 * ---- OTA, its bias and the ramp sink ---------------------------------------------------------
 * The OTA's non-inverting input sits on VSS; X is its inverting input (virtual ground at 0 V).
+* CAL = S6B: s6 is open only in calibration, when the OTA's half-LSB calibration cell is on.
 xota VDD VSS EN_OTA ENB_OTA BOOST BOOSTB VSS X OUT T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B
-+ IBOTA IBCN IBCP pavsc_ota
++ S6B IBOTA IBCN IBCP pavsc_ota
 * One constant bias for the OTA and the ramp sink; BOOST multiplies only inside the OTA.
 xbias VDD VSS EN_OTA ENB_OTA IBOTA IBCN IBCP IBRMP pavsc_ibias
 xramp BP0 BP1 BP2 BP3 BP4 RAMP RAMPB SLOW SLOWB VSS IBRMP pavsc_rampsink

@@ -5,7 +5,7 @@
 * Ports: VDD (3.0-3.6 V analog supply), VDDL (1.2 V logic supply), VSS, VREF (the held output),
 * the controller's outputs at VDDL level (1 = on / closed), and CMP (OTA output high, at VDDL).
 .subckt pavsc_top VDD VDDL VSS VREF EN_BG EN_OTA BOOST RAMP SLOW
-+ S1_0 S1_1 S1_2 S1_3 S1_4 S4_0 S4_1 S4_2 S4_3 S4_4 S2 S5 S6 S3 T0 T1 T2 T3 T4 CMP
++ S1_0 S1_1 S1_2 S1_3 S1_4 S4_0 S4_1 S4_2 S4_3 S4_4 S2 S5 S6 S3 T0 T1 T2 T3 T4 CMP AZ
 
 * ---- 1.2 V -> VDD drivers: one shifter a control, each giving both polarities ----------------
 xl_enbg  VDD VDDL VSS EN_BG  h_en_bg  hb_en_bg  pavsc_lvlup
@@ -32,6 +32,7 @@ xl_t1    VDD VDDL VSS T1     h_t1     hb_t1     pavsc_lvlup
 xl_t2    VDD VDDL VSS T2     h_t2     hb_t2     pavsc_lvlup
 xl_t3    VDD VDDL VSS T3     h_t3     hb_t3     pavsc_lvlup
 xl_t4    VDD VDDL VSS T4     h_t4     hb_t4     pavsc_lvlup
+xl_az    VDD VDDL VSS AZ     h_az     hb_az     pavsc_lvlup
 
 * ---- reference and sampling buffer (on from wake to the end of sampling) -------------------
 xbg  VDD VSS h_en_bg hb_en_bg VBG IBP pavsc_bandgap
@@ -46,7 +47,9 @@ xpga VDD VSS VB OUT VREF h_en_ota hb_en_ota h_boost hb_boost h_ramp hb_ramp h_sl
 + h_t0 hb_t0 h_t1 hb_t1 h_t2 hb_t2 h_t3 hb_t3 h_t4 hb_t4 pavsc_pga
 
 * ---- the OTA's output read back at VDDL for the trim search --------------------------------
-xcmp VDDL VSS OUT CMP pavsc_lvldn
+* AZ (calibration only) ties the shifter's first inverter input to its output: OUT rests at the
+* trip point, so each trim decision starts where the comparator reads.
+xcmp VDDL VSS OUT CMP h_az pavsc_lvldn
 
 * ---- C_L = 50 pF: ten cap_cmim of 57.7 x 57.7 um (5.0 pF each), top plate on VREF ----------
 xcl0 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -400 0 0 {name=P_VDDL lab=VDDL}
 C {iopin.sym} -400 -370 0 0 {name=P_VSS lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=P_IN lab=IN}
 C {opin.sym} -400 -310 0 0 {name=P_OUT lab=OUT}
+C {ipin.sym} -400 -280 0 0 {name=P_AZ lab=AZ}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
@@ -37,3 +38,9 @@ C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=CN1 model=cparasitic C=1f spiceprefi
 C {lab_pin.sym} 0 220 0 0 {name=l17 lab=N1}
 C {lab_pin.sym} 0 280 0 0 {name=l18 lab=VSS}
 T {CN1: estimated wire load of N1} -60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=MAZ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l19 lab=IN}
+C {lab_pin.sym} 280 250 0 0 {name=l20 lab=AZ}
+C {lab_pin.sym} 320 280 0 0 {name=l21 lab=N1}
+C {lab_pin.sym} 320 250 0 0 {name=l22 lab=VSS}
+T {MAZ: auto-zero for calibration. With AZ high (VDD level) it ties IN to N1, so the OTA's OUT rests at the first inverter's own trip point; released, OUT leaves it by the sign of the offset, so a decision resolves offsets of either sign. Gate at VDD: 2.4 V of drive at a 0.6 V node} 240 310 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ def ota():
              ('opin', 'OUT')]
     for k in range(5):
         ports += [('ipin', f'T{k}'), ('ipin', f'T{k}B')]
-    ports += [('iopin', 'IBN'), ('iopin', 'IBCN'), ('iopin', 'IBCP')]
+    ports += [('ipin', 'CAL'), ('iopin', 'IBN'), ('iopin', 'IBCN'), ('iopin', 'IBCP')]
     d = []
     # bias: main NMOS diode, 4 unit fingers (1u/4u, 50 nA each at normal bias)
     d.append(N('MB0', 'IBN', 'IBN', 'VSS', '1u', '4u', 1, 'bias diode, 1 of 4 units: 200 nA in from ibias, 50 nA/unit normal'))
@@ -61,6 +61,8 @@ def ota():
         d.append(N(f'MD{k}', f'DK{k}', 'VBD', 'VSS', f'{n}u', '8u', n, f'trim bit {k}: {n} unit(s) of 1u/8u'))
         d.append(N(f'MSA{k}', 'FA', f'T{k}B', f'DK{k}', '0.5u', '0.5u', 1, f'bit {k} low: current from FA (OUT up)'))
         d.append(N(f'MSC{k}', 'FB', f'T{k}', f'DK{k}', '0.5u', '0.5u', 1, f'bit {k} high: current from FB (OUT down)'))
+    d.append(N('MDC', 'DKC', 'VBD', 'VSS', '0.8u', '8u', 1, 'calibration cell: 0.8 of a DAC unit, on only while CAL (s6 open)'))
+    d.append(N('MSCAL', 'FA', 'CAL', 'DKC', '0.5u', '0.5u', 1, 'CAL: 0.8 unit from FA alone lifts OUT ~0.36 step in the search (a trim step moves a whole unit from FA to FB), so the search rounds, a little low for the OTA gain term at 2.4 V (review H2)'))
     d.append(CP('CW1', 'FA', '20f', 'wire load on folding node FA'))
     d.append(CP('CW2', 'FB', '20f', 'wire load on folding node FB'))
     d.append(CP('CW3', 'OUT', '30f', 'wire load on OUT'))

@@ -1,0 +1,19 @@
+* The code-step benches' run: the code pins step at tstep (157 us, in the first steady sleep after
+* the enable's start-up period, which ends near 154 us); the controller samples with the new code
+* and runs the start-up period again (about 103 clocks), then two steady refreshes follow (near
+* 311 and 361 us). The nodes that pavsc.codestep reads are written to step.txt.
+.control
+save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
+tran 10n 364u
+let vref = v(vref)
+let vbg = v(xdut.vbg)
+let en = v(en)
+let en_bg = v(en_bg)
+let s3 = v(s3)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata step.txt vref vbg en en_bg s3
+let vddl_v = v(vddl)[length(v(vddl)) - 1]
+echo "vddl = $&vddl_v"
+.endc

@@ -1,0 +1,35 @@
+"""Post script that picks the worst of several figures a bench printed, through pavsc.worst.
+
+    python3 -m pavsc.pick RUN_LOG NAME max|min FIGURE [FIGURE ...]
+
+reads each FIGURE (its last 'FIGURE = number' line) from RUN_LOG and prints 'NAME = worst' and a
+comment naming the figure it came from. A figure that is missing or not a number fails (exit 1).
+"""
+import sys
+
+from . import MeasureError
+from .spiceout import read_figures
+from .worst import worst
+
+
+def pick(log, bound, names):
+    """(figure name, value) of the worst of names in the log, for a row bounded by bound."""
+    if not names:
+        raise MeasureError("no figures named to pick from")
+    return worst(read_figures(log, names), bound)
+
+
+def main(argv):
+    if len(argv) < 5:
+        raise SystemExit("usage: python3 -m pavsc.pick RUN_LOG NAME max|min FIGURE [FIGURE ...]")
+    log, name, bound, names = argv[1], argv[2], argv[3], argv[4:]
+    key, value = pick(log, bound, names)
+    print(f"* {name} is {key}, the worst of {' '.join(names)}")
+    print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as err:
+        sys.exit(f"pick: {err}")
