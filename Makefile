@@ -1,16 +1,22 @@
 # pavsc: netlists, the controller for ngspice, the tests and the sign-off.
-#   make            netlists of the leaf cells and the controller's Icarus image
+#   make            netlists of the leaf cells, the drawn cells' GDS and the controller's Icarus image
 #   make vref       the whole circuit at typical, code 15: prints V_REF (the main job)
 #   make test       the measurement tests and the whole sign-off run (what CI runs)
+#   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
+#   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIG := signoff/pavsc.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := pavsc_switches pavsc_caparray
+LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics pytest signoff test vref clean
-all: netlists rtl
+.PHONY: all netlists schematics layout layout-png pytest signoff test vref clean
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
 
@@ -24,6 +30,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# The drawn cells: one Magic script draws them all with the kit's device generators and writes
+# one GDS a cell. It is always rerun (under a second); a cell whose GDS is missing afterwards fails.
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pavsc_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for g in $(LAYOUT_GDS); do test -s $$g || { echo "layout: $$g was not written (build/layout/magic.log)"; exit 1; }; done
+
+layout-png: layout
+	@mkdir -p doc/img
+	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
 
 include rtl/rtl.mk
 

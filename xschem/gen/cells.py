@@ -1,5 +1,5 @@
-"""Device lists of the pavsc leaf cells that are generated: pavsc_ota, pavsc_ibias, pavsc_rampsink,
-pavsc_caparray. Run from the project's root: python3 xschem/gen/cells.py (or make schematics)."""
+"""Device lists of the pavsc leaf cells that are generated: pavsc_ota, pavsc_ibias, pavsc_rampsink.
+Run from the project's root: python3 xschem/gen/cells.py (or make schematics)."""
 import sys
 from pathlib import Path
 
@@ -119,33 +119,7 @@ def rampsink():
     write('pavsc_rampsink', ports, d, 'pavsc_rampsink: current-limited bottom-plate discharge')
 
 
-# ---------------------------------------------------------------- capacitor array
-UNIT = dict(w='16.3e-6', l='16.3e-6')
-
-
-def caparray():
-    """C_S0 = 5, C_S1..4 = 1, 2, 4, 8 and C_A = 10 units of 0.4 pF; every unit its own device."""
-    ports = [('iopin', n) for n in ('BP0', 'BP1', 'BP2', 'BP3', 'BP4', 'X', 'OUTA', 'VSS')]
-    d = []
-    groups = [('CS0', 5, 'BP0', 'C_S0, always selected: G = 0.5 at code 0'),
-              ('CS1', 1, 'BP1', 'C_S1, code bit 0'), ('CS2', 2, 'BP2', 'C_S2, code bit 1'),
-              ('CS3', 4, 'BP3', 'C_S3, code bit 2'), ('CS4', 8, 'BP4', 'C_S4, code bit 3'),
-              ('CA', 10, 'OUTA', 'C_A = 4 pF, feedback from OUTA to X')]
-    for group, count, plate, why in groups:
-        for k in range(count):
-            reason = f'{why}; unit {k + 1} of {count}: 16.3 um square, 0.401 pF; top plate on X'
-            d.append(('cmim', f'C{group}_{k + 1}', UNIT, dict(P='X', M=plate), reason))
-    # bottom plate to substrate about 0.02 fF/um2 (5.3 fF a unit) plus about 10 fF of route
-    loads = [('BP0', '37f'), ('BP1', '15f'), ('BP2', '21f'), ('BP3', '31f'), ('BP4', '53f'),
-             ('X', '40f'), ('OUTA', '73f')]
-    for net, c in loads:
-        d.append(CP(f'CP{net}', net, c, f'estimated load on {net}: plates to substrate and route'))
-    write('pavsc_caparray', ports, d, 'pavsc_caparray: sampling array C_S and amplifier capacitor C_A; '
-          'G = C_S/C_A = (5 + code)/10 exactly in units')
-
-
 if __name__ == '__main__':
     ota()
     ibias()
     rampsink()
-    caparray()

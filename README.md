@@ -54,8 +54,14 @@ From signoff's spec/table.md of the whole sign-off run (`make test`, i.e. `signo
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only its last line
 `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means every failure is on `signoff/pending`), ngspice
-45 with d_cosim, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the IHP SG13G2
-kit under `$PDK_ROOT`.
+45 with d_cosim, xschem, Magic (the drawn cells), Icarus Verilog, Python 3 with numpy, scipy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT`; `make layout-png` also needs KLayout's Python
+module (`$PYTHON_EXE`).
+
+Judge the drawn cells of the core alone (DRC, LVS, extraction, one row each, the planted layout
+fault; under a minute):
+
+    make netlists layout && signoff run signoff/pavsc_core.toml
 
 Run the whole circuit at typical, code 15, and print V_REF (the main job):
 
@@ -69,10 +75,11 @@ Run the tests (the measurement tests, then the whole sign-off; this is what CI r
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, level shifters |
-| spice/ | levels above: pavsc_pga (core and switches), pavsc_top (macro), the controller's ngspice bridge |
+| xschem/ | leaf cells: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, switches, level shifters |
+| spice/ | levels above: pavsc_pga (core), pavsc_top (macro), the controller's ngspice bridge |
+| layout/ | pavsc_core.tcl, the drawn leaf cells (capacitor array, switches) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
 | bench/ | ngspice benches, one a figure group of the specification |
 | pavsc/ | measurement code (Python), with tests in tests/ |
-| signoff/ | the sign-off configuration, the locked rows' copy and the pending list |
+| signoff/ | the sign-off configuration, the locked rows' copy, the pending list, and pavsc_core.toml (the drawn cells alone) |
 | doc/ | the datasheet (doc/datasheet.md), the design review and notes on design failures (doc/notes/) |

@@ -4,7 +4,9 @@ pavsc holds one of 16 levels, V_REF = (5 + code)/10 x V_BG = 0.6 V + 0.12 V x co
 50 pF on-chip C_L, refreshed every 50 us from a duty-cycled bandgap, buffer and switched-capacitor
 gain stage, on IHP SG13G2 (sg13_hv MOS, npn13G2, rppd, cap_cmim). Every figure below comes from the
 schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), simulated in
-ngspice 45 with the controller's RTL in Icarus through d_cosim; nothing is drawn or extracted yet.
+ngspice 45 with the controller's RTL in Icarus through d_cosim. Since that run two leaf cells of
+the core are drawn (section "Drawn core"); the whole-circuit figures have not been rerun on their
+extracted netlists yet.
 
 ## Pins (pavsc_top)
 
@@ -82,8 +84,29 @@ that carries C_L to 2.4 V, then steady periods with the bandgap awake for 17 us 
 dips of X to -0.45 V come when C_A is reset with s2 closing (note "X dips to -0.45 V when C_A is
 reset at the start of sleep").
 
+## Drawn core (first two cells)
+
+layout/pavsc_core.tcl (`make layout`) draws the capacitor array and the switches with the kit's
+Magic generators; `signoff run signoff/pavsc_core.toml` judges each cell alone on its extracted
+netlist (capacitance only) at typical, slow_cold and fast_hot. Its verdict: SIGNOFF PASS.
+
+| cell | size | DRC | LVS | extracted wiring | its row | worst |
+|---|---|---|---|---|---|---|
+| pavsc_caparray: 30 units of 16.3 x 16.3 um (0.40 pF), common centroid, a ring of 28 dummies and 5 inside | 176.4 x 141.1 um | clean | match | 568 fF | C_S(15)/C_A against 2, at most 0.05 % | 0.0018 % (fast_hot) |
+| pavsc_switches: s1_k, s4_k, s2, s5, s6, s3 | 27.5 x 10.0 um | clean | match | 19.4 fF | droop of 50 pF held by the cell over 50 us, at most 500 uV | 3 uV (fast_hot) |
+
+The planted fault array_top_plate_open (one unit's top plate off X) is caught by LVS. The array's
+map also evens out the top plates' coupling to neighbouring bottom plates between C_S and C_A (note
+"The drawn core, first two cells: what failed and how it was fixed", section 5).
+
+![pavsc_caparray: 9 x 7 units; bottom-plate tracks on Metal4 and trunks on Metal3 at the left, X on TopMetal2 at the top](img/pavsc_caparray_layout.png)
+
+![pavsc_switches: PMOS row in its NWell above, NMOS row below, gates out on Metal2 at the top and bottom edges](img/pavsc_switches_layout.png)
+
+(`make layout-png`, KLayout with the kit's layer colours.)
+
 ## Not done yet
 
-The drawn and extracted core, the real-number model, the controller's self-checking bench, reset
-test and flow, three of the four planted faults, a transistor run of a code change, and the
+The OTA's layout (the third cell of the drawn core) and the whole-circuit runs on the extracted cells, the real-number model, the controller's self-checking bench, reset
+test and flow, two of the four planted faults, a transistor run of a code change, and the
 crossing corners: each is a row of signoff/pending.
