@@ -4,9 +4,10 @@
 # build/layout/CELL.gds. Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/pavsc_core.tcl
-# Coordinates are in um. Metal use: M1 device contacts and taps, M2 vertical device wires,
-# M3 horizontal buses; the array uses M4 for its bottom-plate routes, M5 and TopMetal1 for its
-# plates.
+# Coordinates are in um. The switches use M1 for device contacts and taps, M2 for vertical
+# device wires and gates, M3 for horizontal buses. The array's plates are Metal5 (bottom) and
+# TopMetal1 (top); its bottom-plate routes are Metal4 tracks and Metal3 trunks, and TopMetal2
+# takes X out and the inner dummies' top plates to VSS.
 
 set OUT build/layout
 file mkdir $OUT
@@ -166,7 +167,6 @@ proc pavsc_switches {} {
     PORT VDD m1 13.0 6.5
     PORT VSS m1 13.0 1.55
 
-
     select top cell
     gds write $OUT/pavsc_switches.gds
 }
@@ -195,7 +195,7 @@ set CAPMAP {
 #    unit (y +3..+5 across columns, x -1..+1 across rows). An active unit with no active
 #    neighbour on a side has a stub of the same TopMetal1 over its own Metal5 rim there, so that
 #    every active unit sees the same top-to-bottom-plate wiring. X leaves on TopMetal2 from the
-#    unit above the centre through the top edge.
+#    top row's unit left of the middle column, over the top dummy, through the top edge.
 #  BP0..BP4, OUTA (bottom plates): a via4 under each unit to Metal4 tracks in the lower half of
 #    each row (one track height per net), which run left to Metal3 trunks under the left dummy
 #    column, and on Metal3 down through the bottom edge. No bottom-plate route runs under a gap
@@ -365,13 +365,15 @@ proc pavsc_caparray {} {
                                [expr {$tx-0.3}] [expr {-$ty-0.3}] [expr {$tx+0.3}] [expr {$ty+0.3}]] {
         R psc $x1 $y1 $x2 $y2
     }
-    foreach {x y} [list $tx -1.0 [expr {-$tx}] -1.0] {
-        STACK $x $y
-        R m5 [expr {min($x, 0)*0 + ($x > 0 ? 4*$P+$ext-0.5 : $x-0.3)}] -1.6 [expr {$x > 0 ? $x+0.3 : -4*$P-$ext+0.5}] -0.4
-    }
-    foreach {x y} [list -1.0 $ty -1.0 [expr {-$ty}]] {
-        STACK $x $y
-        R m5 -1.6 [expr {$y > 0 ? 3*$P+$ext-0.5 : $y-0.3}] -0.4 [expr {$y > 0 ? $y+0.3 : -3*$P-$ext+0.5}]
+    # (each stack sits on the tap ring beyond the tab of the middle ring dummy of a side, and a
+    # Metal5 piece joins it to that tab)
+    foreach s {1 -1} {
+        set xs [expr {$s*$tx}] ; set xa [expr {$s*(4*$P + $ext - 0.5)}] ; set xb [expr {$s*($tx + 0.3)}]
+        STACK $xs -1.0
+        R m5 [expr {min($xa,$xb)}] -1.6 [expr {max($xa,$xb)}] -0.4
+        set ys [expr {$s*$ty}] ; set ya [expr {$s*(3*$P + $ext - 0.5)}] ; set yb [expr {$s*($ty + 0.3)}]
+        STACK -1.0 $ys
+        R m5 -1.6 [expr {min($ya,$yb)}] -0.4 [expr {max($ya,$yb)}]
     }
 
     # ports, in the schematic's order: BP0..BP4 X OUTA VSS

@@ -16,3 +16,6 @@ s6 and s3 devices and does not use the pga, so its list is unchanged.
 
 **Run:** `signoff sim signoff/pavsc.toml droop --corner fast_hot` on the schematic: droop_uv = 3
 (row: at most 500), the figure that the architecture's Budgets section records for the schematic.
+Once the switches and the array were drawn and signoff/pavsc.toml took their extracted netlists
+(note "The drawn core, first two cells: what failed and how it was fixed"), the same run gave
+droop_uv = 3 again.
