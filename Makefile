@@ -5,7 +5,7 @@
 #   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
 #   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
 SHELL := /bin/bash
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))

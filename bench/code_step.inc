@@ -1,10 +1,10 @@
-* The code-step benches' run: the code pins step at tstep (157 us, in the first steady sleep after
-* the enable's start-up period, which ends near 154 us); the controller samples with the new code
-* and runs the start-up period again (about 103 clocks), then two steady refreshes follow (near
-* 311 and 361 us). The nodes that pavsc.codestep reads are written to step.txt.
+* The code-step benches' run: the code pins step at tstep (163 us, in the first steady sleep after
+* the enable's start-up period, which ends near 160 us); the controller samples with the new code
+* and runs the start-up period again (about 109 clocks), then two steady refreshes follow (near
+* 322 and 372 us). The nodes that pavsc.codestep reads are written to step.txt.
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
-tran 10n 364u
+tran 10n 376u
 let vref = v(vref)
 let vbg = v(xdut.vbg)
 let en = v(en)

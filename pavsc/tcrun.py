@@ -3,7 +3,7 @@
 A command bench (signoff runs it once for each process corner): for each temperature it writes a
 deck from this corner's header ($SIGNOFF_HEADER, with .temp set), the leaf cells
 ($SIGNOFF_NETLIST) and the whole-circuit stimulus of the top benches (bench/top.inc), runs ngspice
-on it to 262 us, past two steady refreshes, and reads V_REF 1 us after each refresh's s3 opens,
+on it to 266 us, past two steady refreshes, and reads V_REF 1 us after each refresh's s3 opens,
 as the top benches do (pavsc.top.refresh_reads). Prints vref_m40 .. vref_105 (V, the last read),
 tc_ppm, and tc_step_mv: the largest difference of the last two reads over the five temperatures
 (the drift is taken on a settled V_REF, design review G6). Any run that fails, or holds fewer
@@ -24,7 +24,7 @@ from .worst import worst
 CONTROL = """
 .control
 save v(vref) v(s3) v(en) v(vddl)
-tran 10n 262u
+tran 10n 266u
 let vref = v(vref)
 let s3 = v(s3)
 let en = v(en)

@@ -17,15 +17,21 @@
 //            end of the 8th, cmp (through its two-flop synchroniser, so as it was 6 us after
 //            the release) = 0 clears trim[b]. The OTA's calibration cell (on while s6 is open)
 //            holds the search half an LSB off, so that it rounds instead of truncating.
-//   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1.
-//   STARTUP  85 clocks: 0 s2 = s5 = 0; 1 s1 = 0, en_bg = 0, boost = 1, s3 = 1; 2-61 ramp, slow
+//   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1; s6 opens at 14
+//            (C_A stays reset, both plates at 0 V) and s5 at 15, as before a steady freeze.
+//   Freeze   X is frozen (s2 opens) with the OTA out of its low rail: OUT released a clock
+//            before, with C_A disconnected, so its folding node sits where it sits at the end of
+//            amplify (design review G3); s6 closes on the next clock, with the ramp.
+//   STARTUP  91 clocks: 0 s2 = 0; 1 s1 = 0, en_bg = 0, s6 = 1, boost = 1, s3 = 1; 2-61 ramp, slow
 //            (60 clocks: the slow ramp takes up to ~58 us at slow_cold, whose sink is PTAT);
-//            62 s4 = all 1 (plates already at VSS); boost stays on to 69 while OUT catches up
-//            with C_L; 70 boost = 0, then s3 stays closed at normal bias for 14 clocks (the trim
-//            was found at normal bias); 84 s3 = 0; then clock 42 (the first sleep clock) of
-//            STEADY, where s5 and s2 close.
+//            62 s4 = all 1 (plates already at VSS); boost stays on to 73 while OUT catches up
+//            with C_L (about 4 us a time constant at BOOST, 12 at normal bias); 74 boost = 0,
+//            then s3 stays closed at normal bias for 16 clocks (the trim was found at normal
+//            bias); 90 s3 = 0; then clock 42 (the first sleep clock) of STEADY, where s5 and s2
+//            close.
 //   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 42-49.
-//            0 wake (en_bg), 1 s1, 13 en_ota, 16 s2 = s5 = 0, 17 s1 = 0 and ramp (19 clocks:
+//            0 wake (en_bg), 1 s1, 13 en_ota, 14 s6 = 0, 15 s5 = 0, 16 s2 = 0 (freeze),
+//            17 s6 = 1, s1 = 0 and ramp (19 clocks:
 //            the plates reach VSS in ~16 us at slow_cold, then X settles), 36 s4, 37-40 s3
 //            (refresh), 41 s3 open, 42 s5 = s2 = 1 and the OTA off (sleep).
 //   DOPEN    disable with s3 closed: s3 opens first.
@@ -59,11 +65,11 @@ module pavsc_ctrl (
   // ---- phase lengths (clocks) ------------------------------------------------------------
   localparam int unsigned CalLen     = 47;
   localparam int unsigned SampleLen  = 16;
-  localparam int unsigned StartupLen = 85;
+  localparam int unsigned StartupLen = 91;
   localparam int unsigned RampFirst  = 2;   // start-up: first clock of the slow ramp
   localparam int unsigned RampLast   = 61;  // start-up: last clock of the slow ramp
-  localparam int unsigned BoostLast  = 69;  // start-up: BOOST released after this clock
-  localparam int unsigned HoldLast   = 83;  // start-up: s3 opens after this clock
+  localparam int unsigned BoostLast  = 73;  // start-up: BOOST released after this clock
+  localparam int unsigned HoldLast   = 89;  // start-up: s3 opens after this clock
   localparam int unsigned PeriodLen  = 50;
   localparam int unsigned SleepFirst = 42;  // first sleep clock of a steady period
 
@@ -240,12 +246,17 @@ module pavsc_ctrl (
         en_ota_d = 1'b1;
         s4_d     = ~sel;                          // clock 0: selected s4 open
         s1_d     = (cnt_d >= 7'd1) ? sel : 5'd0;  // clock 1: their s1 close
+        // the freeze (start-up clock 0) as in a steady period: C_A left reset and open at 14,
+        // OUT released at 15 so that the OTA sits in its working state when X freezes
+        s6_d     = (cnt_d < 7'd14);
+        s5_d     = (cnt_d < 7'd15);
       end
       STARTUP: begin
         en_ota_d = 1'b1;
         en_bg_d  = (cnt_d == 7'd0);
         s2_d     = 1'b0;
         s5_d     = 1'b0;
+        s6_d     = (cnt_d >= 7'd1);
         s1_d     = (cnt_d == 7'd0) ? sel : 5'd0;
         s4_d     = (cnt_d > 7'(RampLast)) ? 5'b11111 : ~sel;
         boost_d  = (cnt_d >= 7'd1) && (cnt_d <= 7'(BoostLast));
@@ -259,8 +270,9 @@ module pavsc_ctrl (
         en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);
         s4_d     = (cnt_d <= 7'd35) ? ~sel : 5'b11111;
         s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd16) ? sel : 5'd0;
+        s6_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd16));
+        s5_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));
         s2_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
-        s5_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
         ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd35);
         s3_d     = (cnt_d >= 7'd37) && (cnt_d <= 7'd40);
       end

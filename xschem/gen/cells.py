@@ -110,7 +110,7 @@ def rampsink():
              ('ipin', 'RAMP'), ('ipin', 'RAMPB'), ('ipin', 'SLOW'), ('ipin', 'SLOWB'), ('iopin', 'VSS'),
              ('iopin', 'IBR')]
     d = []
-    d.append(N('MR0', 'IBR', 'IBR', 'VSS', '4u', '4u', 2, 'diode 2 units of 2u/4u: 100 nA in, 50 nA a unit'))
+    d.append(N('MR0', 'IBR', 'IBR', 'VSS', '4.2u', '4u', 2, 'diode 2 fingers of 2.1u/4u: 100 nA in, 47.6 nA a 2u/4u unit (X stays above -0.1 V at fast_hot)'))
     d.append(N('MR1', 'DR', 'IBR', 'VSS', '12u', '4u', 6, 'SLOW adds 6 units: 8 in all, 12.5 nA a unit'))
     d.append(N('MSS', 'IBR', 'SLOW', 'DR', '1u', '0.5u', 1, 'SLOW switch'))
     d.append(N('MSSB', 'DR', 'SLOWB', 'VSS', '0.5u', '0.5u', 1, 'holds the spare units drain at VSS'))
