@@ -10,6 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIG := signoff/pavsc.toml
+# every configuration in signoff/: the drawn core's cells alone, then the whole IP
+CONFIGS := signoff/pavsc_core.toml signoff/pavsc.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := pavsc_switches pavsc_caparray
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -48,12 +50,16 @@ include rtl/rtl.mk
 pytest:
 	python3 -m pytest -q tests
 
-# The whole sign-off; its last line is the verdict. Only SIGNOFF PASS is signed off.
-# signoff exits 0 on PASS and OPEN (every failure on signoff/pending); the last line says which.
+# The whole sign-off of each configuration; the last line of each is its verdict. Only SIGNOFF
+# PASS is signed off. signoff exits 0 on PASS and OPEN (every failure on signoff/pending); the
+# last line says which, and any other last line fails here.
 signoff: all
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' \
-	  || { echo "signoff: the last line is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }
+	@for c in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$c .toml).log; \
+	  set -o pipefail; signoff run $$c 2>&1 | tee $$log || exit 1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' \
+	    || { echo "signoff: the last line of $$c is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }; \
+	done
 
 test: pytest signoff
 

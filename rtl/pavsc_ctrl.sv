@@ -17,11 +17,13 @@
 //            end of the 8th, cmp (through its two-flop synchroniser, so as it was 6 us after
 //            the release) = 0 clears trim[b]. The OTA's calibration cell (on while s6 is open)
 //            holds the search half an LSB off, so that it rounds instead of truncating.
-//   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1; s6 opens at 14
-//            (C_A stays reset, both plates at 0 V) and s5 at 15, as before a steady freeze.
-//   Freeze   X is frozen (s2 opens) with the OTA out of its low rail: OUT released a clock
-//            before, with C_A disconnected, so its folding node sits where it sits at the end of
-//            amplify (design review G3); s6 closes on the next clock, with the ramp.
+//   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1; the OTA off
+//            to 12 and on from 13; s6 opens at 12 and s5 at 14, as before a steady freeze.
+//   Freeze   C_A is reset (s2, s5, s6 closed) while the OTA is off, so its bottom plate is at
+//            0 V when s6 opens: with the OTA on, its output current through s5 had left OUT,
+//            and C_A's plate, a few mV high, which went 1:1 onto V_REF (design review G3). OUT
+//            is then released two clocks before X freezes (s2 opens), so the OTA leaves its
+//            low rail first; s6 closes on the clock after the freeze, with the ramp.
 //   STARTUP  91 clocks: 0 s2 = 0; 1 s1 = 0, en_bg = 0, s6 = 1, boost = 1, s3 = 1; 2-61 ramp, slow
 //            (60 clocks: the slow ramp takes up to ~58 us at slow_cold, whose sink is PTAT);
 //            62 s4 = all 1 (plates already at VSS); boost stays on to 73 while OUT catches up
@@ -30,7 +32,7 @@
 //            bias); 90 s3 = 0; then clock 42 (the first sleep clock) of STEADY, where s5 and s2
 //            close.
 //   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 42-49.
-//            0 wake (en_bg), 1 s1, 13 en_ota, 14 s6 = 0, 15 s5 = 0, 16 s2 = 0 (freeze),
+//            0 wake (en_bg), 1 s1, 12 s6 = 0, 13 en_ota, 14 s5 = 0, 16 s2 = 0 (freeze),
 //            17 s6 = 1, s1 = 0 and ramp (19 clocks:
 //            the plates reach VSS in ~16 us at slow_cold, then X settles), 36 s4, 37-40 s3
 //            (refresh), 41 s3 open, 42 s5 = s2 = 1 and the OTA off (sleep).
@@ -243,13 +245,13 @@ module pavsc_ctrl (
       end
       SAMPLE: begin
         en_bg_d  = 1'b1;
-        en_ota_d = 1'b1;
+        en_ota_d = (cnt_d >= 7'd13);              // off while C_A is reset, warm from 13 (F7)
         s4_d     = ~sel;                          // clock 0: selected s4 open
         s1_d     = (cnt_d >= 7'd1) ? sel : 5'd0;  // clock 1: their s1 close
-        // the freeze (start-up clock 0) as in a steady period: C_A left reset and open at 14,
-        // OUT released at 15 so that the OTA sits in its working state when X freezes
-        s6_d     = (cnt_d < 7'd14);
-        s5_d     = (cnt_d < 7'd15);
+        // the freeze (start-up clock 0) as in a steady period: s6 opens at 12, C_A reset with
+        // the OTA still off; OUT released at 14 so that the OTA sits near its working state
+        s6_d     = (cnt_d < 7'd12);
+        s5_d     = (cnt_d < 7'd14);
       end
       STARTUP: begin
         en_ota_d = 1'b1;
@@ -270,8 +272,8 @@ module pavsc_ctrl (
         en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);
         s4_d     = (cnt_d <= 7'd35) ? ~sel : 5'b11111;
         s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd16) ? sel : 5'd0;
-        s6_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd16));
-        s5_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));
+        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd16));
+        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd41));
         s2_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
         ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd35);
         s3_d     = (cnt_d >= 7'd37) && (cnt_d <= 7'd40);

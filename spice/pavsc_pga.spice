@@ -24,7 +24,7 @@ xsw BP0 BP1 BP2 BP3 BP4 VB X OUT OUTA VREF VDD VSS
 * ---- OTA, its bias and the ramp sink ---------------------------------------------------------
 * The OTA's non-inverting input sits on VSS; X is its inverting input (virtual ground at 0 V).
 * CAL = S6B: s6 is open in calibration, when the OTA's calibration cell must be on, and for the
-* three clocks before X freezes, where the cell only feeds FA, on the grounded input's side.
+* five clocks before X freezes, where the cell only feeds FA, on the grounded input's side.
 xota VDD VSS EN_OTA ENB_OTA BOOST BOOSTB VSS X OUT T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B
 + S6B IBOTA IBCN IBCP pavsc_ota
 * One constant bias for the OTA and the ramp sink; BOOST multiplies only inside the OTA.
