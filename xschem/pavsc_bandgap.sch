@@ -4,300 +4,370 @@ K {}
 V {}
 S {}
 E {}
-T {pavsc_bandgap: Brokaw bandgap, npn13G2 1:24, hv cascodes, follower output, output divider, start-up inside} 0 -400 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=EN}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=ENB}
-C {opin.sym} -400 160 0 0 {name=p4 lab=VBG}
-C {opin.sym} -400 200 0 0 {name=p5 lab=IBP}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=C1}
-C {lab_pin.sym} -20 0 0 1 {name=l1 lab=QB}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=EC}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VSS}
-T {Q1: one unit emitter (Nx=1) against Q2 1:24; I_C = dVBE/R1 = 1.1 uA} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2_0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l4 lab=C2}
-C {lab_pin.sym} 380 0 0 1 {name=l5 lab=QB}
-C {lab_pin.sym} 420 30 0 0 {name=l6 lab=E2}
-C {lab_pin.sym} 420 0 0 0 {name=l7 lab=VSS}
-T {Q2: unit 1 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 -30 0 0 {name=l8 lab=C2}
-C {lab_pin.sym} 780 0 0 1 {name=l9 lab=QB}
-C {lab_pin.sym} 820 30 0 0 {name=l10 lab=E2}
-C {lab_pin.sym} 820 0 0 0 {name=l11 lab=VSS}
-T {Q2: unit 2 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l12 lab=C2}
-C {lab_pin.sym} 1180 0 0 1 {name=l13 lab=QB}
-C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=E2}
-C {lab_pin.sym} 1220 0 0 0 {name=l15 lab=VSS}
-T {Q2: unit 3 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=l16 lab=C2}
-C {lab_pin.sym} 1580 0 0 1 {name=l17 lab=QB}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=E2}
-C {lab_pin.sym} 1620 0 0 0 {name=l19 lab=VSS}
-T {Q2: unit 4 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 -30 0 0 {name=l20 lab=C2}
-C {lab_pin.sym} 1980 0 0 1 {name=l21 lab=QB}
-C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=E2}
-C {lab_pin.sym} 2020 0 0 0 {name=l23 lab=VSS}
-T {Q2: unit 5 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 -30 0 0 {name=l24 lab=C2}
-C {lab_pin.sym} 2380 0 0 1 {name=l25 lab=QB}
-C {lab_pin.sym} 2420 30 0 0 {name=l26 lab=E2}
-C {lab_pin.sym} 2420 0 0 0 {name=l27 lab=VSS}
-T {Q2: unit 6 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 -30 0 0 {name=l28 lab=C2}
-C {lab_pin.sym} 2780 0 0 1 {name=l29 lab=QB}
-C {lab_pin.sym} 2820 30 0 0 {name=l30 lab=E2}
-C {lab_pin.sym} 2820 0 0 0 {name=l31 lab=VSS}
-T {Q2: unit 7 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 270 0 0 {name=l32 lab=C2}
-C {lab_pin.sym} -20 300 0 1 {name=l33 lab=QB}
-C {lab_pin.sym} 20 330 0 0 {name=l34 lab=E2}
-C {lab_pin.sym} 20 300 0 0 {name=l35 lab=VSS}
-T {Q2: unit 8 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 40 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q2_8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 270 0 0 {name=l36 lab=C2}
-C {lab_pin.sym} 380 300 0 1 {name=l37 lab=QB}
-C {lab_pin.sym} 420 330 0 0 {name=l38 lab=E2}
-C {lab_pin.sym} 420 300 0 0 {name=l39 lab=VSS}
-T {Q2: unit 9 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 800 300 0 0 {name=Q2_9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 270 0 0 {name=l40 lab=C2}
-C {lab_pin.sym} 780 300 0 1 {name=l41 lab=QB}
-C {lab_pin.sym} 820 330 0 0 {name=l42 lab=E2}
-C {lab_pin.sym} 820 300 0 0 {name=l43 lab=VSS}
-T {Q2: unit 10 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 840 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 300 0 0 {name=Q2_10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 270 0 0 {name=l44 lab=C2}
-C {lab_pin.sym} 1180 300 0 1 {name=l45 lab=QB}
-C {lab_pin.sym} 1220 330 0 0 {name=l46 lab=E2}
-C {lab_pin.sym} 1220 300 0 0 {name=l47 lab=VSS}
-T {Q2: unit 11 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 300 0 0 {name=Q2_11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 270 0 0 {name=l48 lab=C2}
-C {lab_pin.sym} 1580 300 0 1 {name=l49 lab=QB}
-C {lab_pin.sym} 1620 330 0 0 {name=l50 lab=E2}
-C {lab_pin.sym} 1620 300 0 0 {name=l51 lab=VSS}
-T {Q2: unit 12 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1640 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 300 0 0 {name=Q2_12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 270 0 0 {name=l52 lab=C2}
-C {lab_pin.sym} 1980 300 0 1 {name=l53 lab=QB}
-C {lab_pin.sym} 2020 330 0 0 {name=l54 lab=E2}
-C {lab_pin.sym} 2020 300 0 0 {name=l55 lab=VSS}
-T {Q2: unit 13 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2040 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=Q2_13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 270 0 0 {name=l56 lab=C2}
-C {lab_pin.sym} 2380 300 0 1 {name=l57 lab=QB}
-C {lab_pin.sym} 2420 330 0 0 {name=l58 lab=E2}
-C {lab_pin.sym} 2420 300 0 0 {name=l59 lab=VSS}
-T {Q2: unit 14 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=Q2_14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 270 0 0 {name=l60 lab=C2}
-C {lab_pin.sym} 2780 300 0 1 {name=l61 lab=QB}
-C {lab_pin.sym} 2820 330 0 0 {name=l62 lab=E2}
-C {lab_pin.sym} 2820 300 0 0 {name=l63 lab=VSS}
-T {Q2: unit 15 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2840 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q2_15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 570 0 0 {name=l64 lab=C2}
-C {lab_pin.sym} -20 600 0 1 {name=l65 lab=QB}
-C {lab_pin.sym} 20 630 0 0 {name=l66 lab=E2}
-C {lab_pin.sym} 20 600 0 0 {name=l67 lab=VSS}
-T {Q2: unit 16 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2_16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 570 0 0 {name=l68 lab=C2}
-C {lab_pin.sym} 380 600 0 1 {name=l69 lab=QB}
-C {lab_pin.sym} 420 630 0 0 {name=l70 lab=E2}
-C {lab_pin.sym} 420 600 0 0 {name=l71 lab=VSS}
-T {Q2: unit 17 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 440 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Q2_17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 570 0 0 {name=l72 lab=C2}
-C {lab_pin.sym} 780 600 0 1 {name=l73 lab=QB}
-C {lab_pin.sym} 820 630 0 0 {name=l74 lab=E2}
-C {lab_pin.sym} 820 600 0 0 {name=l75 lab=VSS}
-T {Q2: unit 18 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 840 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=Q2_18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 570 0 0 {name=l76 lab=C2}
-C {lab_pin.sym} 1180 600 0 1 {name=l77 lab=QB}
-C {lab_pin.sym} 1220 630 0 0 {name=l78 lab=E2}
-C {lab_pin.sym} 1220 600 0 0 {name=l79 lab=VSS}
-T {Q2: unit 19 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=Q2_19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 570 0 0 {name=l80 lab=C2}
-C {lab_pin.sym} 1580 600 0 1 {name=l81 lab=QB}
-C {lab_pin.sym} 1620 630 0 0 {name=l82 lab=E2}
-C {lab_pin.sym} 1620 600 0 0 {name=l83 lab=VSS}
-T {Q2: unit 20 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 1640 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=Q2_20 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 570 0 0 {name=l84 lab=C2}
-C {lab_pin.sym} 1980 600 0 1 {name=l85 lab=QB}
-C {lab_pin.sym} 2020 630 0 0 {name=l86 lab=E2}
-C {lab_pin.sym} 2020 600 0 0 {name=l87 lab=VSS}
-T {Q2: unit 21 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2040 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2400 600 0 0 {name=Q2_21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 570 0 0 {name=l88 lab=C2}
-C {lab_pin.sym} 2380 600 0 1 {name=l89 lab=QB}
-C {lab_pin.sym} 2420 630 0 0 {name=l90 lab=E2}
-C {lab_pin.sym} 2420 600 0 0 {name=l91 lab=VSS}
-T {Q2: unit 22 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2440 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2800 600 0 0 {name=Q2_22 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 570 0 0 {name=l92 lab=C2}
-C {lab_pin.sym} 2780 600 0 1 {name=l93 lab=QB}
-C {lab_pin.sym} 2820 630 0 0 {name=l94 lab=E2}
-C {lab_pin.sym} 2820 600 0 0 {name=l95 lab=VSS}
-T {Q2: unit 23 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 2840 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=Q2_23 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 870 0 0 {name=l96 lab=C2}
-C {lab_pin.sym} -20 900 0 1 {name=l97 lab=QB}
-C {lab_pin.sym} 20 930 0 0 {name=l98 lab=E2}
-C {lab_pin.sym} 20 900 0 0 {name=l99 lab=VSS}
-T {Q2: unit 24 of 24 repeated Nx=1 emitters (the model holds Nx 1-10); 1:24 gives dVBE = 82 mV, noise gain ~6.6} 40 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R1 w=1u l=318u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 870 0 0 {name=l100 lab=E2}
-C {lab_pin.sym} 400 930 0 0 {name=l101 lab=EC}
-T {R1 ~82 kOhm: I = VT*ln(24)/R1 = 1.1 uA per branch at 27 C} 440 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R2 w=1u l=715u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 870 0 0 {name=l102 lab=EC}
-C {lab_pin.sym} 800 930 0 0 {name=l103 lab=VSS}
-T {R2 ~184 kOhm: 2*R2/R1 sets the PTAT part for zero TC at V(BASE) ~1.04 V} 840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RA w=0.5u l=622u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 870 0 0 {name=l104 lab=VBG}
-C {lab_pin.sym} 1200 930 0 0 {name=l105 lab=BASE}
-T {RA ~0.32 MOhm: output divider, VBG = V(BASE)*(1+RA/RB) = 1.200 V; small RA keeps its thermal noise low} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=RB w=0.5u l=4040u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 870 0 0 {name=l106 lab=BASE}
-C {lab_pin.sym} 1600 930 0 0 {name=l107 lab=VSS}
-T {RB ~2.08 MOhm: ~0.5 uA divider current, >> base currents (~3 nA)} 1640 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RT w=0.5u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 870 0 0 {name=l108 lab=BASE}
-C {lab_pin.sym} 2000 930 0 0 {name=l109 lab=QB}
-T {~0.7 kOhm in the base feed: the loop-gain bench injects across it; the 3 nA base current drops 2 uV} 2040 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 0 {name=l110 lab=D1}
-C {lab_pin.sym} 2380 900 0 1 {name=l111 lab=VCG}
-C {lab_pin.sym} 2420 930 0 0 {name=l112 lab=C1}
-C {lab_pin.sym} 2420 900 0 0 {name=l113 lab=VSS}
-T {cascode of Q1: V(C1) ~ VBG, so VCE ~0.8 V at any VDD; weak inversion} 2440 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 0 {name=l114 lab=IBP}
-C {lab_pin.sym} 2780 900 0 1 {name=l115 lab=VCG}
-C {lab_pin.sym} 2820 930 0 0 {name=l116 lab=C2}
-C {lab_pin.sym} 2820 900 0 0 {name=l117 lab=VSS}
-T {cascode of Q2, same as MN1} 2840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l118 lab=VCG}
-C {lab_pin.sym} -20 1200 0 1 {name=l119 lab=VCG}
-C {lab_pin.sym} 20 1230 0 0 {name=l120 lab=VBG}
-C {lab_pin.sym} 20 1200 0 0 {name=l121 lab=VSS}
-T {cascode bias VCG = VBG + VGS at the cascodes current density (0.16 uA in 0.3u)} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MP2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l122 lab=VDD}
-C {lab_pin.sym} 380 1200 0 1 {name=l123 lab=IBP}
-C {lab_pin.sym} 420 1230 0 0 {name=l124 lab=IBP}
-C {lab_pin.sym} 420 1200 0 0 {name=l125 lab=VDD}
-T {mirror diode on Q2, 1.1 uA; long L for matching, ro and low flicker; its gate is IBP} 440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MP1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l126 lab=VDD}
-C {lab_pin.sym} 780 1200 0 1 {name=l127 lab=IBP}
-C {lab_pin.sym} 820 1230 0 0 {name=l128 lab=D1}
-C {lab_pin.sym} 820 1200 0 0 {name=l129 lab=VDD}
-T {mirror output into D1: D1 falls when V(BASE) is above balance} 840 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP4 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 1 {name=l131 lab=IBP}
-C {lab_pin.sym} 1220 1230 0 0 {name=l132 lab=VCG}
-C {lab_pin.sym} 1220 1200 0 0 {name=l133 lab=VDD}
-T {0.15 of MP2: 0.16 uA for the cascode bias} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CD model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l134 lab=D1}
-C {lab_pin.sym} 1600 1230 0 0 {name=l135 lab=VSS}
-T {1.0 pF: dominant pole at D1; the bandwidth trades noise against wake-up: 0.6 pF gave 409 uV at the output at fast_hot (row 400); 1.0 pF gives 389 uV and wakes in 4-8 us (row 20 us); 0.8 and 1.2 pF woke in up to 9 and 21 us: see the note on the start-up} 1640 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MNF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l136 lab=VDD}
-C {lab_pin.sym} 1980 1200 0 1 {name=l137 lab=D1}
-C {lab_pin.sym} 2020 1230 0 0 {name=l138 lab=VBG}
-C {lab_pin.sym} 2020 1200 0 0 {name=l139 lab=VSS}
-T {output follower: drives the divider (0.5 uA less MN3 0.16 uA); output pole >5 MHz} 2040 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=MPR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 2380 1200 0 1 {name=l141 lab=EN}
-C {lab_pin.sym} 2420 1230 0 0 {name=l142 lab=SU}
-C {lab_pin.sym} 2420 1200 0 0 {name=l143 lab=VDD}
-T {start-up set while off} 2440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 0 {name=l144 lab=IBP}
-C {lab_pin.sym} 2780 1200 0 1 {name=l145 lab=SU}
-C {lab_pin.sym} 2820 1230 0 0 {name=l146 lab=SX}
-C {lab_pin.sym} 2820 1200 0 0 {name=l147 lab=VSS}
-T {start-up device: long L limits its pull on IBP to a few uA} 2840 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l148 lab=SX}
-C {lab_pin.sym} -20 1500 0 1 {name=l149 lab=EN}
-C {lab_pin.sym} 20 1530 0 0 {name=l150 lab=VSS}
-C {lab_pin.sym} 20 1500 0 0 {name=l151 lab=VSS}
-T {start-up path open while off} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l152 lab=SU}
-C {lab_pin.sym} 380 1500 0 1 {name=l153 lab=VBG}
-C {lab_pin.sym} 420 1530 0 0 {name=l154 lab=VSS}
-C {lab_pin.sym} 420 1500 0 0 {name=l155 lab=VSS}
-T {start-up release: on once VBG passes ~0.7 V, then holds SU at 0} 440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MP5 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 780 1500 0 1 {name=l157 lab=IBP}
-C {lab_pin.sym} 820 1530 0 0 {name=l158 lab=SU}
-C {lab_pin.sym} 820 1500 0 0 {name=l159 lab=VDD}
-T {keeps SU up while the core starts; ~0.08 uA into MSN afterwards} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l160 lab=VDD}
-C {lab_pin.sym} 1180 1500 0 1 {name=l161 lab=EN}
-C {lab_pin.sym} 1220 1530 0 0 {name=l162 lab=IBP}
-C {lab_pin.sym} 1220 1500 0 0 {name=l163 lab=VDD}
-T {off: mirror gate to VDD, all PMOS currents (and the buffer tail) stop} 1240 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MND3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l164 lab=D1}
-C {lab_pin.sym} 1580 1500 0 1 {name=l165 lab=ENB}
-C {lab_pin.sym} 1620 1530 0 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 1620 1500 0 0 {name=l167 lab=VSS}
-T {off: follower gate to 0} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MND1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 0 {name=l168 lab=VBG}
-C {lab_pin.sym} 1980 1500 0 1 {name=l169 lab=ENB}
-C {lab_pin.sym} 2020 1530 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 2020 1500 0 0 {name=l171 lab=VSS}
-T {off: VBG (and BASE through RA, RB) to 0} 2040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1500 0 0 {name=MND2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l172 lab=VCG}
-C {lab_pin.sym} 2380 1500 0 1 {name=l173 lab=ENB}
-C {lab_pin.sym} 2420 1530 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 2420 1500 0 0 {name=l175 lab=VSS}
-T {off: cascode gate to 0} 2440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW_VBG model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2800 1470 0 0 {name=l176 lab=VBG}
-C {lab_pin.sym} 2800 1530 0 0 {name=l177 lab=VSS}
-T {estimated wire load on VBG} 2840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW_BASE model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l178 lab=BASE}
-C {lab_pin.sym} 0 1830 0 0 {name=l179 lab=VSS}
-T {estimated wire load on BASE} 40 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=CW_D1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1770 0 0 {name=l180 lab=D1}
-C {lab_pin.sym} 400 1830 0 0 {name=l181 lab=VSS}
-T {estimated wire load on D1} 440 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1800 0 0 {name=CW_IBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 0 {name=l182 lab=IBP}
-C {lab_pin.sym} 800 1830 0 0 {name=l183 lab=VSS}
-T {estimated wire load on IBP} 840 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=CW_EC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 0 {name=l184 lab=EC}
-C {lab_pin.sym} 1200 1830 0 0 {name=l185 lab=VSS}
-T {estimated wire load on EC} 1240 1840 0 0 0.15 0.15 {}
+T {pavsc_bandgap: Brokaw bandgap, npn13G2 1:24, hv cascodes, follower output, output divider, start-up inside} -2700 -1120 0 0 0.4 0.4 {}
+T {The bias lines IBP and VCG, the base feed QB, the enables and the supplies join by name; every other net is drawn.} -2700 -1060 0 0 0.25 0.25 {}
+C {iopin.sym} -2700 -900 0 1 {name=p0 lab=VDD}
+C {iopin.sym} -2700 0 0 1 {name=p1 lab=VSS}
+C {ipin.sym} -2700 -820 0 0 {name=p2 lab=EN}
+C {ipin.sym} -2700 -780 0 0 {name=p3 lab=ENB}
+C {opin.sym} 2160 -500 0 0 {name=p4 lab=VBG}
+C {opin.sym} 2160 -820 0 0 {name=p5 lab=IBP}
+T {IBP: the mirror gate line, to the buffer tail} 2120 -860 0 1 0.2 0.2 {}
+N -2700 -900 1240 -900 {}
+N -2700 0 1700 0 {}
+C {sg13g2_pr/npn13G2.sym} 380 -360 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 400 -360 0 1 {name=l1 lab=VSS}
+T {Q1: one unit emitter (Nx=1)
+against Q2 1:24; I_C = dVBE/R1
+= 1.1 uA} 470 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 20 -360 0 1 {name=Q2_0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 0 -360 0 0 {name=l2 lab=VSS}
+T {Q2: unit 1 of 24 repeated Nx=1
+emitters (the model holds Nx 1-10);
+1:24 gives dVBE = 82 mV,
+noise gain ~6.6} -90 -430 0 1 0.2 0.2 {}
+N 40 -360 360 -360 {}
+C {lab_wire.sym} 200 -360 0 0 {name=l3 lab=QB}
+C {sg13g2_pr/npn13G2.sym} -420 -360 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -400 -360 0 1 {name=l4 lab=VSS}
+N -400 -390 -400 -440 {}
+N -400 -330 -400 -270 {}
+N -440 -360 -440 -300 {}
+C {sg13g2_pr/npn13G2.sym} -520 -360 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -500 -360 0 1 {name=l5 lab=VSS}
+N -500 -390 -500 -440 {}
+N -500 -330 -500 -270 {}
+N -540 -360 -540 -300 {}
+C {sg13g2_pr/npn13G2.sym} -620 -360 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -600 -360 0 1 {name=l6 lab=VSS}
+N -600 -390 -600 -440 {}
+N -600 -330 -600 -270 {}
+N -640 -360 -640 -300 {}
+C {sg13g2_pr/npn13G2.sym} -720 -360 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -700 -360 0 1 {name=l7 lab=VSS}
+N -700 -390 -700 -440 {}
+N -700 -330 -700 -270 {}
+N -740 -360 -740 -300 {}
+C {sg13g2_pr/npn13G2.sym} -820 -360 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -800 -360 0 1 {name=l8 lab=VSS}
+N -800 -390 -800 -440 {}
+N -800 -330 -800 -270 {}
+N -840 -360 -840 -300 {}
+C {sg13g2_pr/npn13G2.sym} -920 -360 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -900 -360 0 1 {name=l9 lab=VSS}
+N -900 -390 -900 -440 {}
+N -900 -330 -900 -270 {}
+N -940 -360 -940 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1020 -360 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1000 -360 0 1 {name=l10 lab=VSS}
+N -1000 -390 -1000 -440 {}
+N -1000 -330 -1000 -270 {}
+N -1040 -360 -1040 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1120 -360 0 0 {name=Q2_8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1100 -360 0 1 {name=l11 lab=VSS}
+N -1100 -390 -1100 -440 {}
+N -1100 -330 -1100 -270 {}
+N -1140 -360 -1140 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1220 -360 0 0 {name=Q2_9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1200 -360 0 1 {name=l12 lab=VSS}
+N -1200 -390 -1200 -440 {}
+N -1200 -330 -1200 -270 {}
+N -1240 -360 -1240 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1320 -360 0 0 {name=Q2_10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1300 -360 0 1 {name=l13 lab=VSS}
+N -1300 -390 -1300 -440 {}
+N -1300 -330 -1300 -270 {}
+N -1340 -360 -1340 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1420 -360 0 0 {name=Q2_11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1400 -360 0 1 {name=l14 lab=VSS}
+N -1400 -390 -1400 -440 {}
+N -1400 -330 -1400 -270 {}
+N -1440 -360 -1440 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1520 -360 0 0 {name=Q2_12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1500 -360 0 1 {name=l15 lab=VSS}
+N -1500 -390 -1500 -440 {}
+N -1500 -330 -1500 -270 {}
+N -1540 -360 -1540 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1620 -360 0 0 {name=Q2_13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1600 -360 0 1 {name=l16 lab=VSS}
+N -1600 -390 -1600 -440 {}
+N -1600 -330 -1600 -270 {}
+N -1640 -360 -1640 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1720 -360 0 0 {name=Q2_14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1700 -360 0 1 {name=l17 lab=VSS}
+N -1700 -390 -1700 -440 {}
+N -1700 -330 -1700 -270 {}
+N -1740 -360 -1740 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1820 -360 0 0 {name=Q2_15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1800 -360 0 1 {name=l18 lab=VSS}
+N -1800 -390 -1800 -440 {}
+N -1800 -330 -1800 -270 {}
+N -1840 -360 -1840 -300 {}
+C {sg13g2_pr/npn13G2.sym} -1920 -360 0 0 {name=Q2_16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1900 -360 0 1 {name=l19 lab=VSS}
+N -1900 -390 -1900 -440 {}
+N -1900 -330 -1900 -270 {}
+N -1940 -360 -1940 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2020 -360 0 0 {name=Q2_17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2000 -360 0 1 {name=l20 lab=VSS}
+N -2000 -390 -2000 -440 {}
+N -2000 -330 -2000 -270 {}
+N -2040 -360 -2040 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2120 -360 0 0 {name=Q2_18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2100 -360 0 1 {name=l21 lab=VSS}
+N -2100 -390 -2100 -440 {}
+N -2100 -330 -2100 -270 {}
+N -2140 -360 -2140 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2220 -360 0 0 {name=Q2_19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2200 -360 0 1 {name=l22 lab=VSS}
+N -2200 -390 -2200 -440 {}
+N -2200 -330 -2200 -270 {}
+N -2240 -360 -2240 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2320 -360 0 0 {name=Q2_20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2300 -360 0 1 {name=l23 lab=VSS}
+N -2300 -390 -2300 -440 {}
+N -2300 -330 -2300 -270 {}
+N -2340 -360 -2340 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2420 -360 0 0 {name=Q2_21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2400 -360 0 1 {name=l24 lab=VSS}
+N -2400 -390 -2400 -440 {}
+N -2400 -330 -2400 -270 {}
+N -2440 -360 -2440 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2520 -360 0 0 {name=Q2_22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2500 -360 0 1 {name=l25 lab=VSS}
+N -2500 -390 -2500 -440 {}
+N -2500 -330 -2500 -270 {}
+N -2540 -360 -2540 -300 {}
+C {sg13g2_pr/npn13G2.sym} -2620 -360 0 0 {name=Q2_23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -2600 -360 0 1 {name=l26 lab=VSS}
+N -2600 -390 -2600 -440 {}
+N -2600 -330 -2600 -270 {}
+N -2640 -360 -2640 -300 {}
+N 0 -440 -2600 -440 {}
+N 0 -270 -2600 -270 {}
+N -440 -300 -2680 -300 {}
+C {lab_pin.sym} -2680 -300 0 0 {name=l27 lab=QB}
+T {Q2_1 to Q2_23: units 2 to 24 of Q2, each as Q2_0: collector on C2, base on QB, emitter on E2} -2640 -500 0 0 0.2 0.2 {}
+C {lab_wire.sym} -200 -440 0 0 {name=l28 lab=C2}
+C {lab_wire.sym} -200 -270 0 0 {name=l29 lab=E2}
+C {sg13g2_pr/rppd.sym} 0 -210 0 0 {name=R1 w=1u l=318u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 0 -330 0 -270 {}
+N 0 -270 0 -240 {}
+N 0 -180 0 -150 {}
+N 0 -150 250 -150 {}
+N 250 -150 400 -150 {}
+N 400 -330 400 -150 {}
+C {lab_wire.sym} 330 -150 0 0 {name=l30 lab=EC}
+T {R1 ~82 kOhm: I = VT*ln(24)/R1
+= 1.1 uA per branch at 27 C} -30 -235 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -90 0 0 {name=R2 w=1u l=715u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 400 -150 400 -120 {}
+N 400 -60 400 0 {}
+T {R2 ~184 kOhm: 2*R2/R1 sets the
+PTAT part for zero TC at
+V(BASE) ~1.04 V} 480 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RA w=0.5u l=622u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -250 0 0 {name=RB w=0.5u l=4040u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1700 -500 1700 -470 {}
+N 1700 -410 1700 -340 {}
+N 1700 -340 1700 -280 {}
+N 1700 -220 1700 0 {}
+C {lab_wire.sym} 1700 -375 0 1 {name=l31 lab=BASE}
+T {RA ~0.32 MOhm: output divider,
+VBG = V(BASE)*(1+RA/RB) = 1.200 V;
+small RA keeps its thermal noise low} 1780 -480 0 0 0.2 0.2 {}
+T {RB ~2.08 MOhm: ~0.5 uA divider
+current, >> base currents (~3 nA)} 1680 -260 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2060 -300 0 0 {name=RT w=0.5u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1700 -340 1860 -340 {}
+N 1860 -340 2060 -340 {}
+N 2060 -340 2060 -330 {}
+C {lab_pin.sym} 2060 -270 0 1 {name=l32 lab=QB}
+T {~0.7 kOhm in the base feed:
+the loop-gain bench injects
+across it; the 3 nA base
+current drops 2 uV} 2160 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -560 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -560 0 1 {name=l33 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -560 0 1 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -560 0 0 {name=l34 lab=VSS}
+N 40 -560 360 -560 {}
+C {lab_wire.sym} 200 -560 0 0 {name=l35 lab=VCG}
+N 400 -530 400 -390 {}
+C {lab_wire.sym} 400 -460 0 1 {name=l36 lab=C1}
+N 0 -530 0 -440 {}
+N 0 -440 0 -390 {}
+T {MN1, cascode of Q1: V(C1) ~ VBG,
+so VCE ~0.8 V at any VDD;
+weak inversion} 60 -665 0 0 0.2 0.2 {}
+T {cascode of Q2,
+same as MN1} -100 -575 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -620 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -620 0 1 {name=l37 lab=VSS}
+T {cascode bias VCG = VBG + VGS
+at the cascodes current density
+(0.16 uA in 0.3u)} 1255 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -800 0 1 {name=MP2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -800 0 0 {name=MP1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 40 -800 100 -800 {}
+N 100 -800 360 -800 {}
+N 100 -800 100 -740 {}
+N 100 -740 0 -740 {}
+N 0 -900 0 -830 {}
+N 0 -830 0 -800 {}
+N 400 -900 400 -830 {}
+N 400 -830 400 -800 {}
+N 0 -770 0 -740 {}
+N 0 -740 0 -590 {}
+T {mirror diode on Q2, 1.1 uA;
+long L for matching, ro and
+low flicker; its gate is IBP} 40 -885 0 0 0.2 0.2 {}
+T {mirror output into D1: D1 falls
+when V(BASE) is above balance} 470 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -800 0 0 {name=MP4 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 -800 0 0 {name=l38 lab=IBP}
+N 1240 -900 1240 -830 {}
+N 1240 -830 1240 -800 {}
+N 1240 -770 1240 -720 {}
+N 1240 -720 1240 -650 {}
+N 1200 -620 1180 -620 {}
+N 1180 -620 1180 -720 {}
+N 1180 -720 1240 -720 {}
+C {lab_wire.sym} 1210 -720 0 0 {name=l39 lab=VCG}
+T {0.15 of MP2: 0.16 uA
+for the cascode bias} 1300 -870 0 0 0.2 0.2 {}
+N 400 -770 400 -680 {}
+N 400 -680 400 -590 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CD model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+N 400 -680 480 -680 {}
+N 480 -680 600 -680 {}
+N 600 -680 720 -680 {}
+N 720 -680 880 -680 {}
+C {lab_wire.sym} 660 -680 0 0 {name=l40 lab=D1}
+N 600 -680 600 -330 {}
+N 600 -270 600 0 {}
+T {1.0 pF: dominant pole at D1; the bandwidth
+trades noise against wake-up: 0.6 pF gave
+409 uV at the output at fast_hot (row 400);
+1.0 pF gives 389 uV and wakes in 4-8 us
+(row 20 us); 0.8 and 1.2 pF woke in up to
+9 and 21 us: see the note "Output noise at
+fast_hot, and a bandgap start-up that
+depends on its compensation"} 640 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -680 0 0 {name=MNF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -680 0 1 {name=l41 lab=VSS}
+N 920 -710 920 -900 {}
+N 920 -650 920 -500 {}
+N 920 -500 1100 -500 {}
+N 1100 -500 1240 -500 {}
+N 1240 -590 1240 -500 {}
+N 1240 -500 1400 -500 {}
+N 1400 -500 1700 -500 {}
+N 1700 -500 2160 -500 {}
+C {lab_wire.sym} 1550 -500 0 0 {name=l42 lab=VBG}
+T {output follower: drives
+the divider (0.5 uA less
+MN3 0.16 uA); output
+pole >5 MHz} 935 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 -800 0 0 {name=MPR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -840 -800 0 0 {name=l43 lab=EN}
+N -800 -900 -800 -830 {}
+N -800 -830 -800 -800 {}
+T {start-up set
+while off} -760 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 -640 0 0 {name=MS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -640 0 1 {name=l44 lab=VSS}
+T {start-up device: long L
+limits its pull on IBP
+to a few uA} -500 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 -540 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 -540 0 0 {name=l45 lab=EN}
+N -600 -540 -600 -510 {}
+N -600 -510 -600 -480 {}
+C {lab_pin.sym} -600 -480 0 1 {name=l46 lab=VSS}
+N -600 -610 -600 -570 {}
+C {lab_wire.sym} -600 -590 0 1 {name=l47 lab=SX}
+T {start-up path
+open while off} -500 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 -600 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -840 -600 0 0 {name=l48 lab=VBG}
+N -800 -600 -800 -570 {}
+N -800 -570 -800 -520 {}
+C {lab_pin.sym} -800 -520 0 1 {name=l49 lab=VSS}
+T {start-up release: on once VBG
+passes ~0.7 V, then holds SU at 0} -860 -490 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -800 0 0 {name=MP5 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1040 -800 0 0 {name=l50 lab=IBP}
+N -1000 -900 -1000 -830 {}
+N -1000 -830 -1000 -800 {}
+T {keeps SU up while the core
+starts; ~0.08 uA into
+MSN afterwards} -1090 -870 0 1 0.2 0.2 {}
+N -1000 -770 -1000 -700 {}
+N -1000 -700 -900 -700 {}
+N -900 -700 -800 -700 {}
+N -800 -700 -660 -700 {}
+N -660 -700 -660 -640 {}
+N -660 -640 -640 -640 {}
+N -800 -770 -800 -700 {}
+N -800 -630 -800 -700 {}
+C {lab_wire.sym} -900 -700 0 0 {name=l51 lab=SU}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -800 0 0 {name=MPD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 -800 0 0 {name=l52 lab=EN}
+N -400 -900 -400 -830 {}
+N -400 -830 -400 -800 {}
+T {off: mirror gate to VDD, all PMOS
+currents (and the buffer tail) stop} -300 -800 0 0 0.2 0.2 {}
+N 0 -740 -200 -740 {}
+N -200 -740 -400 -740 {}
+N -400 -740 -600 -740 {}
+N -400 -770 -400 -740 {}
+N -600 -670 -600 -740 {}
+C {lab_wire.sym} -500 -740 0 0 {name=l53 lab=IBP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -560 0 0 {name=MND3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -560 0 0 {name=l54 lab=ENB}
+N 720 -680 720 -590 {}
+N 720 -560 720 -530 {}
+C {lab_pin.sym} 720 -530 0 1 {name=l55 lab=VSS}
+T {off: follower
+gate to 0} 745 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -400 0 0 {name=MND1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -400 0 0 {name=l56 lab=ENB}
+N 1400 -500 1400 -430 {}
+N 1400 -400 1400 -370 {}
+N 1400 -370 1400 0 {}
+T {off: VBG (and BASE
+through RA, RB) to 0} 1420 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -620 0 0 {name=MND2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -620 0 0 {name=l57 lab=ENB}
+N 1240 -720 1440 -720 {}
+N 1440 -720 1440 -650 {}
+N 1440 -620 1440 -590 {}
+C {lab_pin.sym} 1440 -590 0 1 {name=l58 lab=VSS}
+T {off: cascode
+gate to 0} 1470 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=CW_VBG model=cparasitic C=20f spiceprefix=X}
+N 1100 -500 1100 -430 {}
+N 1100 -370 1100 0 {}
+T {estimated wire
+load on VBG} 1120 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1860 -280 0 0 {name=CW_BASE model=cparasitic C=10f spiceprefix=X}
+N 1860 -340 1860 -310 {}
+C {lab_pin.sym} 1860 -250 0 1 {name=l59 lab=VSS}
+T {estimated wire
+load on BASE} 1930 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 -620 0 0 {name=CW_D1 model=cparasitic C=5f spiceprefix=X}
+N 480 -680 480 -650 {}
+C {lab_pin.sym} 480 -590 0 1 {name=l60 lab=VSS}
+T {estimated wire
+load on D1} 500 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 -680 0 0 {name=CW_IBP model=cparasitic C=10f spiceprefix=X}
+N -200 -740 -200 -710 {}
+C {lab_pin.sym} -200 -650 0 1 {name=l61 lab=VSS}
+T {estimated wire
+load on IBP} -185 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 250 -90 0 0 {name=CW_EC model=cparasitic C=5f spiceprefix=X}
+N 250 -150 250 -120 {}
+N 250 -60 250 0 {}
+T {estimated wire
+load on EC} 230 -80 0 1 0.2 0.2 {}
