@@ -4,6 +4,8 @@
 #   make test       the measurement tests and the whole sign-off run (what CI runs)
 #   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
 #   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
+#   make crossings  each block's shortest bench at the crossed corners, once, outside CI
+#                   (crossings/pavsc_crossings.toml; log in build/crossings.log)
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +17,7 @@ LAYOUT_CELLS := pavsc_switches pavsc_caparray
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics layout layout-png pytest signoff test vref clean
+.PHONY: all netlists schematics layout layout-png pytest signoff test vref crossings clean
 all: netlists layout rtl
 
 netlists: $(NETLISTS)
@@ -56,6 +58,14 @@ signoff: all
 	  || { echo "signoff: the last line is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }
 
 test: pytest signoff
+
+# The crossings (specification, "The check"): slow and cold at 3.6 V, fast and hot at 3.0 V, and
+# passives against transistors. Not part of `make test`; its results are kept in
+# doc/notes/crossings.md. Two cores at most; the exit status is signoff's.
+CROSSINGS := crossings/pavsc_crossings.toml
+crossings: all
+	@mkdir -p build
+	set -o pipefail; signoff run -j 2 $(CROSSINGS) 2>&1 | tee build/crossings.log
 
 vref: all
 	signoff sim $(CONFIG) top15 --corner typical --samples 0
