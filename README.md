@@ -71,12 +71,19 @@ Run the tests (the measurement tests, then the whole sign-off; this is what CI r
 
     make test
 
+Run each block's shortest bench at the crossed corners (slow and cold at 3.6 V, fast and hot at
+3.0 V, passives against MOS; outside CI, under two minutes on two cores; results in
+doc/notes/crossings.md):
+
+    make crossings
+
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | xschem/ | leaf cells: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, switches, level shifters |
 | spice/ | levels above: pavsc_pga (core), pavsc_top (macro), the controller's ngspice bridge |
+| crossings/ | pavsc_crossings.toml: the crossed corners, run by `make crossings`, never by CI |
 | layout/ | pavsc_core.tcl, the drawn leaf cells (capacitor array, switches) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
 | bench/ | ngspice benches, one a figure group of the specification |
