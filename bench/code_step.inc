@@ -1,10 +1,10 @@
-* The code-step benches' run: the code pins step at tstep (163 us, in the first steady sleep after
-* the enable's start-up period, which ends near 160 us); the controller samples with the new code
-* and runs the start-up period again (about 109 clocks), then two steady refreshes follow (near
-* 322 and 372 us). The nodes that pavsc.codestep reads are written to step.txt.
+* The code-step benches' run: the code pins step at tstep (165 us, in the first steady sleep after
+* the enable's start-up period, which ends near 163 us); the controller samples with the new code
+* and runs the start-up period again (about 111 clocks), then two steady refreshes follow (near
+* 326 and 376 us). The nodes that pavsc.codestep reads are written to step.txt.
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
-tran 10n 376u
+tran 10n 380u
 let vref = v(vref)
 let vbg = v(xdut.vbg)
 let en = v(en)

@@ -1,7 +1,9 @@
 * pavsc droop: V_REF held at 2.4 V (code 15) on C_L through one 50 us sleep, the macro in its sleep
 * state: s3 open, s5, s2, s6 and every s4 closed, bandgap, buffer and OTA off. The controls come
 * from the controller's VDDL levels through the macro's own shifters, held by sources here.
-* Figure: droop_uv = |V(VREF) at 1 us - V(VREF) at 51 us|, in uV.
+* Figures: droop_uv = |V(VREF) at 1 us - V(VREF) at 51 us|, in uV; vref_start_v = V(VREF) at 1 us,
+* which must be the 2.4 V held: an operating point that fails falls back to a transient one that
+* drops the .ic, and the droop of an empty C_L would read as a pass (project row droop_start).
 .include $ROOT/spice/pavsc_pga.spice
 .include $ROOT/spice/pavsc_top.spice
 
@@ -23,5 +25,6 @@ meas tran v_start find v(vref) at=1u
 meas tran v_end find v(vref) at=51u
 let droop_uv = abs(v_start - v_end)*1e6
 echo "droop_uv = $&droop_uv"
+echo "vref_start_v = $&v_start"
 .endc
 .end

@@ -3,7 +3,9 @@ Design review of the pavsc plan
 
 The plan was reviewed before any design work, by reading the specification, the locked rows and the
 architecture and working concrete cases by hand; nothing was simulated in the review itself. A
-second reading of the plan added the cases R1-R4. Each row gives the failing case, its severity,
+second reading of the plan added the cases R1-R4. The first design, run at every corner, was then
+read in the same way, with two 400 us whole-circuit runs that saved the OTA's inner nodes (G1-G12),
+and the repaired plan once more (H1-H5). Each row gives the failing case, its severity,
 the fix taken into the design, and the test or run that covers it now. "Covered by" names a bench
 of ``signoff/pavsc.toml`` or a test; where that coverage does not exist yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -99,3 +101,119 @@ item stands in ``signoff/pending``.
      - misses the settling rows
      - pavsc_ibias has no BOOST; only the OTA's own mirrors multiply by 4.
      - settle_code15, x_min_v of top15
+   * - G1
+     - slow_cold start-up period: the OTA at BOOST slews behind the SLOW ramp (X at -58 mV for 45 us),
+       and BOOST and s3 ended on the same clock with X still at -16 mV; V_REF left the start-up 61 mV
+       low and each 6-clock refresh closed about half of it.
+     - misses prog_err_code15, settle_code15 and tc
+     - The start-up ramp runs 62 clocks; s4 closes once the plates are at VSS; BOOST stays on 12 more
+       clocks while OUT catches up with C_L (about 4 us a time constant), then s3 stays closed 16
+       clocks at normal bias before it opens.
+     - top15 and top0 print startup_err_mv (project rows startup_err_code15/code0, at most 2 mV);
+       settle_code15
+   * - G2
+     - The ramp sink is PTAT (0.7x at -40 C): at the end of the start-up ramp BP4 was still at 0.156 V
+       and s4 kicked X to -109 mV.
+     - threatens prog_err at slow_cold
+     - Both ramp windows are long enough for the cold sink: 62 clocks at start-up, 20 in each steady
+       period, which starts a clock after s6 closes so that the OTA has left its low rail.
+     - top15 and top0 print bp_at_s4_mv and x_min_v (project rows bp_at_s4_code15/code0, at most 10
+       mV; x_min_code15/code0, at least -0.1 V)
+   * - G3
+     - V_REF settled 5.5 mV above G*V_BG at typical at both codes; about 3 mV of it was a code-
+       independent fixed error.
+     - eats half the programming-error row
+     - Cause found by saving the OTA's nodes at the freeze: with the OTA on while C_A was reset, its
+       output current through s5 held OUT, and C_A's bottom plate, about 3.8 mV above VSS, which went
+       1:1 onto V_REF. C_A is now reset while the OTA is still off (s6 opens at clock 12, the OTA
+       starts at 13), and OUT is released two clocks before X freezes so that the OTA leaves its low
+       rail first. The transfer law is unchanged.
+     - top15 and top0 err_mv at every corner and sample
+   * - G4
+     - Calibration read OUT against the shifter's trip point after a reset to 0 V; OUT's low rail is
+       0.28 V, so a small positive offset read as negative and the search landed one step low (X at
+       +0.8 mV in amplify).
+     - misses the residual budget
+     - pavsc_lvldn has an auto-zero switch (az): OUT starts each decision at the comparator's own trip
+       point and leaves it by the offset's sign. A calibration cell lifts OUT about a third of a step
+       while s6 is open, so the search rounds (H2).
+     - cal_decision (project rows: +-0.25 mV about the null read high and low at every corner);
+       residual_mv rows at every corner and in the mismatch samples
+   * - G5
+     - ota_loop checked only normal bias; the start-up period runs the OTA at BOOST onto C_L.
+     - unshown stability
+     - ota_loop adds the start-up loop (BOOST, s3 and C_L) at codes 0 and 15 and prints a0 at BOOST
+       with OUT at 2.4 V.
+     - ota_stability is the worst of the six loops
+   * - G6
+     - settle_us and err_mv took V_REF at 250 us, and tc at 200 us, while it was still moving at
+       slow_cold.
+     - rows judged an unsettled figure
+     - The top benches run two steady refreshes past the start-up period and print vref_step_mv, the
+       difference of the last two refresh reads; tc reads V_REF the same way and prints tc_step_mv.
+     - project rows vref_step_code15/code0 (at most 1 mV)
+   * - G7
+     - The offset before calibration was estimated from the trim code.
+     - the specification asks for it reported
+     - A short OTA bench measures it at mid-code in closed loop, with the trim step.
+     - ota_offset at every corner and over 8 samples (project rows: inside the trim's range)
+   * - G8
+     - The requirement V_CE <= 1.5 V at 3.6 V had no figure.
+     - unshown requirement
+     - bg_start prints the largest V_CE of each HBT.
+     - project row vce_max at every corner
+   * - G9
+     - The bandgap's wake-up is not monotonic in its compensation (1.2 pF gave 20.6 us at typical) and
+       no sample checked it.
+     - threatens bandgap_startup
+     - Not changed: with the 1.0 pF in use, the wake is at most 8.8 us over 8 samples at each of the
+       three corners; a start-up held until the core current is near final was not built.
+     - project row bandgap_startup_mismatch (8 samples, 20 us)
+   * - G10
+     - cmp reached the search's flop unsynchronised.
+     - metastable decision in silicon
+     - Two-flop synchroniser; the decision is taken on its output, 6 us after the auto-zero's release.
+     - ctrl_reset (no unknown output); cal_decision reads at the synchroniser's sampling time
+   * - G11
+     - pavsc/worst.py was used only by its test; the benches picked their worst in ngspice control
+       code.
+     - untested measurement
+     - The picks of ota_loop, buf_loop, bg_start and tc go through pavsc.worst (post script
+       pavsc.pick, and pavsc.tcrun).
+     - tests of pavsc.worst and pavsc.pick
+   * - G12
+     - The leaf schematics were grids of devices with a label on every pin; four were written by a
+       generator.
+     - fails the field's review
+     - Every leaf cell is drawn by hand as a circuit, with wires and a reason beside each device; the
+       generator is gone. The netlists were compared device by device with the ones before (note "Leaf
+       schematics redrawn as circuits").
+     - the netlist comparison, recorded in that note
+   * - H1
+     - The start-up ended at BOOST while the trim was found at normal bias.
+     - startup and settled-figure rows fail
+     - BOOST is released 16 clocks before s3 opens.
+     - startup_err rows; ota_loop a0_boost_db
+   * - H2
+     - A sign-based search truncates: a residual anywhere in one step, plus G4's dead zone.
+     - residual row and error margin
+     - The calibration cell makes the search round; the drawn array is held to 0.05% (array_ratio in
+       the drawn core's configuration).
+     - residual rows; array_ratio
+   * - H3
+     - The model counting capacitor units misses what the extracted array's ratio does.
+     - locked model row
+     - For the model (not built yet): C_S and C_A as capacitances measured on the simulated array.
+     - model_agreement (pending)
+   * - H4
+     - A C_S fault in the schematic alone changes nothing simulated once the array is drawn.
+     - uncaught planted fault
+     - For the fault (not built yet): the patch changes the schematic and the layout script alike and
+       aims at array_ratio.
+     - fault_cs_unit (pending)
+   * - H5
+     - code_step 0 to 15 to 0 in one run would be the longest job of CI.
+     - CI past 30 minutes
+     - code_step_up and code_step_down are two benches run side by side; an extracted whole-circuit
+       run was timed before the layout landed (about 200 s at typical, as the schematic).
+     - CI time, in the results of the datasheet

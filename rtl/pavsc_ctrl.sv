@@ -24,18 +24,19 @@
 //            and C_A's plate, a few mV high, which went 1:1 onto V_REF (design review G3). OUT
 //            is then released two clocks before X freezes (s2 opens), so the OTA leaves its
 //            low rail first; s6 closes on the clock after the freeze, with the ramp.
-//   STARTUP  91 clocks: 0 s2 = 0; 1 s1 = 0, en_bg = 0, s6 = 1, boost = 1, s3 = 1; 2-61 ramp, slow
-//            (60 clocks: the slow ramp takes up to ~58 us at slow_cold, whose sink is PTAT);
-//            62 s4 = all 1 (plates already at VSS); boost stays on to 73 while OUT catches up
-//            with C_L (about 4 us a time constant at BOOST, 12 at normal bias); 74 boost = 0,
+//   STARTUP  93 clocks: 0 s2 = 0; 1 s1 = 0, en_bg = 0, s6 = 1, boost = 1, s3 = 1; 2-63 ramp, slow
+//            (62 clocks: the slow ramp takes up to ~60 us at slow_cold, whose sink is PTAT);
+//            64 s4 = all 1 (plates already at VSS); boost stays on to 75 while OUT catches up
+//            with C_L (about 4 us a time constant at BOOST, 12 at normal bias); 76 boost = 0,
 //            then s3 stays closed at normal bias for 16 clocks (the trim was found at normal
-//            bias); 90 s3 = 0; then clock 42 (the first sleep clock) of STEADY, where s5 and s2
+//            bias); 92 s3 = 0; then clock 42 (the first sleep clock) of STEADY, where s5 and s2
 //            close.
 //   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 42-49.
-//            0 wake (en_bg), 1 s1, 12 s6 = 0, 13 en_ota, 14 s5 = 0, 16 s2 = 0 (freeze),
-//            17 s6 = 1, s1 = 0 and ramp (19 clocks:
-//            the plates reach VSS in ~16 us at slow_cold, then X settles), 36 s4, 37-40 s3
-//            (refresh), 41 s3 open, 42 s5 = s2 = 1 and the OTA off (sleep).
+//            0 wake (en_bg), 1 s1, 12 s6 = 0, 13 en_ota, 14 s5 = 0, 15 s2 = 0 (freeze),
+//            16 s6 = 1, s1 = 0 and the bandgap and buffer off, 17 ramp (20 clocks, a clock
+//            after s6 closes so that the OTA has left its low rail: the plates reach VSS in
+//            ~17 us at slow_cold, then X settles), 37 s4, 38-40 s3 (refresh), 41 s3 open,
+//            42 s5 = s2 = 1 and the OTA off (sleep).
 //   DOPEN    disable with s3 closed: s3 opens first.
 //   DCLOSE   s5 and s2 close (and s1, ramp, slow open), then IDLE.
 // ready = 1 in STEADY only (0 while a code change reruns SAMPLE and STARTUP).
@@ -67,11 +68,11 @@ module pavsc_ctrl (
   // ---- phase lengths (clocks) ------------------------------------------------------------
   localparam int unsigned CalLen     = 47;
   localparam int unsigned SampleLen  = 16;
-  localparam int unsigned StartupLen = 91;
+  localparam int unsigned StartupLen = 93;
   localparam int unsigned RampFirst  = 2;   // start-up: first clock of the slow ramp
-  localparam int unsigned RampLast   = 61;  // start-up: last clock of the slow ramp
-  localparam int unsigned BoostLast  = 73;  // start-up: BOOST released after this clock
-  localparam int unsigned HoldLast   = 89;  // start-up: s3 opens after this clock
+  localparam int unsigned RampLast   = 63;  // start-up: last clock of the slow ramp
+  localparam int unsigned BoostLast  = 75;  // start-up: BOOST released after this clock
+  localparam int unsigned HoldLast   = 91;  // start-up: s3 opens after this clock
   localparam int unsigned PeriodLen  = 50;
   localparam int unsigned SleepFirst = 42;  // first sleep clock of a steady period
 
@@ -268,15 +269,15 @@ module pavsc_ctrl (
       end
       STEADY: begin
         ready_d  = 1'b1;
-        en_bg_d  = (cnt_d <= 7'd16);
+        en_bg_d  = (cnt_d <= 7'd15);
         en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);
-        s4_d     = (cnt_d <= 7'd35) ? ~sel : 5'b11111;
-        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd16) ? sel : 5'd0;
-        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd16));
+        s4_d     = (cnt_d <= 7'd36) ? ~sel : 5'b11111;
+        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd15) ? sel : 5'd0;
+        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd15));
         s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd41));
-        s2_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd41));
-        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd35);
-        s3_d     = (cnt_d >= 7'd37) && (cnt_d <= 7'd40);
+        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));
+        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd36);
+        s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd40);
       end
       DOPEN: begin  // hold everything, open s3
         en_bg_d  = en_bg;

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pavsc import MeasureError
-from pavsc import drift, noise, spiceout, top, worst
+from pavsc import codestep, drift, noise, pick, spiceout, top, worst
 
 CASES = Path(__file__).parent / "cases"
 
@@ -111,9 +111,15 @@ def test_noise_refuses_a_dead_operating_point(vbg, out):
         noise.check_operating_points(vbg, out, 2.4)
 
 
-def synthetic_top(code=15, vbg=1.2, offset=0.003, trim=21):
-    """A made-up top-bench table with a known answer: enable at 5 us, steady wakes every 50 us."""
-    t = np.arange(0, 250e-6, 0.05e-6)
+def synthetic_top(code=15, vbg=1.2, offset=0.003, trim=21, residual=0.0003):
+    """A made-up top-bench table with a known answer: enable at 5 us, steady wakes every 50 us.
+
+    Steady periods start at clock 100: s4 of the selected plates opens at phase 0 and closes at
+    phase 30 (0.1 us in), when plate k stands at 2 mV x (k + 1); X holds `residual` over the
+    clock before; s3 is
+    closed in phases 31-36, so it opens at clocks 137, 187 and 237.
+    """
+    t = np.arange(0, 250e-6, 0.01e-6)  # the benches' 10 ns step
     vddl = 1.2
     clock = np.floor(t / 1e-6)
     en = np.where(t >= 5e-6, vddl, 0.0)
@@ -127,20 +133,35 @@ def synthetic_top(code=15, vbg=1.2, offset=0.003, trim=21):
     idd = np.where(steady & (phase < 38), 6e-6, 1e-6)
     s2 = np.where(steady & (phase >= 16) & (phase < 38), 0.0, vddl)
     x = np.where(steady & (phase >= 17) & (phase < 28), -0.05, 0.0)
+    # s4 closes 0.1 us into phase 30, the plates and X holding their levels until then
+    held = steady & ((phase < 30) | (phase == 30) & (t - clock * 1e-6 < 0.1e-6))
+    x = np.where(held & (phase >= 29), residual, x)
     x = np.where(steady & (phase == 38), -0.4, x)  # a dip while s2 holds X: not counted
-    bits = {f"t{k}": np.full_like(t, vddl if trim >> k & 1 else 0.0) for k in range(5)}
-    return dict(time=t, vref=vref, vbg=np.full_like(t, vbg), x=x, idd=idd, en=en, en_bg=en_bg, s2=s2, s3=s3, **bits)
+    selected = [0] + [k + 1 for k in range(4) if code >> k & 1]
+    table = dict(time=t, vref=vref, vbg=np.full_like(t, vbg), x=x, idd=idd, en=en, en_bg=en_bg,
+                 s2=s2, s3=s3)
+    for k in range(5):
+        chosen = k in selected
+        table[f"s4_{k}"] = np.where(held & chosen, 0.0, vddl)
+        table[f"bp{k}"] = np.where(held & chosen, 2e-3 * (k + 1), 0.0)
+    for k in range(5):
+        table[f"t{k}"] = np.full_like(t, vddl if trim >> k & 1 else 0.0)
+    return table
 
 
 def test_top_measure_known_answer():
     tab = synthetic_top()
     r = top.measure(tab, 15, 1.2)
     assert r["vbg_v"] == pytest.approx(1.2)
-    # read 1 us after the last s3 fall (clock 237 + 1), target 2.403 V, tau 20 us from 5 us
-    t_read = 238e-6
-    vref = 2.403 * (1 - math.exp(-(t_read - 5e-6) / 20e-6))
-    assert r["vref_v"] == pytest.approx(vref, abs=1e-4)
-    assert r["err_mv"] == pytest.approx(abs(vref - 2.4) * 1e3, abs=0.1)
+
+    def v(t_read):
+        return 2.403 * (1 - math.exp(-(t_read - 5e-6) / 20e-6))
+
+    # reads 1 us after each s3 opening: clocks 138, 188 and 238; target 2.403 V, tau 20 us
+    assert r["vref_v"] == pytest.approx(v(238e-6), abs=1e-4)
+    assert r["err_mv"] == pytest.approx(abs(v(238e-6) - 2.4) * 1e3, abs=0.1)
+    assert r["vref_step_mv"] == pytest.approx((v(238e-6) - v(188e-6)) * 1e3, abs=0.01)
+    assert r["startup_err_mv"] == pytest.approx((v(238e-6) - v(138e-6)) * 1e3, abs=0.01)
     # v_end - v(t) = 2.403 * (exp(-(t - 5u)/20u) - exp(-(t_end - 5u)/20u)) falls to 12 mV at t_settle
     v_end = tab["vref"][-1]
     t_settle = 5e-6 - 20e-6 * math.log(12e-3 / 2.403 + (2.403 - v_end) / 2.403)
@@ -148,8 +169,22 @@ def test_top_measure_known_answer():
     # 38 us at 6 uA and 12 us at 1 uA
     assert r["idd_ua"] == pytest.approx((38 * 6 + 12 * 1) / 50, abs=0.05)
     assert r["x_min_v"] == pytest.approx(-0.05)
+    assert r["residual_mv"] == pytest.approx(0.3, abs=0.01)
+    assert r["bp_at_s4_mv"] == pytest.approx(10.0, abs=0.01)  # plate 4, the highest selected
     assert r["trim"] == 21
-    assert r["ota_offset_mv"] == pytest.approx((21 - 15.5) * 0.5)
+
+
+def test_top_plates_follow_the_code():
+    r = top.measure(synthetic_top(code=0), 0, 1.2)
+    assert r["bp_at_s4_mv"] == pytest.approx(2.0, abs=0.01)  # plate 0 alone is selected
+    r = top.measure(synthetic_top(code=4), 4, 1.2)
+    assert r["bp_at_s4_mv"] == pytest.approx(8.0, abs=0.01)  # plates 0 and 3 (code bit 2)
+
+
+def test_top_residual_sign_is_its_size():
+    r = top.measure(synthetic_top(residual=-0.0004), 15, 1.2)
+    assert r["residual_mv"] == pytest.approx(0.4, abs=0.01)
+    assert r["residual_signed_mv"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_top_error_sign_and_gain():
@@ -159,8 +194,81 @@ def test_top_error_sign_and_gain():
     assert r_plus["err_mv"] == pytest.approx(low["err_mv"], abs=0.05)
 
 
+def test_top_needs_two_refreshes_after_the_start_up():
+    tab = synthetic_top()
+    cut = tab["time"] < 200e-6
+    with pytest.raises(MeasureError, match="fewer than two refreshes"):
+        top.measure({k: v[cut] for k, v in tab.items()}, 15, 1.2)
+
+
 def test_top_without_refresh_fails():
     tab = synthetic_top()
     tab["s3"] = np.zeros_like(tab["s3"])
     with pytest.raises(MeasureError, match="refresh"):
         top.measure(tab, 15, 1.2)
+
+
+# ---- pavsc.pick: the worst of a bench's figures ------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_from_a_log_in_both_orders(tmp_path, order):
+    lines = ["pm_0a = 81.6", "pm_15a = 87.5", "pm_0b = 79.25", "noise line", "pm_15b = 114.4"]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines[::order]) + "\n")
+    names = ["pm_0a", "pm_15a", "pm_0b", "pm_15b"][::order]
+    assert pick.pick(log, "min", names) == ("pm_0b", 79.25)
+    assert pick.pick(log, "max", names) == ("pm_15b", 114.4)
+
+
+def test_pick_refuses_a_missing_or_garbled_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("wake1_us = 4.1\nwake2_us = nan\n")
+    with pytest.raises(MeasureError):
+        pick.pick(log, "max", ["wake1_us", "wake2_us"])
+    with pytest.raises(MeasureError):
+        pick.pick(log, "max", ["wake1_us", "wake3_us"])
+    with pytest.raises(MeasureError):
+        pick.pick(log, "max", [])
+
+
+# ---- pavsc.codestep: a code change in sleep -----------------------------------------------------
+def synthetic_step(code_to=15, vbg=1.2, dip=0.5, tstep=150e-6):
+    """A code change at tstep: V_REF dips to `dip` V, then settles with tau 10 us to G*V_BG.
+
+    Wakes (en_bg) in phases 0-16 of 50 us periods from clock 0; s3 closed in phases 31-36.
+    """
+    t = np.arange(0, 400e-6, 0.01e-6)
+    vddl = 1.2
+    clock = np.floor(t / 1e-6)
+    phase = clock % 50
+    en = np.where(t >= 5e-6, vddl, 0.0)
+    en_bg = np.where(phase < 17, vddl, 0.0)
+    s3 = np.where((phase >= 31) & (phase < 37), vddl, 0.0)
+    target = (5 + code_to) / 10 * vbg
+    t0 = tstep + 20e-6  # the dip, 20 us after the step
+    vref = np.where(t < tstep, 0.6, np.where(t < t0, dip, target + (dip - target) * np.exp(-(t - t0) / 10e-6)))
+    return dict(time=t, vref=vref, vbg=np.full_like(t, vbg), en=en, en_bg=en_bg, s3=s3)
+
+
+def test_codestep_known_answer():
+    r = codestep.measure(synthetic_step(), 15, 150e-6, 1.2)
+    assert r["vref_min_v"] == pytest.approx(0.5)
+    assert r["vref_v"] == pytest.approx(2.4, abs=1e-6)
+    assert r["err_mv"] == pytest.approx(0.0, abs=1e-3)
+    # |v - 2.4| = 1.9 exp(-(t - t0)/10 us) falls to 12 mV 10 us * ln(1.9/0.012) after t0
+    assert r["settle_us"] == pytest.approx(20 + 10 * math.log(1.9 / 0.012), abs=0.05)
+
+
+def test_codestep_down_and_wrong_code():
+    r = codestep.measure(synthetic_step(code_to=0, dip=0.3), 0, 150e-6, 1.2)
+    assert r["vref_v"] == pytest.approx(0.6, abs=1e-6)
+    # read with code 15's gain instead, the error is the whole 1.8 V difference
+    wrong = codestep.measure(synthetic_step(code_to=0, dip=0.3), 15, 150e-6, 1.2)
+    assert wrong["err_mv"] == pytest.approx(1800, abs=0.01)
+
+
+def test_codestep_needs_its_refreshes_and_its_step():
+    tab = synthetic_step()
+    with pytest.raises(MeasureError):
+        codestep.measure(tab, 15, 390e-6, 1.2)  # no refreshes after the step
+    with pytest.raises(MeasureError):
+        codestep.measure(tab, 15, 500e-6, 1.2)  # the step lies outside the run

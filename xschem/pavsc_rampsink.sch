@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pavsc_rampsink: current-limited bottom-plate discharge} -500 -420 0 0 0.4 0.4 {}
-T {IBR sets the unit current (47.6 nA, or 12.3 nA with SLOW); while RAMP is high each plate BPk sinks its share to VSS} -500 -360 0 0 0.25 0.25 {}
+T {IBR sets the unit current (50 nA, or 12.5 nA with SLOW); while RAMP is high each plate BPk sinks its share to VSS} -500 -360 0 0 0.25 0.25 {}
 C {iopin.sym} 1560 -240 0 0 {name=p0 lab=BP0}
 C {iopin.sym} 1560 -200 0 0 {name=p1 lab=BP1}
 C {iopin.sym} 1560 -160 0 0 {name=p2 lab=BP2}
@@ -19,7 +19,7 @@ C {iopin.sym} -500 340 0 1 {name=p9 lab=VSS}
 C {iopin.sym} -500 120 0 1 {name=p10 lab=IBR}
 T {RAMPB: no device inside uses it} -480 -170 0 0 0.2 0.2 {}
 N -500 340 1400 340 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=MR0 l=4u w=4.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=MR0 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -180 200 -180 230 {}
 N -180 230 -180 340 {}
 N -220 200 -240 200 {}
@@ -30,15 +30,14 @@ N -180 120 -180 170 {}
 N -180 0 -180 120 {}
 N -180 0 20 0 {}
 N 20 0 20 30 {}
-T {diode 2 fingers of 2.1u/4u: 100 nA in,
-47.6 nA a 2u/4u unit (5% under 50 nA:
-X stays above -0.1 V at fast_hot)} -260 220 0 1 0.2 0.2 {}
+T {diode 2 units of 2u/4u:
+100 nA in, 50 nA a unit} -260 220 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR1 l=4u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l1 lab=IBR}
 N 20 200 20 230 {}
 N 20 230 20 340 {}
-T {SLOW adds 6 units: 8.1 in all,
-12.3 nA a unit} -170 260 0 0 0.2 0.2 {}
+T {SLOW adds 6 units: 8 in all,
+12.5 nA a unit} -170 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MSS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=SLOW}
 C {lab_pin.sym} 20 60 0 1 {name=l3 lab=VSS}
