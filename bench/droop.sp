@@ -2,8 +2,11 @@
 * state: s3 open, s5, s2, s6 and every s4 closed, bandgap, buffer and OTA off. The controls come
 * from the controller's VDDL levels through the macro's own shifters, held by sources here.
 * Figures: droop_uv = |V(VREF) at 1 us - V(VREF) at 51 us|, in uV; vref_start_v = V(VREF) at 1 us,
-* which must be the 2.4 V held: an operating point that fails falls back to a transient one that
-* drops the .ic, and the droop of an empty C_L would read as a pass (project row droop_start).
+* which must be the 2.4 V held (project row droop_start): where the sleeping macro has no operating
+* point, ngspice falls back to a transient one that drops the .ic, and the droop of an empty C_L
+* would read as a pass. A 1e12 Ohm shunt on every node (rshunt) gives the off nodes one. The
+* shunts add leakage that the macro does not have (on VREF alone 2.4 pA), so droop_uv reads high:
+* at ff MOS, 105 C, 3.0 V, 34 uV with them against 3 uV without.
 .include $ROOT/spice/pavsc_pga.spice
 .include $ROOT/spice/pavsc_top.spice
 
@@ -17,6 +20,7 @@ rhi hi h 2k
 xdut vdd vddl 0 vref l l l l l l l l l l h h h h h h h h l l l l l h cmp l pavsc_top
 xgate 0 vref 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
 .ic v(vref)=2.4
+.option rshunt=1e12
 
 .control
 save v(vref)

@@ -19,3 +19,29 @@ the start-up period leaves V_REF 40-60 mV low (the OTA at BOOST does not keep up
 **Still open:** the 12 mV of steady error at slow_cold is not yet traced (candidates: s2's charge
 injection at -40 C, the OTA's residual at the cold trim step of 0.4 mV); the start-up period needs
 more BOOST current or a slower start-up ramp. Both rows stay in signoff/pending with these figures.
+
+**Attempt 2** (the repairs of the design review's G1-G4, G6; runs: signoff sim, top15 and top0,
+typical, slow_cold, fast_hot, schematic with the array and switches extracted). Causes, as the
+review traced them and the runs here confirmed:
+- the start-up period ended with X still at -16 mV and BOOST released on the same clock as s3, so
+  V_REF left it 40-60 mV low, and each refresh closed only about half of that: every slow_cold
+  figure was read on a moving V_REF;
+- the ramp sink is PTAT (0.7x at -40 C): the plates were still falling when s4 closed, in the
+  start-up period and in each steady amplify; at X the residual read -1.1 mV at the last clock;
+- the calibration read OUT from a 0 V reset against the comparator's trip point and landed a step
+  low, and a fixed error came from C_A reset with the OTA on (notes "Calibration: a decision that
+  reads small offsets both ways, and a search that rounds" and "A fixed error from C_A reset with
+  the OTA on").
+
+Changes: the start-up ramp runs 62 clocks, s4 closes at 64, BOOST stays on to 75 while OUT
+catches up with C_L, and s3 stays closed 16 more clocks at normal bias (93 clocks in all); the
+steady freeze is at clock 15, s6 closes at 16 and the ramp runs 17-36, s4 at 37, refresh 38-40;
+the top benches run until two steady refreshes agree. Steps on the way: a ramp unit 5% weaker
+(47.6 nA) brought x_min at fast_hot from -0.1004 to -0.093 V but left the plates 16 mV high at
+slow_cold; starting the ramp a clock after s6 closes (the OTA out of its low rail first) gave the
+same x_min at the full 50 nA, which is kept.
+
+Result at slow_cold, code 15 (top15, one run): err_mv 4.4, settle_us 139, startup_err_mv 0.17,
+vref_step_mv 0.06, residual_mv 0.34, bp_at_s4_mv 7.3, x_min_v -0.059. The three rows of attempt 1
+are met at this corner; the clean-clone run of the whole sign-off gives the figures of record
+(datasheet, Electrical characteristics).
