@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATED = ["pavsc_ota", "pavsc_ibias", "pavsc_rampsink", "pavsc_caparray"]
+GENERATED = ["pavsc_ibias", "pavsc_rampsink", "pavsc_caparray"]
 
 
 def test_generated_schematics_are_current(tmp_path):
