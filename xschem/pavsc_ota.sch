@@ -31,7 +31,8 @@ T {pavsc_ota: PMOS-input folded-cascode OTA with 5-bit trim DAC} -2700 -1180 0 0
 T {Bias from pavsc_ibias: IBN (200 nA in; NMOS unit 1u/4u at 50 nA), IBCN and IBCP (100 nA each, cascode gates). EN/ENB:
 the off devices MOFF1-6 pull every bias line to its rail. At BOOST, MSB opens (BOOSTB low), so the 200 nA flows in one
 diode unit instead of four and every mirror fed from IBN or VBP carries 4x (review R4, G1); the cascode bias IBCN/IBCP
-is not boosted. BOOST itself is a port only.} -2700 -1100 0 0 0.25 0.25 {}
+is not boosted. BOOST itself is a port only. No wiring load is estimated here: the drawn cell (layout/pavsc_ota.tcl) is
+simulated from its extraction.} -2700 -1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2500 -800 0 1 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {long diode in strong
 inversion: leaves ~0.25 V
@@ -193,15 +194,13 @@ N 1210 -160 1650 -160 {}
 N 1650 -160 2090 -160 {}
 N 2090 -160 2530 -160 {}
 N 2530 -160 2970 -160 {}
-N 2970 -160 3350 -160 {}
-N 3350 -160 3530 -160 {}
+N 2970 -160 3530 -160 {}
 N 420 -240 990 -240 {}
 N 990 -240 1430 -240 {}
 N 1430 -240 1870 -240 {}
 N 1870 -240 2310 -240 {}
 N 2310 -240 2750 -240 {}
-N 2750 -240 3450 -240 {}
-N 3450 -240 3970 -240 {}
+N 2750 -240 3970 -240 {}
 C {lab_wire.sym} 20 -160 0 0 {name=l14 sig_type=std_logic lab=FA}
 C {lab_wire.sym} 420 -240 0 0 {name=l15 sig_type=std_logic lab=FB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 0 0 0 {name=MSA0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -368,8 +367,7 @@ output; wide to keep
 its VSG low at BOOST} 4010 -600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3930 -640 0 0 {name=l43 sig_type=std_logic lab=IBCP}
 C {lab_pin.sym} 3970 -640 0 1 {name=l44 sig_type=std_logic lab=VDD}
-N 3270 -520 3450 -520 {}
-N 3450 -520 3530 -520 {}
+N 3270 -520 3530 -520 {}
 N 3530 -610 3530 -520 {}
 N 3530 -520 3530 -430 {}
 C {lab_wire.sym} 3530 -520 0 0 {name=l45 sig_type=std_logic lab=OA}
@@ -382,8 +380,7 @@ N 3270 -830 3270 -800 {}
 N 3270 -770 3270 -520 {}
 N 3970 -610 3970 -520 {}
 N 3970 -520 3970 -430 {}
-N 3970 -520 4200 -520 {}
-N 4200 -520 4350 -520 {}
+N 3970 -520 4350 -520 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3550 -400 0 1 {name=MN5 l=4u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {NMOS cascode, ~1 uA,
 weak inversion; L=4u:
@@ -426,18 +423,6 @@ N 3570 480 3750 480 {}
 N 3750 480 3930 480 {}
 N 3750 480 3750 540 {}
 C {lab_pin.sym} 3750 540 0 1 {name=l50 sig_type=std_logic lab=IBN}
-C {sg13g2_pr/cap_cpara.sym} 3350 -130 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3350 -100 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {wire load on folding node FA} 3370 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3450 -210 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3450 -180 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {wire load on folding node FB} 3470 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 -490 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 4200 -460 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {wire load on OUT} 4220 -450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3450 -490 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3450 -460 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {wire load on mirror gate line} 3470 -450 0 0 0.15 0.15 {}
 N -2700 -900 -2520 -900 {}
 N -2520 -900 -2230 -900 {}
 N -2230 -900 -1130 -900 {}

@@ -32,3 +32,20 @@ Result: no difference. The .subckt line (port order VDD VSS EN ENB BOOST BOOSTB 
 T0 T0B ... T4 T4B CAL IBN IBCN IBCP), the PININFO line and all 47 instances (43 MOS, 4
 cparasitic wire loads) with their nets, models and w/l/ng/m are the same.
 `python3 -m pytest -q tests/test_schematics.py`: 1 passed.
+
+## Second step: the estimated wire loads removed
+
+The drawn cell loses its four cparasitic wire-load estimates (CW1 20 fF on FA, CW2 20 fF on FB,
+CW3 30 fF on OUT, CW4 10 fF on OA): the extracted layout (layout/pavsc_ota.tcl, parasitics = "c")
+replaces them, and keeping both would count the wiring twice. The same comparison against the
+generated schematic now differs by exactly those four lines and nothing else:
+
+    5,8d4
+    < XCW1 FA VSS cparasitic C=20f
+    < XCW2 FB VSS cparasitic C=20f
+    < XCW3 OUT VSS cparasitic C=30f
+    < XCW4 OA VSS cparasitic C=10f
+
+Until signoff/pavsc.toml gives pavsc_ota its layout key, the whole-circuit benches there
+simulate this schematic with no wiring load on the OTA (80 fF less than before on FA, FB, OA and
+OUT together).
