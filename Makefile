@@ -2,14 +2,17 @@
 #   make            netlists of the leaf cells and the controller's Icarus image
 #   make vref       the whole circuit at typical, code 15: prints V_REF (the main job)
 #   make test       the measurement tests and the whole sign-off run (what CI runs)
+#   make layout-ota the drawn OTA alone (Magic, layout/pavsc_ota.tcl) as build/layout/pavsc_ota.gds
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIG := signoff/pavsc.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics pytest signoff test vref clean
+.PHONY: all netlists schematics layout-ota layout-ota-png pytest signoff test vref clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -24,6 +27,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# The drawn OTA on its own: layout/ota_main.tcl runs draw_pavsc_ota (layout/pavsc_ota.tcl) and
+# writes its GDS; always rerun (a second); signoff/pavsc_ota.toml judges it.
+layout-ota:
+	@mkdir -p build/layout
+	rm -f build/layout/pavsc_ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_main.tcl </dev/null >build/layout/magic_ota.log 2>&1
+	@test -s build/layout/pavsc_ota.gds || { echo "layout-ota: build/layout/pavsc_ota.gds was not written (build/layout/magic_ota.log)"; exit 1; }
+
+layout-ota-png: layout-ota
+	@mkdir -p doc/img
+	$(PYTHON_EXE) layout/png.py build/layout/pavsc_ota.gds doc/img/pavsc_ota_layout.png
 
 include rtl/rtl.mk
 
