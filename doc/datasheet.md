@@ -69,6 +69,22 @@ From signoff's spec/table.md of the whole sign-off run (`make test`, i.e. `signo
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | violations left by the router and the kit's DRC on the routed controller | at most 0 |  | count |  |  |  | not measured |
 
+## Drawn OTA
+
+layout/pavsc_ota.tcl (`make layout-ota`) draws pavsc_ota with the kit's Magic generators;
+`signoff run signoff/pavsc_ota.toml` judges it alone on its extracted netlist (capacitance only)
+at typical, slow_cold and fast_hot, with the bias and the ramp sink of its bench still as
+schematics. Its verdict: SIGNOFF OPEN, the phase-margin row being on signoff/pending only because
+those two cells are not drawn (note "The drawn OTA: what failed and how it was fixed").
+
+| cell | size | DRC | LVS | extracted wiring | its row | worst |
+|---|---|---|---|---|---|---|
+| pavsc_ota: pair interdigitated with a dummy at each end, sinks and mirror interdigitated, the 5-bit trim DAC and the calibration cell as one array beside the folding nodes | 165.9 x 76.6 um | clean | match (43 devices, 23 ports) | 743 fF | phase margin of the OTA's six loops, at least 60 deg | 77.6 deg (fast_hot; 80.8 on the schematic) |
+
+![pavsc_ota: DAC switches, DAC rows, pair and tail on the left; sinks, cascodes, mirror and bias on the right; Metal3 verticals between](img/pavsc_ota_layout.png)
+
+(`make layout-ota-png`, KLayout with the kit's layer colours.)
+
 ## Curves
 
 ![top15 at typical: V_REF, OUT, V_BG and X from enable](img/top15_typical.png)
