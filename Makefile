@@ -15,18 +15,14 @@ CONFIG := signoff/pavsc.toml
 # every configuration in signoff/: the drawn core's cells alone, then the whole IP
 CONFIGS := signoff/pavsc_core.toml signoff/pavsc.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := pavsc_switches pavsc_caparray
+LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics layout layout-png pytest signoff test vref crossings clean
+.PHONY: all netlists layout layout-png pytest signoff test vref crossings clean
 all: netlists layout rtl
 
 netlists: $(NETLISTS)
-
-# The generated leaf schematics (each says so) come from the device lists in xschem/gen/cells.py.
-schematics:
-	python3 xschem/gen/cells.py
 
 # Each leaf cell is netlisted as a .subckt whose ports follow the pin order in its schematic.
 build/xschem/%.spice: xschem/%.sch
