@@ -1,8 +1,9 @@
 """The datasheet's plots, from the tables that the top benches write (pavsc.top's columns).
 
   python3 -m pavsc.plots TABLE TITLE OUT.png
-
-draws V_REF, V(OUT) and V_BG, and below them V(X), over the whole run.
+      V_REF, V(OUT) and V_BG, and below them V(X), over the whole run of a top bench
+  python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png
+      V_REF through the code-step benches' runs (code 0 to 15 and 15 to 0 in sleep)
 """
 import sys
 
@@ -35,7 +36,25 @@ def plot_top(table_path, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+def plot_steps(up_path, down_path, title, out_png):
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
+    for path, label, color in ((up_path, "code 0 to 15", "C0"), (down_path, "code 15 to 0", "C1")):
+        tab = read_table(path, ["time", "vref"])
+        ax.plot(tab["time"] * 1e6, tab["vref"], lw=1.0, color=color, label=label)
+    ax.set_ylabel("VREF / V")
+    ax.set_xlabel("time / us (enable at 5 us, code step at 165 us)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="lower right", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 -m pavsc.plots TABLE TITLE OUT.png")
-    plot_top(*sys.argv[1:])
+    if len(sys.argv) == 6 and sys.argv[1] == "step":
+        plot_steps(*sys.argv[2:])
+    elif len(sys.argv) == 4:
+        plot_top(*sys.argv[1:])
+    else:
+        raise SystemExit("usage: python3 -m pavsc.plots TABLE TITLE OUT.png\n"
+                         "       python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png")
