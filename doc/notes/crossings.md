@@ -142,3 +142,29 @@ No block stopped working and no row was missed at a crossing. Three things the r
 
 The droop at ff_mos_wcs_passives (26 uV) exceeds that at ff_hot_3v0 (3 uV) though it is cooler;
 the run does not show why (both are far inside 500 uV).
+
+## Second run, after the repairs (the design as it stands)
+
+`make crossings` on 2026-12-23, on the design of commit b11c431 (the OTA, the capacitor array and the switches
+extracted from their layouts; the droop bench now powers up from zero and precharges C_L through
+a bench PMOS, and prints V_REF at its start under the row droop_start, which would have shown
+finding 1 above as a miss). Verdict SIGNOFF PASS, 12 of 12 rows met, 414 s on two cores.
+signoff's table of that run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the bandgap's amplifier loop (locked row bandgap_stability) | at least 60 | 83.422 | deg | ff_hot_3v0 | 83.422 | 86.455 | met on the schematic |
+| bandgap wake-up to V_BG within 0.5 mV, worst of two wakes (locked row bandgap_startup) | at most 20 | 13.924 | us | ff_mos_wcs_passives | 4.3043 | 13.924 | met on the schematic |
+| largest collector-emitter voltage of the bandgap's HBTs (project row vce_max) | at most 1.5 | 1.1503 | V | ss_cold_3v6 | 0.83137 | 1.1503 | met on the schematic |
+| phase margin of the buffer driving C_S, worst of codes 0 and 15 (locked row buffer_stability) | at least 60 | 86.595 | deg | ff_hot_3v0 | 86.595 | 87.422 | met on the schematic |
+| phase margin of the OTA, worst of amplify, refresh and start-up at codes 0 and 15 (locked row ota_stability) | at least 60 | 77.719 | deg | ss_mos_bcs_passives | 77.719 | 79.888 | met on the schematic |
+| the OTA's offset before calibration lies inside the trim's range (project row ota_offset_in_range) | at most 7.5 | 0.30285 | mV | ff_hot_3v0 | 0.11498 | 0.30285 | met on the schematic |
+| a trim decision 0.25 mV above the OTA's null reads high (project row cal_decision_pos) | at least 0.9 | 1 | VDDL | ff_hot_3v0 | 1 | 1 | met on the schematic |
+| a trim decision 0.25 mV below the OTA's null reads low (project row cal_decision_neg) | at most 0.1 | 2.3636e-07 | VDDL | ff_hot_3v0 | 1.9841e-11 | 2.3636e-07 | met on the schematic |
+| OTA bias wake-up to its current within 1% (locked row bias_startup) | at most 5 | 0.7962 | us | ff_mos_wcs_passives | 0.69246 | 0.7962 | met on the schematic |
+| V_REF droop over one 50 us refresh period at code 15 (locked row droop, held here at every crossing) | at most 500 | 32 | uV | ss_mos_bcs_passives | 0 | 32 | met on the schematic |
+| the down-shifter's levels and static current on every plateau (the bench's pass figure) | at least 1 | 1 | flag | ss_cold_3v6 | 1 | 1 | met on the schematic |
+| V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | at least 2.39, at most 2.41 | 2.4001 | V | ff_hot_3v0 | 2.4001 | 2.4001 | met on the schematic |
+
+Finding 1 is mended (the droop is read from the held 2.4 V at every crossing); finding 2 (bg_loop's
+printed operating point at ff_mos_wcs_passives) and the observation 3 stand as written.
