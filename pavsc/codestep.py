@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures, run_post
 from .spiceout import read_figures, read_table
 from .top import CLOCK_S, SETTLE_BAND_V, edges, mean_over, refresh_reads
 
@@ -61,12 +61,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m pavsc.codestep RUN_LOG TABLE")
     fig = read_figures(argv[1], ["code_to", "tstep", "vddl"])
     result = measure(read_table(argv[2], COLUMNS), int(round(fig["code_to"])), fig["tstep"], fig["vddl"])
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as err:
-        sys.exit(f"codestep: {err}")
+    run_post("codestep", main, sys.argv)

@@ -7,7 +7,7 @@ comment naming the figure it came from. A figure that is missing or not a number
 """
 import sys
 
-from . import MeasureError
+from . import MeasureError, run_post
 from .spiceout import read_figures
 from .worst import worst
 
@@ -29,7 +29,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as err:
-        sys.exit(f"pick: {err}")
+    run_post("pick", main, sys.argv)

@@ -25,7 +25,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures, run_post
 from .spiceout import read_figures, read_table
 
 CLOCK_S = 1e-6
@@ -139,12 +139,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m pavsc.top RUN_LOG TABLE")
     fig = read_figures(argv[1], ["code", "vddl"])
     result = measure(read_table(argv[2], COLUMNS), int(round(fig["code"])), fig["vddl"])
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as err:
-        sys.exit(f"top: {err}")
+    run_post("top", main, sys.argv)
