@@ -4,6 +4,7 @@
 #   make test       the measurement tests and the whole sign-off run (what CI runs)
 #   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
 #   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
+#   make plots      the datasheet's curves, from the tables of the last sign-off run (make test)
 #   make crossings  each block's shortest bench at the crossed corners, once, outside CI
 #                   (crossings/pavsc_crossings.toml; log in build/crossings.log)
 SHELL := /bin/bash
@@ -19,7 +20,7 @@ LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout-png pytest signoff test vref crossings clean
+.PHONY: all netlists layout layout-png plots pytest signoff test vref crossings clean
 all: netlists layout rtl
 
 netlists: $(NETLISTS)
@@ -74,3 +75,13 @@ vref: all
 
 clean:
 	rm -rf build
+
+# The datasheet's curves from the tables that the last `make test` left (typical corner).
+RUNS := build/signoff/pavsc/spec
+plots:
+	@mkdir -p doc/img
+	python3 -m pavsc.plots $(RUNS)/top15/typical/top.txt \
+	  "top15, typical: from enable (whole circuit; OTA, array and switches extracted)" doc/img/top15_typical.png
+	python3 -m pavsc.plots step $(RUNS)/code_step_up/typical/step.txt $(RUNS)/code_step_down/typical/step.txt \
+	  "code_step_up and code_step_down, typical: a code change in sleep" doc/img/code_step_typical.png
+

@@ -102,17 +102,21 @@ item stands in ``signoff/pending``.
      - pavsc_ibias has no BOOST; only the OTA's own mirrors multiply by 4.
      - settle_code15, x_min_v of top15
    * - G1
-     - slow_cold start-up period: the OTA at BOOST slews behind the SLOW ramp (X at -58 mV for 45 us),
-       and BOOST and s3 ended on the same clock with X still at -16 mV; V_REF left the start-up 61 mV
+     - slow_cold start-up period: the OTA at BOOST slews behind the SLOW ramp (X at -58 mV
+       for 45 us),
+       and BOOST and s3 ended on the same clock with X still at -16 mV; V_REF left the start-
+       up 61 mV
        low and each 6-clock refresh closed about half of it.
      - misses prog_err_code15, settle_code15 and tc
-     - The start-up ramp runs 62 clocks; s4 closes once the plates are at VSS; BOOST stays on 12 more
+     - The start-up ramp runs 62 clocks; s4 closes once the plates are at VSS; BOOST stays on
+       12 more
        clocks while OUT catches up with C_L (about 4 us a time constant), then s3 stays closed 16
        clocks at normal bias before it opens.
      - top15 and top0 print startup_err_mv (project rows startup_err_code15/code0, at most 2 mV);
        settle_code15
    * - G2
-     - The ramp sink is PTAT (0.7x at -40 C): at the end of the start-up ramp BP4 was still at 0.156 V
+     - The ramp sink is PTAT (0.7x at -40 C): at the end of the start-up ramp BP4 was still
+       at 0.156 V
        and s4 kicked X to -109 mV.
      - threatens prog_err at slow_cold
      - Both ramp windows are long enough for the cold sink: 62 clocks at start-up, 20 in each steady
@@ -124,7 +128,8 @@ item stands in ``signoff/pending``.
        independent fixed error.
      - eats half the programming-error row
      - Cause found by saving the OTA's nodes at the freeze: with the OTA on while C_A was reset, its
-       output current through s5 held OUT, and C_A's bottom plate, about 3.8 mV above VSS, which went
+       output current through s5 held OUT, and C_A's bottom plate, about 3.8 mV above VSS,
+       which went
        1:1 onto V_REF. C_A is now reset while the OTA is still off (s6 opens at clock 12, the OTA
        starts at 13), and OUT is released two clocks before X freezes so that the OTA leaves its low
        rail first. The transfer law is unchanged.
@@ -134,8 +139,10 @@ item stands in ``signoff/pending``.
        0.28 V, so a small positive offset read as negative and the search landed one step low (X at
        +0.8 mV in amplify).
      - misses the residual budget
-     - pavsc_lvldn has an auto-zero switch (az): OUT starts each decision at the comparator's own trip
-       point and leaves it by the offset's sign. A calibration cell lifts OUT about a third of a step
+     - pavsc_lvldn has an auto-zero switch (az): OUT starts each decision at the comparator's
+       own trip
+       point and leaves it by the offset's sign. A calibration cell lifts OUT about a third
+       of a step
        while s6 is open, so the search rounds (H2).
      - cal_decision (project rows: +-0.25 mV about the null read high and low at every corner);
        residual_mv rows at every corner and in the mismatch samples
@@ -163,7 +170,8 @@ item stands in ``signoff/pending``.
      - bg_start prints the largest V_CE of each HBT.
      - project row vce_max at every corner
    * - G9
-     - The bandgap's wake-up is not monotonic in its compensation (1.2 pF gave 20.6 us at typical) and
+     - The bandgap's wake-up is not monotonic in its compensation (1.2 pF gave 20.6 us at
+       typical) and
        no sample checked it.
      - threatens bandgap_startup
      - Not changed: with the 1.0 pF in use, the wake is at most 8.8 us over 8 samples at each of the
@@ -172,7 +180,8 @@ item stands in ``signoff/pending``.
    * - G10
      - cmp reached the search's flop unsynchronised.
      - metastable decision in silicon
-     - Two-flop synchroniser; the decision is taken on its output, 6 us after the auto-zero's release.
+     - Two-flop synchroniser; the decision is taken on its output, 6 us after the auto-zero's
+       release.
      - ctrl_reset (no unknown output); cal_decision reads at the synchroniser's sampling time
    * - G11
      - pavsc/worst.py was used only by its test; the benches picked their worst in ngspice control
@@ -185,9 +194,12 @@ item stands in ``signoff/pending``.
      - The leaf schematics were grids of devices with a label on every pin; four were written by a
        generator.
      - fails the field's review
-     - Every leaf cell is drawn by hand as a circuit, with wires and a reason beside each device; the
-       generator is gone. The netlists were compared device by device with the ones before (note "Leaf
-       schematics redrawn as circuits").
+     - Every leaf cell is drawn by hand as a circuit, with wires and a reason beside each
+       device; the
+       generator is gone. The netlists were compared device by device with the ones before
+       (notes "Six leaf
+       schematics redrawn as circuits: the netlists before and after", and those on the OTA, the
+       array and the switches).
      - the netlist comparison, recorded in that note
    * - H1
      - The start-up ended at BOOST while the trim was found at normal bias.
@@ -208,12 +220,14 @@ item stands in ``signoff/pending``.
    * - H4
      - A C_S fault in the schematic alone changes nothing simulated once the array is drawn.
      - uncaught planted fault
-     - For the fault (not built yet): the patch changes the schematic and the layout script alike and
+     - For the fault (not built yet): the patch changes the schematic and the layout script
+       alike and
        aims at array_ratio.
      - fault_cs_unit (pending)
    * - H5
      - code_step 0 to 15 to 0 in one run would be the longest job of CI.
      - CI past 30 minutes
      - code_step_up and code_step_down are two benches run side by side; an extracted whole-circuit
-       run was timed before the layout landed (about 200 s at typical, as the schematic).
+       run was timed before the layout landed (198 s at typical with the array and switches
+       extracted, against 220 s on the schematic, one thread each).
      - CI time, in the results of the datasheet

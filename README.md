@@ -14,35 +14,42 @@ the OTA's offset by a binary search, run by a SystemVerilog controller.
                                    [pavsc_rampsink]<-s4_k        X -----------+-[pavsc_ota]-OUT-o/o--> VREF -- C_L 50 pF
                                    current-limited discharge     | s2 to VSS    IN+ = VSS       |
                                                                  |              5-bit trim DAC  +- s5 to VSS
-                                                      [pavsc_ibias]-> OTA, ramp sink    +->[pavsc_lvldn]-> cmp
- [pavsc_ctrl] SystemVerilog, VDDL, 1 MHz --> [pavsc_lvlup] x 24 (1.2 V -> VDD) --> enables, s*, ramp, trim
+                                                      [pavsc_ibias]-> OTA, ramp sink    +->[pavsc_lvldn]-> cmp (auto-zeroed, az)
+ [pavsc_ctrl] SystemVerilog, VDDL, 1 MHz --> [pavsc_lvlup] x 25 (1.2 V -> VDD) --> enables, s*, ramp, trim, az
 ```
 
 ## Results
 
-From signoff's spec/table.md of the whole sign-off run (`make test`, i.e. `signoff run signoff/pavsc.toml`) on a clean clone of commit 1956e0b, 2026-12-22, 16.6 minutes on 8 cores. Every figure comes from the schematic (transistor-level xschem leaf cells with junction areas and estimated wire loads, the controller's RTL in Icarus through d_cosim); no layout is drawn yet. Worst is the worst over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.6 V, 105 C, bcs), and over 8 fixed-seed mismatch samples where the row says so. The verdict of that run is SIGNOFF OPEN: every row that misses or is not built yet stands in signoff/pending with its reason; nothing here is signed off.
+From signoff's spec/table.md of the whole sign-off run (`make test`) by `bash .ci/run` on a clean
+clone of commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change
+documents and the Makefile's plots target only): the specification's locked rows.
+Whole-circuit rows run the drawn OTA, capacitor array and switches from their extracted layouts
+and every other block as its schematic; the block rows of the bandgap and buffer are schematic
+(doc/datasheet.md, section 4, has every row and which netlist each bench simulates). The verdict
+of that run is SIGNOFF OPEN pavsc: every row that misses or is not built yet
+stands in signoff/pending with its reason; nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | at least 2.376, at most 2.424 | 2.4167 | V | typical | 2.4167 | 2.4167 | met on the schematic |
-| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | at least 2.34, at most 2.46 | 2.4167 | V | typical | 2.4 | 2.4167 | met on the schematic |
-| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | at most 12 | 17.236 | mV | slow_cold | 4.685 | 17.236 | missed on the schematic |
-| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | at most 12 | 6.5634 | mV | fast_hot | 0.83974 | 6.5634 | met on the schematic |
-| the same at code 15, every sample of a fixed-seed mismatch run | at most 12 | 7.1625 | mV | typical sample 5 | 0.099529 | 7.1625 | met on the schematic |
-| the same at code 0, every sample of a fixed-seed mismatch run | at most 12 | 6.2904 | mV | typical sample 5 | 2.2303 | 6.2904 | met on the schematic |
-| from enable to V_REF within 12 mV of its final value, code 15 | at most 150 | 231.16 | us | slow_cold | 113.53 | 231.16 | missed on the schematic |
-| from enable to V_REF within 12 mV of its final value, code 0 | at most 150 | 134.74 | us | slow_cold | 106.64 | 134.74 | met on the schematic |
+| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | at least 2.376, at most 2.424 | 2.4114 | V | typical | 2.4114 | 2.4114 | met on the schematic |
+| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | at least 2.34, at most 2.46 | 2.4129 | V | slow_cold | 2.3985 | 2.4129 | met on the schematic |
+| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | at most 12 | 4.3319 | mV | slow_cold | 0.67093 | 4.3319 | met on the schematic |
+| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | at most 12 | 1.4812 | mV | fast_hot | 0.22882 | 1.4812 | met on the schematic |
+| the same at code 15, every sample of a fixed-seed mismatch run | at most 12 | 6.6398 | mV | typical sample 7 | 0.85819 | 6.6398 | met on the schematic |
+| the same at code 0, every sample of a fixed-seed mismatch run | at most 12 | 1.7622 | mV | typical sample 7 | 0.37638 | 1.7622 | met on the schematic |
+| from enable to V_REF within 12 mV of its final value, code 15 | at most 150 | 139.31 | us | slow_cold | 105.5 | 139.31 | met on the schematic |
+| from enable to V_REF within 12 mV of its final value, code 0 | at most 150 | 132.07 | us | slow_cold | 98.465 | 132.07 | met on the schematic |
 | output noise at code 15, rms, estimated from .noise plus kT/C | at most 400 | 388.8 | uV | fast_hot | 280.5 | 388.8 | met on the schematic |
 | output noise at code 15, stretch | at most 250 | 388.8 | uV | fast_hot | 280.5 | 388.8 | missed on the schematic (stretch) |
 | V_REF droop over one 50 us refresh period at code 15 | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic |
-| V_REF at code 15, box method over -40 to 105 C, at each process corner | at most 60 | 140 | ppm/C | slow_cold | 6.905 | 140 | missed on the schematic |
-| V_REF drift at code 15, stretch | at most 30 | 140 | ppm/C | slow_cold | 6.905 | 140 | missed on the schematic (stretch) |
-| average current from the analog supply over a steady refresh period, logic excluded | at most 5 | 4.5227 | uA | typical | 4.5227 | 4.5227 | met on the schematic |
+| V_REF at code 15, box method over -40 to 105 C, at each process corner | at most 60 | 46.46 | ppm/C | slow_cold | 9.536 | 46.46 | met on the schematic |
+| V_REF drift at code 15, stretch | at most 30 | 46.46 | ppm/C | slow_cold | 9.536 | 46.46 | missed on the schematic (stretch) |
+| average current from the analog supply over a steady refresh period, logic excluded | at most 5 | 4.5706 | uA | typical | 4.5706 | 4.5706 | met on the schematic |
 | phase margin of the bandgap's amplifier loop | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic |
 | phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic |
-| phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | at least 60 | 80.554 | deg | fast_hot | 80.554 | 82.176 | met on the schematic |
+| phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | at least 60 | 77.627 | deg | fast_hot | 77.627 | 79.564 | met on the schematic |
 | from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic |
-| from the OTA bias's enable to its current within 1% of final | at most 5 | 0.79695 | us | slow_cold | 0.71771 | 0.79695 | met on the schematic |
+| from the OTA bias's enable to its current within 1% of final | at most 5 | 0.79471 | us | slow_cold | 0.71612 | 0.79471 | met on the schematic |
 | \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | at most 2 |  | mV |  |  |  | not measured |
 | failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 | 0 | count | typical | 0 | 0 | met |
@@ -56,10 +63,10 @@ The project needs these tools on PATH: `signoff` (the sign-off command; only its
 `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means every failure is on `signoff/pending`), ngspice
 45 with d_cosim, xschem, Magic (the drawn cells), Icarus Verilog, Python 3 with numpy, scipy and
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`; `make layout-png` also needs KLayout's Python
-module (`$PYTHON_EXE`).
+module (`$PYTHON_EXE`), and `make plots` matplotlib.
 
 Judge the drawn cells of the core alone (DRC, LVS, extraction, one row each, the planted layout
-fault; under a minute):
+fault; about three minutes):
 
     make netlists layout && signoff run signoff/pavsc_core.toml
 
@@ -81,10 +88,10 @@ doc/notes/crossings.md):
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, switches, level shifters |
+| xschem/ | leaf cells, each drawn as a circuit: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, switches, level shifters |
 | spice/ | levels above: pavsc_pga (core), pavsc_top (macro), the controller's ngspice bridge |
 | crossings/ | pavsc_crossings.toml: the crossed corners, run by `make crossings`, never by CI |
-| layout/ | pavsc_core.tcl, the drawn leaf cells (capacitor array, switches) in Magic; png.py, their pictures |
+| layout/ | pavsc_core.tcl, the drawn leaf cells of the core (OTA with its trim DAC, capacitor array, switches) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
 | bench/ | ngspice benches, one a figure group of the specification |
 | pavsc/ | measurement code (Python), with tests in tests/ |
