@@ -121,7 +121,7 @@ module pavsc_ctrl (
                 (state_q == STEADY);
 
   // SAR: {valid, b} for the clock of CAL at which bit b is set (the first clock of its
-  // step), and for the clock at whose end it is decided (the 10th clock with az open).
+  // step), and for the clock at whose end it is decided (the 8th clock with az open).
   function automatic logic [3:0] set_clock(input logic [6:0] c);
     case (c)
       7'd2:    set_clock = {1'b1, 3'd4};

@@ -22,7 +22,8 @@ the OTA's offset by a binary search, run by a SystemVerilog controller.
 
 From signoff's spec/table.md of the whole sign-off run (`make test`) by `bash .ci/run` on a clean
 clone of commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change
-documents and the Makefile's plots target only): the specification's locked rows.
+documents, one comment of the controller and the Makefile's plots target only): the
+specification's locked rows.
 Whole-circuit rows run the drawn OTA, capacitor array and switches from their extracted layouts
 and every other block as its schematic; the block rows of the bandgap and buffer are schematic
 (doc/datasheet.md, section 4, has every row and which netlist each bench simulates). The verdict
