@@ -18,7 +18,7 @@ import numpy as np
 
 from . import MeasureError, print_figures, run_post
 from .spiceout import read_figures, read_table
-from .top import CLOCK_S, SETTLE_BAND_V, edges, mean_over, refresh_reads
+from .top import reads_after, settle_time, vbg_of_last_wake
 
 COLUMNS = ["time", "vref", "vbg", "en", "en_bg", "s3"]
 
@@ -31,21 +31,12 @@ def measure(table, code_to, tstep, vddl):
     if not t[0] < tstep < t[-1]:
         raise MeasureError(f"the step at {tstep:.3g} s is outside the run")
     half = vddl / 2
-    reads, volts = refresh_reads(t, table["vref"], table["s3"], half)
-    after = reads > tstep
-    reads, volts = reads[after], volts[after]
     # the start-up period after the step ends with a read; two steady refreshes must follow it
-    if len(reads) < 3:
-        raise MeasureError("the run holds fewer than two refreshes after the step's start-up period")
-    bg_fall = edges(t, table["en_bg"], half, False)
-    bg_fall = bg_fall[bg_fall < reads[-1] - CLOCK_S]
-    if len(bg_fall) == 0:
-        raise MeasureError("no wake before the last refresh")
-    vbg = mean_over(t, table["vbg"], bg_fall[-1] - CLOCK_S, bg_fall[-1])
+    reads, volts = reads_after(t, table["vref"], table["s3"], half, tstep, "the step's start-up period")
+    vbg = vbg_of_last_wake(t, table["vbg"], table["en_bg"], half, reads[-1])
     vref = float(volts[-1])
     late = t >= tstep
-    outside = np.nonzero(late & (np.abs(table["vref"] - vref) > SETTLE_BAND_V))[0]
-    settle = (t[min(outside[-1] + 1, len(t) - 1)] - tstep) if len(outside) else 0.0
+    settle = settle_time(t, table["vref"], vref, tstep, tstep)
     return {
         "vref_v": vref,
         "vref_step_mv": abs(volts[-1] - volts[-2]) * 1e3,

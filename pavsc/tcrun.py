@@ -18,7 +18,7 @@ from . import MeasureError
 from .drift import TEMPS_C, box_ppm, figure_name
 from .ngrun import ROOT, corner, expand, header_at, run
 from .spiceout import read_table
-from .top import edges, refresh_reads
+from .top import edges, reads_after
 from .worst import worst
 
 CONTROL = """
@@ -51,10 +51,8 @@ def settled_read(table, vddl):
     en_rise = edges(table["time"], table["en"], half, True)
     if len(en_rise) == 0:
         raise MeasureError("no enable edge")
-    reads, volts = refresh_reads(table["time"], table["vref"], table["s3"], half)
-    volts = volts[reads > en_rise[0]]
-    if len(volts) < 3:
-        raise MeasureError("the run holds fewer than two refreshes after the start-up period")
+    _, volts = reads_after(table["time"], table["vref"], table["s3"], half, en_rise[0],
+                           "the start-up period")
     return float(volts[-1]), abs(float(volts[-1] - volts[-2]))
 
 

@@ -66,6 +66,34 @@ def refresh_reads(time, vref, s3, half):
     return reads, np.interp(reads, time, vref)
 
 
+def reads_after(time, vref, s3, half, t0, what):
+    """The refresh reads after t0, which must be three or more: the end of the start-up period
+    (what names it) and two steady refreshes after it."""
+    reads, volts = refresh_reads(time, vref, s3, half)
+    keep = reads > t0
+    reads, volts = reads[keep], volts[keep]
+    if len(reads) == 0:
+        raise MeasureError("no refresh ends with 1 us left in the run")
+    if len(reads) < 3:
+        raise MeasureError(f"the run holds fewer than two refreshes after {what}")
+    return reads, volts
+
+
+def vbg_of_last_wake(time, vbg, en_bg, half, t_read):
+    """V_BG averaged over the last clock of the last wake (en_bg falls at its end) before t_read."""
+    bg_fall = edges(time, en_bg, half, False)
+    bg_fall = bg_fall[bg_fall < t_read - CLOCK_S]
+    if len(bg_fall) == 0:
+        raise MeasureError("no wake before the last refresh")
+    return mean_over(time, vbg, bg_fall[-1] - CLOCK_S, bg_fall[-1])
+
+
+def settle_time(time, vref, v_final, t0, since):
+    """From t0 to the last time at or after since that vref lies more than 12 mV from v_final."""
+    outside = np.nonzero((time >= since) & (np.abs(vref - v_final) > SETTLE_BAND_V))[0]
+    return (time[min(outside[-1] + 1, len(time) - 1)] - t0) if len(outside) else 0.0
+
+
 def measure(table, code, vddl):
     """All the top benches' figures from a table (dict of arrays) at a code and logic supply."""
     if not 0 <= code <= 15:
@@ -76,24 +104,12 @@ def measure(table, code, vddl):
     if len(en_rise) == 0:
         raise MeasureError("no enable edge")
     t_en = en_rise[0]
-    reads, volts = refresh_reads(t, table["vref"], table["s3"], half)
-    keep = reads > t_en
-    reads, volts = reads[keep], volts[keep]
-    if len(reads) == 0:
-        raise MeasureError("no refresh ends with 1 us left in the run")
-    if len(reads) < 3:
-        raise MeasureError("the run holds fewer than two refreshes after the start-up period")
+    reads, volts = reads_after(t, table["vref"], table["s3"], half, t_en, "the start-up period")
     t_read = reads[-1]
-    bg_fall = edges(t, table["en_bg"], half, False)
-    bg_fall = bg_fall[bg_fall < t_read - CLOCK_S]
-    if len(bg_fall) == 0:
-        raise MeasureError("no wake before the last refresh")
-    vbg = mean_over(t, table["vbg"], bg_fall[-1] - CLOCK_S, bg_fall[-1])
+    vbg = vbg_of_last_wake(t, table["vbg"], table["en_bg"], half, t_read)
     vref = float(volts[-1])
     gain = (5 + code) / 10
-    v_end = table["vref"][-1]
-    outside = np.nonzero(np.abs(table["vref"] - v_end) > SETTLE_BAND_V)[0]
-    settle = (t[min(outside[-1] + 1, len(t) - 1)] - t_en) if len(outside) else 0.0
+    settle = settle_time(t, table["vref"], table["vref"][-1], t_en, t[0])
     bg_rise = edges(t, table["en_bg"], half, True)
     steady = [(a, b) for a, b in zip(bg_rise[:-1], bg_rise[1:]) if abs(b - a - PERIOD_S) < 0.5 * CLOCK_S]
     if not steady:
