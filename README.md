@@ -22,7 +22,9 @@ the OTA's offset by a binary search, run by a SystemVerilog controller.
 
 From signoff's spec/table.md of the whole sign-off run (`make test`) by `bash .ci/run` on a clean
 clone of commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change
-documents, one comment of the controller and the Makefile's plots target only): the
+documents, one comment of the controller, the Makefile's plots target, and move three
+computations of the post scripts into shared helpers, checked by the tests and one typical run,
+and let the top benches' millivolt figures stand as printed): the
 specification's locked rows.
 Whole-circuit rows run the drawn OTA, capacitor array and switches from their extracted layouts
 and every other block as its schematic; the block rows of the bandgap and buffer are schematic

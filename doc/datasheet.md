@@ -65,7 +65,10 @@ from 15 to 14 at slow_cold; a one-code change was not run here).
 From signoff's spec/table.md of the whole sign-off run (`make test`: `signoff run` on
 signoff/pavsc_core.toml, then on signoff/pavsc.toml), run by `bash .ci/run` on a clean clone of
 commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change documents, one
-comment of the controller and the Makefile's plots target only). Worst is the worst over the
+comment of the controller, the Makefile's plots target, and move three computations of the post
+scripts into shared helpers of pavsc.top, checked by the tests and one typical run of top0, tc and
+code_step_down, and let the top benches' millivolt figures stand as printed, which a lone-corner
+run needs). Worst is the worst over the
 corners typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.6 V,
 105 C, bcs), and over 8 fixed-seed mismatch samples at typical where the row says so. The table's
