@@ -51,11 +51,14 @@ def edges(time, logic, threshold, rising):
 
 
 def mean_over(time, value, start, stop):
-    """Time average of value over [start, stop]."""
+    """Time average of value over [start, stop]: the integral of the piecewise-linear waveform
+    through every simulated point (supply current is spikes narrower than any fixed grid)."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.3g}..{stop:.3g} s is outside the run")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, value)))
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
 def refresh_reads(time, vref, s3, half):
