@@ -1,6 +1,7 @@
 # pavsc: netlists, the controller for ngspice, the tests and the sign-off.
 #   make            netlists of the leaf cells, the drawn cells' GDS and the controller's Icarus image
 #   make vref       the whole circuit at typical, code 15: prints V_REF (the main job)
+#   make model-run  the real-number model driven by the controller (CODE=, ARGS='+vbg=...')
 #   make test       the measurement tests and the whole sign-off run (what CI runs)
 #   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
 #   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
@@ -45,6 +46,7 @@ layout-png: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
 
 include rtl/rtl.mk
+include model/model.mk
 
 pytest:
 	python3 -m pytest -q tests
