@@ -15,3 +15,17 @@ ctrl-reset:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s ctrl_reset_tb -o build/rtl/ctrl_reset.vvp $(RTL_SRC) bench/ctrl_reset_tb.sv
 	vvp -n build/rtl/ctrl_reset.vvp
+
+# The controller's self-checking bench (bench/ctrl_bench.sv) around the real-number model of the
+# analog part: prints 'FAIL <check>: ...' for each failure and 'failures = N'.
+CTRL_BENCH_SRC := $(RTL_SRC) model/pavsc_model.sv bench/ctrl_bench.sv
+
+build/rtl/ctrl_bench.vvp: $(CTRL_BENCH_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s ctrl_bench_tb -o $@ $(CTRL_BENCH_SRC)
+
+.PHONY: ctrl-bench ctrl-bench-image
+ctrl-bench-image: build/rtl/ctrl_bench.vvp
+
+ctrl-bench: build/rtl/ctrl_bench.vvp
+	vvp -n build/rtl/ctrl_bench.vvp
