@@ -9,10 +9,10 @@
 //
 // The equations follow the SC-PVREF of "Model of Switched-Capacitor Programmable Voltage
 // Reference: Optimization for Ultra Low-Power Applications" (Boni, Caselli, SMACD 2022), section
-// II: the gain law (1)-(2), the droop while S3 is open (8) as a constant leakage current, and the
-// refresh (9) as a first-order relaxation of V_REF towards the OTA's output. Settling of the
-// buffer and the OTA (4)-(7) is not modelled: V_B and OUT take their final values at the event
-// that sets them.
+// II.A: the gain law (1)-(2); the droop while S3 is open, (8), there through S3's off resistance,
+// here a constant leakage current; and the refresh, (9), a first-order relaxation of V_REF towards
+// the OTA's output. The settling of the buffer and the OTA, (4)-(7), is not modelled: V_B and OUT
+// take their final values at the event that sets them.
 //
 // Nodes: BP_k, the bottom plate of C_S bit k; X, the top plates of the array and the OTA's
 // inverting input (its non-inverting input is VSS); A, C_A's plate on the s6 side (OUTA); OUT, the

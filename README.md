@@ -81,6 +81,13 @@ Run the tests (the measurement tests, then the whole sign-off; this is what CI r
 
     make test
 
+Run the real-number model of the analog part around the controller (ideal parameters unless given;
+prints each refresh read, the trim found and the settled V_REF), and the controller's self-checking
+bench around it (prints each failed check and `failures = N`):
+
+    make model-run CODE=15 ARGS='+vbg=1.19 +vos=-2e-3'
+    make ctrl-bench
+
 Run each block's shortest bench at the crossed corners (slow and cold at 3.6 V, fast and hot at
 3.0 V, passives against MOS; outside CI, under two minutes on two cores; results in
 doc/notes/crossings.md):
@@ -96,6 +103,7 @@ doc/notes/crossings.md):
 | crossings/ | pavsc_crossings.toml: the crossed corners, run by `make crossings`, never by CI |
 | layout/ | pavsc_core.tcl, the drawn leaf cells of the core (OTA with its trim DAC, capacitor array, switches) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
+| model/ | pavsc_model.sv, the real-number model of the analog part; pavsc_model_tb.sv, its run around the controller |
 | bench/ | ngspice benches, one a figure group of the specification |
 | pavsc/ | measurement code (Python), with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked rows' copy, the pending list, and pavsc_core.toml (the drawn cells alone) |
