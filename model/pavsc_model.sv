@@ -53,7 +53,9 @@
 //
 // Parameters: module variables with ideal defaults, overridden at time 0 by plusargs of the same
 // name (+vbg=1.19 +vos=-2e-3 ...), and settable hierarchically by a bench after time 0 and before
-// the enable (dut.vos = ...). With the defaults the settled V_REF is exactly 0.6 V + 0.12 V x code.
+// the enable (dut.vos = ...). With the defaults OUT is exactly 0.6 V + 0.12 V x code and the trim
+// found is 16; V_REF reaches it within 10 nV by the end of the start-up period (what is left of
+// its exponential settling).
 
 `timescale 1ns / 1ps
 
