@@ -49,7 +49,7 @@
 // microseconds in the circuit, is not modelled); V_B while s1_k is closed with the buffer on;
 // otherwise they hold.
 // V_REF: while s3 is closed it relaxes towards OUT with tau_r (tau_b at BOOST); while s3 is open
-// it droops by ileak/cl (ileak > 0 discharges C_L), held within 0..vdd.
+// it droops at the rate droop = I_leak/C_L (droop > 0 discharges C_L), held within 0..vdd.
 //
 // Parameters: module variables with ideal defaults, overridden at time 0 by plusargs of the same
 // name (+vbg=1.19 +vos=-2e-3 ...), and settable hierarchically by a bench after time 0 and before
@@ -99,8 +99,7 @@ module pavsc_model (
   real qfix  = 0.0;      // charge put on X when s2 opens (injection of s2, at the freeze)
   real tau_r = 12.0e-6;  // V_REF's time constant towards OUT, s3 closed, normal bias
   real tau_b = 4.0e-6;   // the same at BOOST
-  real cl    = 50.0e-12; // C_L
-  real ileak = 0.0;      // current leaking off C_L while s3 is open
+  real droop = 0.0;      // V_REF's fall rate while s3 is open, V/s: the leakage off C_L over C_L
   real vdd   = 3.3;      // the analog supply: OUT's and V_REF's upper limit
   real vtrip = 0.65;     // the comparator shifter's trip point (0.55-0.8 V over the corners)
 
@@ -120,7 +119,7 @@ module pavsc_model (
     cs4   = plusarg("cs4", cs4);      ca    = plusarg("ca", ca);
     cpx   = plusarg("cpx", cpx);      qfix  = plusarg("qfix", qfix);
     tau_r = plusarg("tau_r", tau_r);  tau_b = plusarg("tau_b", tau_b);
-    cl    = plusarg("cl", cl);        ileak = plusarg("ileak", ileak);
+    droop = plusarg("droop", droop);
     vdd   = plusarg("vdd", vdd);      vtrip = plusarg("vtrip", vtrip);
   end
 
@@ -172,7 +171,7 @@ module pavsc_model (
         tau  = boost_q ? tau_b : tau_r;
         vref = out + (vref - out) * $exp(-dt / tau);
       end else begin
-        vref = clip(vref - ileak / cl * dt, 0.0, vdd);
+        vref = clip(vref - droop * dt, 0.0, vdd);
       end
     end
     t_last = now;

@@ -8,10 +8,12 @@ in:
   bench                   figures                         model quantities
   bench/model_array.sp    cs0_f .. cs4_f, ca_f, cpx_f     cs0 .. cs4, ca, cpx (the simulated array)
   bench/model_sample.sp   vbg_v, vosb_v                   vbg, vosb (V_B = vbg + vosb at the freeze)
-  bench/model_ota.sp      a0, vos_v, vtrim_v, vcal_v      a0, vos, vtrim, vcal
+  bench/model_ota.sp      a0, vos_v, vtrim_v, vcal_v,     a0, vos, vtrim, vcal,
+                          vm_v                            vtrip (the comparator's trip point)
   bench/model_freeze.sp   vx_v                            qfix (below)
   bench/ota_loop.sp       loop 15r and 15b crossovers     tau_r, tau_b = 1/(2 pi f_c)
   bench/switches_droop.sp droop_uv over 50 us             droop (V/s, taken as a fall)
+  the corner's header     .param vdd                      vdd (OUT's and V_REF's upper limit)
 
 The freeze bench holds the plates at exactly VB_FREEZE when X freezes and OUT at VOUT afterwards,
 so the charge that X keeps gives
@@ -43,7 +45,7 @@ CODES = range(16)
 
 ARRAY = ["cs0_f", "cs1_f", "cs2_f", "cs3_f", "cs4_f", "ca_f", "cpx_f"]
 SAMPLE = ["vbg_v", "vosb_v"]
-OTA = ["a0", "vos_v", "vtrim_v", "vcal_v"]
+OTA = ["a0", "vos_v", "vtrim_v", "vcal_v", "vm_v"]
 FREEZE = ["vx_v"]
 DROOP = ["droop_uv"]
 _FC = re.compile(r"^loop (\w+): fc (\S+) Hz\s*$")
@@ -77,6 +79,17 @@ def crossovers(log, loops):
     return found
 
 
+def supply(header):
+    """The corner's analog supply from its header's '.param vdd=' line."""
+    found = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)\s*$", header)
+    if len(found) != 1:
+        raise MeasureError("the header has no single '.param vdd=' line")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"the header's vdd '{found[0]}' is not a number") from None
+
+
 def cs15(fig):
     """C_S at code 15: every bit."""
     return sum(fig[f"cs{k}_f"] for k in range(5))
@@ -93,7 +106,7 @@ def parameters(fig):
     A missing figure, or one outside what the circuit can give (a capacitance or gain that is not
     positive, a V_BG outside 1.0-1.4 V), is refused.
     """
-    need = ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b"]
+    need = ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b", "vdd"]
     missing = [n for n in need if n not in fig]
     if missing:
         raise MeasureError(f"no block figure for {', '.join(missing)}")
@@ -116,6 +129,7 @@ def parameters(fig):
         "qfix": qfix,
         "tau_r": 1 / (2 * math.pi * fig["fc_15r"]), "tau_b": 1 / (2 * math.pi * fig["fc_15b"]),
         "droop": fig["droop_uv"] * 1e-6 / DROOP_WINDOW_S,
+        "vtrip": fig["vm_v"], "vdd": fig["vdd"],
     }
 
 
@@ -183,7 +197,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(transistor_run, workdir / "transistors", header, netlist)
-        fig = {}
+        fig = {"vdd": supply(header)}
         fig.update(block("array", "model_array.sp", ARRAY))
         fig.update(block("sample", "model_sample.sp", SAMPLE))
         fig.update(block("ota", "model_ota.sp", OTA))
@@ -197,7 +211,7 @@ def main():
         image = build_model(workdir / "model")
         model = dict(zip(CODES, pool.map(lambda c: run_model(image, params, c), CODES)))
         vref_tr, trim_tr = whole.result()
-    for name in ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b"]:
+    for name in ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b", "vdd"]:
         print(f"* block {name} = {fig[name]:.8g}")
     for name, value in params.items():
         print(f"* model {name} = {value:.8g}")

@@ -22,9 +22,12 @@ from .top import edges, reads_after
 from .worst import worst
 
 CONTROL = """
+* The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
+* while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
+* for the same figures; note "Sign-off time: the whole-circuit runs' largest step").
 .control
 save v(vref) v(s3) v(en) v(vddl)
-tran 10n 266u
+tran 100n 266u
 let vref = v(vref)
 let s3 = v(s3)
 let en = v(en)
