@@ -7,6 +7,9 @@
 #   make plots      the datasheet's curves, from the tables of the last sign-off run (make test)
 #   make crossings  each block's shortest bench at the crossed corners, once, outside CI
 #                   (crossings/pavsc_crossings.toml; log in build/crossings.log)
+#   make flow       the controller through the kit's stock OpenROAD flow (flow/flow.mk)
+#   make flow-figures  that run, its slack at each corner and the kit's DRC on its GDS: prints
+#                   the three figures of the bench 'flow'
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -45,6 +48,7 @@ layout-png: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 pytest:
 	python3 -m pytest -q tests
