@@ -66,7 +66,8 @@ The project needs these tools on PATH: `signoff` (the sign-off command; only its
 `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means every failure is on `signoff/pending`), ngspice
 45 with d_cosim, xschem, Magic (the drawn cells), Icarus Verilog, Python 3 with numpy, scipy and
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`; `make layout-png` also needs KLayout's Python
-module (`$PYTHON_EXE`), and `make plots` matplotlib.
+module (`$PYTHON_EXE`), and `make plots` matplotlib. The controller's flow needs OpenROAD, Yosys,
+OpenSTA (`sta`), KLayout and OpenROAD-flow-scripts at `$FLOW_HOME`.
 
 Judge the drawn cells of the core alone (DRC, LVS, extraction, one row each, the planted layout
 fault; about three minutes):
@@ -96,6 +97,7 @@ doc/notes/crossings.md):
 | crossings/ | pavsc_crossings.toml: the crossed corners, run by `make crossings`, never by CI |
 | layout/ | pavsc_core.tcl, the drawn leaf cells of the core (OTA with its trim DAC, capacitor array, switches) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
+| flow/ | the controller through the kit's stock OpenROAD flow: config.mk, constraint.sdc, tracks, the slack check sta.tcl; `make flow`, `make flow-figures` (the bench `flow`) |
 | bench/ | ngspice benches, one a figure group of the specification |
 | pavsc/ | measurement code (Python), with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked rows' copy, the pending list, and pavsc_core.toml (the drawn cells alone) |
