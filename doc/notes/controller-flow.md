@@ -63,7 +63,8 @@ clocked (minimum output delay 0).
 Command: `signoff sim signoff/pavsc.toml flow --corner typical` (which runs `make -s flow-figures`),
 2026-12-23, on the branch flow. Wall time 3 min 37.5 s; CPU time 240.3 s (219.4 s user,
 20.9 s system), from `/usr/bin/time -v`. Run apart, `make flow` took 2 min 38 s (95 s of it
-detailed routing) and `make flow-drc` 75 s.
+detailed routing) and `make flow-drc` 75 s. The same command in a clean clone of commit 2f32a8f gave the same three
+figures in 3 min 30.6 s wall, 229.8 s CPU (212.0 s user, 17.9 s system).
 
 | row | figure | limit | value | where |
 |---|---|---|---|---|
