@@ -1,18 +1,134 @@
-"""The datasheet's plots, from the tables that the top benches write (pavsc.top's columns).
+"""The datasheet's plots, from what a sign-off run left (tables and command benches' logs).
 
   python3 -m pavsc.plots TABLE TITLE OUT.png
       V_REF, V(OUT) and V_BG, and below them V(X), over the whole run of a top bench
   python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png
       V_REF through the code-step benches' runs (code 0 to 15 and 15 to 0 in sleep)
+  python3 -m pavsc.plots codes RUNS TITLE OUT.png
+      the model's settled V_REF at each code, at each corner (RUNS/model/CORNER/command.log)
+  python3 -m pavsc.plots temp RUNS TITLE OUT.png
+      settled V_REF at code 15 against temperature at each corner (RUNS/tc/CORNER/command.log)
+  python3 -m pavsc.plots current TABLE TITLE OUT.png
+      the supply current of a top bench's last steady period, averaged over each phase
+  python3 -m pavsc.plots noise RUNS TITLE OUT.png
+      the noise estimate's terms at each corner (RUNS/noise/CORNER/command.log)
 """
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .spiceout import read_table  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .drift import TEMPS_C, figure_name  # noqa: E402
+from .spiceout import read_figures, read_table  # noqa: E402
+from .top import edges, mean_over  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+
+
+def corner_figures(runs, bench, names):
+    """{corner: {name: value}} from each corner's command log of a command bench."""
+    return {c: read_figures(Path(runs) / bench / c / "command.log", names) for c in CORNERS}
+
+
+def plot_codes(runs, title, out_png):
+    names = [f"vref_code{k}" for k in range(16)]
+    figs = corner_figures(runs, "model", names)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True,
+                                      gridspec_kw={"height_ratios": [3, 1.6]})
+    codes = np.arange(16)
+    ideal = 0.6 + 0.12 * codes
+    for corner, color in zip(CORNERS, ("C0", "C1", "C3")):
+        v = np.array([figs[corner][n] for n in names])
+        top.plot(codes, v, "o-", ms=3, lw=0.8, color=color, label=corner)
+        bottom.plot(codes, (v - ideal) * 1e3, "o-", ms=3, lw=0.8, color=color)
+    top.set_ylabel("VREF / V")
+    top.legend(loc="upper left", fontsize=8)
+    top.set_title(title, fontsize=9)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("VREF - (0.6 + 0.12 code) / mV", fontsize=8)
+    bottom.set_xlabel("code")
+    bottom.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
+def plot_temp(runs, title, out_png):
+    names = [figure_name(t) for t in TEMPS_C]
+    figs = corner_figures(runs, "tc", names)
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
+    for corner, color in zip(CORNERS, ("C0", "C1", "C3")):
+        ax.plot(TEMPS_C, [figs[corner][n] for n in names], "o-", ms=4, lw=1.0, color=color, label=corner)
+    ax.set_ylabel("VREF at code 15 / V")
+    ax.set_xlabel("temperature / C")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="best", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
+def phase_currents(table, vddl):
+    """Mean supply current (A) in each phase of the last whole steady period of a top bench's table,
+    with each phase's length (s): sample (en_bg high), amplify (from en_bg low to s3 closing),
+    refresh (s3 closed), sleep (from s3 opening to the next wake)."""
+    t, half = table["time"], vddl / 2
+    wakes = edges(t, table["en_bg"], half, True)
+    if len(wakes) < 2:
+        raise SystemExit("the table holds no whole steady period")
+    start, stop = wakes[-2], wakes[-1]
+    bg_off = [e for e in edges(t, table["en_bg"], half, False) if start < e < stop]
+    s3_on = [e for e in edges(t, table["s3"], half, True) if start < e < stop]
+    s3_off = [e for e in edges(t, table["s3"], half, False) if start < e < stop]
+    if not (bg_off and s3_on and s3_off):
+        raise SystemExit("the last steady period has no sample, refresh or sleep edge")
+    bounds = [("sample", start, bg_off[0]), ("amplify", bg_off[0], s3_on[0]),
+              ("refresh", s3_on[0], s3_off[0]), ("sleep", s3_off[0], stop)]
+    return [(name, mean_over(t, table["idd"], a, b), b - a, stop - start) for name, a, b in bounds]
+
+
+def plot_current(table_path, title, out_png):
+    tab = read_table(table_path, ["time", "idd", "en_bg", "s3"])
+    vddl = float(np.max(tab["en_bg"]))
+    phases = phase_currents(tab, vddl)
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.0))
+    names = [f"{n}\n{d * 1e6:.0f} us" for n, _, d, _ in phases]
+    means = [i * 1e6 for _, i, _, _ in phases]
+    shares = [i * d / p * 1e6 for _, i, d, p in phases]
+    x = np.arange(len(phases))
+    ax.bar(x - 0.2, means, 0.4, color="C0", label="mean in the phase")
+    ax.bar(x + 0.2, shares, 0.4, color="C1", label="share of the period's average")
+    for k, (m, sh) in enumerate(zip(means, shares)):
+        ax.text(k - 0.2, m, f"{m:.2f}", ha="center", va="bottom", fontsize=7)
+        ax.text(k + 0.2, sh, f"{sh:.2f}", ha="center", va="bottom", fontsize=7)
+    ax.set_xticks(x, names, fontsize=8)
+    ax.set_ylabel("supply current / uA")
+    ax.set_title(f"{title}; period average {sum(shares):.2f} uA", fontsize=9)
+    ax.legend(loc="upper right", fontsize=8)
+    ax.grid(alpha=0.3, axis="y")
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
+def plot_noise(runs, title, out_png):
+    names = ["vn_bg_uv", "vn_x_uv", "vn_ota_uv", "vn_cl_uv", "vn_uv"]
+    labels = ["bandgap and buffer\n(x gain)", "kT/C frozen on X", "OTA", "kT/C on C_L", "total (rss)"]
+    figs = corner_figures(runs, "noise", names)
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.0))
+    x = np.arange(len(names))
+    for k, (corner, color) in enumerate(zip(CORNERS, ("C0", "C1", "C3"))):
+        ax.bar(x + (k - 1) * 0.27, [figs[corner][n] for n in names], 0.27, color=color, label=corner)
+    ax.set_xticks(x, labels, fontsize=8)
+    ax.set_ylabel("rms noise at VREF / uV")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="upper left", fontsize=8)
+    ax.grid(alpha=0.3, axis="y")
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
 
 
 def plot_top(table_path, title, out_png):
@@ -50,11 +166,14 @@ def plot_steps(up_path, down_path, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+PLOTS = {"codes": plot_codes, "temp": plot_temp, "current": plot_current, "noise": plot_noise}
+
 if __name__ == "__main__":
     if len(sys.argv) == 6 and sys.argv[1] == "step":
         plot_steps(*sys.argv[2:])
+    elif len(sys.argv) == 5 and sys.argv[1] in PLOTS:
+        PLOTS[sys.argv[1]](*sys.argv[2:])
     elif len(sys.argv) == 4:
         plot_top(*sys.argv[1:])
     else:
-        raise SystemExit("usage: python3 -m pavsc.plots TABLE TITLE OUT.png\n"
-                         "       python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png")
+        raise SystemExit(__doc__)
