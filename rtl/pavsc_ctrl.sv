@@ -108,7 +108,10 @@ module pavsc_ctrl (
   wire cmp_s = cmp_sync[1];
 
   // ---- state ----------------------------------------------------------------------------
-  state_t     state_q, state_d;
+  // Kept in its own binary code through synthesis (no one-hot re-encoding), so that the unused
+  // codes exist in the netlist too and the decode's default branch takes them back to IDLE.
+  (* fsm_encoding = "none" *) state_t state_q;
+  state_t     state_d;
   logic [6:0] cnt_q, cnt_d;
   logic [3:0] code_q, code_d;  // latched code
   logic [4:0] trim_d;
