@@ -4,7 +4,7 @@
 * 326 and 376 us). The nodes that pavsc.codestep reads are written to step.txt.
 * The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
 * while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time: the whole-circuit runs' largest step").
+* for the same figures; note "Sign-off time of the whole-circuit runs").
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
 tran 100n 380u

@@ -3,6 +3,10 @@
 * everywhere but the controller, which runs in Icarus through d_cosim, bridged at VDDL with real
 * edges and 2 kOhm. The clock has 5 ns edges through 50 Ohm. Reset is released at 3 us, after the
 * supplies are up, and the circuit enabled at 5 us; each bench sets the run's length.
+* KLU, the sparse solver for large transient runs: 2.3 times as fast at slow_cold as the default
+* one, for the same figures within 0.1 mV (note "Sign-off time of the whole-circuit runs"); never
+* for .noise, which it breaks.
+.option klu
 .include $ROOT/spice/pavsc_pga.spice
 .include $ROOT/spice/pavsc_top.spice
 .include $ROOT/spice/pavsc_ctrl_cosim.spice

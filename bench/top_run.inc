@@ -3,7 +3,7 @@
 * whose reads must agree (vref_step_mv) for the figures to be taken on a settled V_REF.
 * The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
 * while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time: the whole-circuit runs' largest step").
+* for the same figures; note "Sign-off time of the whole-circuit runs").
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(xdut.xpga.x) i(vdd) v(en) v(en_bg) v(s2) v(s3) v(t0) v(t1) v(t2) v(t3) v(t4) v(xdut.out) v(xdut.vb) v(s4_0) v(s4_1) v(s4_2) v(s4_3) v(s4_4) v(xdut.xpga.bp0) v(xdut.xpga.bp1) v(xdut.xpga.bp2) v(xdut.xpga.bp3) v(xdut.xpga.bp4)
 tran 100n 266u

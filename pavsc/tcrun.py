@@ -24,7 +24,7 @@ from .worst import worst
 CONTROL = """
 * The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
 * while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time: the whole-circuit runs' largest step").
+* for the same figures; note "Sign-off time of the whole-circuit runs").
 .control
 save v(vref) v(s3) v(en) v(vddl)
 tran 100n 266u
