@@ -8,8 +8,9 @@
 #   STA_SPEF     its extracted parasitics (6_final.spef)
 #   STA_SDC      flow/constraint.sdc
 # The report ends with lines that pavsc/flowreport.py reads, between 'pavsc_sta begin CORNER' and
-# 'pavsc_sta end': the worst setup and hold slack (ns) and the count of timed endpoints; above
-# them, report_parasitic_annotation says how many drivers the SPEF left without parasitics.
+# 'pavsc_sta end': the worst setup and hold slack (ns), the count of timed endpoints and of
+# outputs that drive no net; above them, report_parasitic_annotation lists the drivers that the
+# SPEF left without parasitics, and each open output is listed by name.
 # Any error ends the run with a non-zero status before those lines.
 proc fail { msg } {
   puts stderr "sta.tcl: $msg"
@@ -36,7 +37,19 @@ if { [catch {
   fail $err
 }
 
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+# Outputs that drive no net at all (the clock tree's dummy loads, clkload*, are left open) have no
+# wire for the SPEF to give, so the annotation report lists them; they are listed here too, and
+# the report's reader accepts an unannotated driver only if it is one of these.
+set open_outputs 0
+foreach pin [get_pins */*] {
+  if { [get_property $pin direction] ne "output" } { continue }
+  set net [get_nets -quiet -of_objects $pin]
+  if { $net eq "" || $net eq "NULL" } {
+    puts "open output [get_full_name $pin]"
+    incr open_outputs
+  }
+}
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
@@ -55,4 +68,5 @@ puts "pavsc_sta begin $::env(STA_CORNER)"
 puts [format "setup_slack_ns %.4f" $setup]
 puts [format "hold_slack_ns %.4f" $hold]
 puts "timed_endpoints $endpoints"
+puts "open_outputs $open_outputs"
 puts "pavsc_sta end"

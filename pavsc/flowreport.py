@@ -38,7 +38,9 @@ _STA_LINES = {
     "setup_slack_ns": re.compile(rf"^setup_slack_ns ({_NUMBER})$"),
     "hold_slack_ns": re.compile(rf"^hold_slack_ns ({_NUMBER})$"),
     "timed_endpoints": re.compile(r"^timed_endpoints (\d+)$"),
+    "open_outputs": re.compile(r"^open_outputs (\d+)$"),
 }
+_COUNTS = ("timed_endpoints", "open_outputs")
 _ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 
 
@@ -66,7 +68,7 @@ def read_sta(path):
             if m:
                 if key in result:
                     raise MeasureError(f"{path}: {key} given twice")
-                result[key] = float(m.group(1)) if key != "timed_endpoints" else int(m.group(1))
+                result[key] = int(m.group(1)) if key in _COUNTS else float(m.group(1))
                 break
         else:
             raise MeasureError(f"{path}: unparsed line in the closing block: {line!r}")
@@ -79,15 +81,31 @@ def read_sta(path):
             raise MeasureError(f"{path}: {key} {value} is no slack of a timed path")
     if result["timed_endpoints"] < 1:
         raise MeasureError(f"{path}: no timed endpoint")
-    annotation = {}
+    annotation, listed, section = {}, {"unannotated": [], "partially unannotated": []}, None
+    open_pins = []
     for line in lines[:begins[0]]:
         m = _ANNOTATION.match(line)
         if m:
             annotation[m.group(2)] = int(m.group(1))
+            section = m.group(2)
+        elif line.startswith("open output "):
+            open_pins.append(line[len("open output "):].strip())
+            section = None
+        elif section and line and " " not in line:
+            listed[section].append(line)
+        else:
+            section = None
     if set(annotation) != {"unannotated", "partially unannotated"}:
         raise MeasureError(f"{path}: no parasitic annotation count (report_parasitic_annotation)")
-    if any(annotation.values()):
-        raise MeasureError(f"{path}: drivers without extracted parasitics: {annotation}")
+    if any(len(listed[k]) != annotation[k] for k in annotation):
+        raise MeasureError(f"{path}: the annotation report lists {listed}, not its counts {annotation}")
+    if len(open_pins) != result["open_outputs"]:
+        raise MeasureError(f"{path}: {len(open_pins)} open outputs listed, {result['open_outputs']} counted")
+    # an output that drives no net has no wire to annotate; any other driver must have its wire
+    missing = [pin for pin in listed["unannotated"] if pin not in open_pins]
+    if missing or annotation["partially unannotated"]:
+        raise MeasureError(f"{path}: drivers without extracted parasitics: "
+                           f"{missing + listed['partially unannotated']}")
     return result
 
 

@@ -13,7 +13,13 @@ CASES = Path(__file__).parent / "cases" / "flow"
 def test_one_corner_report():
     r = flowreport.read_sta(CASES / "sta_slow.rpt")
     assert r == {"corner": "slow", "setup_slack_ns": 498.6865, "hold_slack_ns": 0.2651,
-                 "timed_endpoints": 138}
+                 "timed_endpoints": 138, "open_outputs": 0}
+
+
+def test_open_dummy_loads_need_no_parasitics():
+    # the clock tree's dummy loads drive no net: listed as open outputs, they are no missing wire
+    r = flowreport.read_sta(CASES / "sta_open_loads.rpt")
+    assert (r["open_outputs"], r["hold_slack_ns"]) == (2, 0.2651)
 
 
 @pytest.mark.parametrize("order", [("sta_slow.rpt", "sta_fast.rpt"), ("sta_fast.rpt", "sta_slow.rpt")])
@@ -32,7 +38,7 @@ def test_one_corner_twice_is_refused():
 
 
 @pytest.mark.parametrize("name", ["sta_garbled.rpt", "sta_cut.rpt", "sta_unconstrained.rpt",
-                                  "sta_unannotated.rpt", "no_such.rpt"])
+                                  "sta_unannotated.rpt", "sta_open_and_loaded.rpt", "no_such.rpt"])
 def test_bad_timing_report_is_refused(name):
     with pytest.raises(MeasureError):
         flowreport.read_sta(CASES / name)
