@@ -81,9 +81,11 @@ The routed block: 387 cells (56 flops, 9 clock buffers, 47 buffers from the flow
 buffering; no hold buffer was needed), 38% of the core, and 2,598 fill cells.
 
 What the netlist shows of the RTL (behaviour unchanged):
-- Yosys recoded the state register one-hot (7 flops for the 3-bit enum). The RTL's default branch,
-  which sends unused codes to IDLE, has no counterpart in the one-hot machine; rst_n is then the
-  only way out of an illegal state.
+- In that run Yosys recoded the state register one-hot (7 flops for the 3-bit enum). The RTL's
+  default branch, which sends unused codes to IDLE, had no counterpart in the one-hot machine, so
+  rst_n was the only way out of an illegal state. Fix: the state register carries
+  `fsm_encoding = "none"` and stays three binary flops, whose unused codes the decode's default
+  branch takes back to IDLE (failure 5 below for what that changed in the check).
 - The outputs whose reset value is 1 (s4[4:0], s2, s5, s6) come from a reset flop that stores the
   inverse, then one inverter, then the flow's port buffer: each pin still changes once at a rising
   clock edge, through single-input gates only, without glitches.
@@ -105,3 +107,11 @@ What the netlist shows of the RTL (behaviour unchanged):
 4. The detailed router leaves an empty 5_route_drc.rpt when it ends clean, which could not be told
    from one cut off by a crash. Fix: the count is the router's metric
    detailedroute__route__drc_errors, and the report must list exactly as many violations.
+5. With the state kept binary, the clock tree builder put four dummy loads (clkload0-3, inverters
+   whose outputs are left open) on the leaf nets, and the check refused the run: "drivers without
+   extracted parasitics", four. An output that drives no net has no wire to extract. Fix:
+   flow/sta.tcl lists every output pin that drives no net, and the reader accepts an unannotated
+   driver only if it is one of those, by name; any other, or a partly annotated one, still fails
+   (tests/cases/flow/sta_open_loads.rpt and sta_open_and_loaded.rpt). Run after the fix (`signoff
+   sim signoff/pavsc.toml flow --corner typical`): setup 498.74 ns, hold 0.1055 ns, 0 violations,
+   state_q three flops, 2 min 55 s.
