@@ -24,7 +24,7 @@ LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout-png plots pytest signoff test vref crossings clean
+.PHONY: all netlists layout layout-png plots sheet pytest signoff test vref crossings clean
 all: netlists layout rtl
 
 netlists: $(NETLISTS)
@@ -82,7 +82,13 @@ vref: all
 clean:
 	rm -rf build
 
-# The datasheet's curves from the tables that the last `make test` left (typical corner).
+# The datasheet's row tables from the last `make test`: each configuration's spec/table.md, with the
+# row's name and what its bench simulates, between that table's markers in doc/datasheet.md.
+sheet:
+	python3 -m pavsc.sheet signoff/pavsc_core.toml build/signoff/pavsc_core/spec/table.md doc/datasheet.md
+	python3 -m pavsc.sheet signoff/pavsc.toml build/signoff/pavsc/spec/table.md doc/datasheet.md
+
+# The datasheet's curves from the tables and logs that the last `make test` left.
 RUNS := build/signoff/pavsc/spec
 plots:
 	@mkdir -p doc/img
@@ -90,4 +96,12 @@ plots:
 	  "top15, typical: from enable (whole circuit; OTA, array and switches extracted)" doc/img/top15_typical.png
 	python3 -m pavsc.plots step $(RUNS)/code_step_up/typical/step.txt $(RUNS)/code_step_down/typical/step.txt \
 	  "code_step_up and code_step_down, typical: a code change in sleep" doc/img/code_step_typical.png
+	python3 -m pavsc.plots codes $(RUNS) \
+	  "model: settled VREF at each code (quantities from block benches at each corner)" doc/img/model_codes.png
+	python3 -m pavsc.plots temp $(RUNS) \
+	  "tc: settled VREF at code 15 against temperature (whole circuit)" doc/img/tc_temperature.png
+	python3 -m pavsc.plots current $(RUNS)/top15/typical/top.txt \
+	  "top15, typical: supply current by phase of the last steady period" doc/img/current_by_phase.png
+	python3 -m pavsc.plots noise $(RUNS) \
+	  "noise: the terms of the estimate at code 15 (.noise plus kT/C)" doc/img/noise_terms.png
 
