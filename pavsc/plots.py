@@ -61,8 +61,11 @@ def plot_temp(runs, title, out_png):
     names = [figure_name(t) for t in TEMPS_C]
     figs = corner_figures(runs, "tc", names)
     fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
+    # the tc bench sweeps temperature at each corner's process and supply
+    labels = {"typical": "tt, 3.3 V", "slow_cold": "ss, 3.0 V", "fast_hot": "ff, 3.6 V"}
     for corner, color in zip(CORNERS, ("C0", "C1", "C3")):
-        ax.plot(TEMPS_C, [figs[corner][n] for n in names], "o-", ms=4, lw=1.0, color=color, label=corner)
+        ax.plot(TEMPS_C, [figs[corner][n] for n in names], "o-", ms=4, lw=1.0, color=color,
+                label=labels[corner])
     ax.set_ylabel("VREF at code 15 / V")
     ax.set_xlabel("temperature / C")
     ax.set_title(title, fontsize=9)
@@ -125,7 +128,7 @@ def plot_noise(runs, title, out_png):
     ax.set_xticks(x, labels, fontsize=8)
     ax.set_ylabel("rms noise at VREF / uV")
     ax.set_title(title, fontsize=9)
-    ax.legend(loc="upper left", fontsize=8)
+    ax.legend(loc="upper center", fontsize=8)
     ax.grid(alpha=0.3, axis="y")
     fig.tight_layout()
     fig.savefig(out_png, dpi=90)
