@@ -1,8 +1,9 @@
 # pavsc_core: the drawn leaf cells of the programmable-gain core (architecture, "Layout of the
-# core"): pavsc_switches, pavsc_caparray and pavsc_ota. Devices come from the kit's own generators
-# (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl); every wire, tap and well is painted here with explicit
-# boxes. One proc a cell; each writes build/layout/CELL.gds (the OTA's section, at the end, has
-# its own helper procs, named ota_*). Run from the project's root by `make layout`:
+# core"): pavsc_switches, pavsc_caparray, pavsc_ota and the ramp sink pavsc_rampsink. Devices come
+# from the kit's own generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl); every wire, tap and well
+# is painted here with explicit boxes. One proc a cell; each writes build/layout/CELL.gds (the
+# OTA's section has its own helper procs, named ota_*, which the ramp sink's section, at the end,
+# uses too). Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/pavsc_core.tcl
 # Coordinates are in um. The switches use M1 for device contacts and taps, M2 for vertical
@@ -862,7 +863,116 @@ proc pavsc_ota {} {
     gds write $OUT/pavsc_ota.gds
 }
 
+# ===================================================================================================
+# pavsc_rampsink: the ramp sink (architecture, "Layout of the core"), drawn with the OTA's row helpers
+# (ota_row, ota_bus, ota_gate, ota_rail and the Metal3 verticals). Every sink and the mirror's input
+# share one gate, IBR, and are built of one unit, 2u/4u: 28 units as two rows of 14 fingers on a
+# common diffusion each, sources (VSS) and drains alternating, a drain strip at each end of a row
+# (one finger); a dummy of the unit at each row's end on its own diffusion, all on VSS. The drain
+# strips (top row first; MR0 the diode on IBR, MR1 on DR, MKk on NKk):
+#   row B   MK1 MK3 MK4 MK4 MK2 MR1 MK0 MK4
+#   row A   MK0 MR1 MK4 MK0 MR0 MR1 MK3 MK4
+# a strip at a row's end drives one finger, the others two. This puts each group's centroid within
+# 0.35 of a finger pitch of the middle in x and between the rows in y (MR0 and MK2, one strip each,
+# one pitch beside the middle; MK1, a single unit, at an end). Right of the rows a channel of Metal3
+# verticals, then the switch row (MSSB and MSS on SLOWB and SLOW, then the RAMP switches MS0..MS4)
+# and its own channel; Metal4 trunks join the nets of the two channels (a switch row's buses in
+# the first channel would cross the mirror rows' buses there). The ports stand at the top edge.
+proc draw_pavsc_rampsink {} {
+    set ::ota_vias {}
+    array unset ::ota_vert
+    array unset ::ota_row
+    cellname create pavsc_rampsink
+    load pavsc_rampsink
+    drc off
+    box values 0 0 0 0
+    set x0 1.5
+
+    # the mirror rows, A below B: dummy | 14 fingers | dummy
+    set xm [expr {$x0 + [ota_width 1 4] + 0.4}]
+    set xd2 [expr {$xm + [ota_width 14 4] + 0.4}]
+    set xend [expr {$xd2 + [ota_width 1 4]}]
+    set rows {
+        A {NK0 DR NK4 NK0 IBR DR NK3 NK4} {{NK0} {DR} {NK4} {NK3}}
+        B {NK1 NK3 NK4 NK4 NK2 DR NK0 NK4} {{NK1} {NK3} {NK4} {NK2} {DR} {NK0}}
+    }
+    set y 1.0
+    foreach {r drains buses} $rows {
+        set st {}
+        foreach d $drains { lappend st $d VSS }
+        set st [lrange $st 0 end-1]
+        set ties {}
+        set i [lsearch $st IBR]
+        if {$i >= 0} { lappend ties $i }
+        ota_row $r n $y 1 $x0 $xend $buses [list \
+            [list XD${r}L 2 4 1 $x0 {VSS VSS} {VSS} {0 1}] \
+            [list XM$r 2 4 14 $xm $st [ota_rep 14 IBR] $ties] \
+            [list XD${r}R 2 4 1 $xd2 {VSS VSS} {VSS} {0 1}]]
+        set y [ota_next $r n]
+    }
+
+    # channel 1, right of the mirror rows: a Metal3 vertical for each of their nets
+    set k 0
+    foreach n {VSS IBR DR NK0 NK1 NK2 NK3 NK4} {
+        set XV($n) [expr {$xend + 2.0 + 0.8*$k}]
+        incr k
+    }
+    # switch row, right of channel 1: MSSB (DR|VSS, gate SLOWB), MSS (IBR|DR, SLOW), then the RAMP
+    # switches MS0..MS4 (NKk|BPk)
+    set xs [expr {$xend + 2.0 + 0.8*($k - 1) + 2.0}]
+    set x $xs
+    set devs [list [list XMSSB 0.5 0.5 1 $x {VSS DR} {SLOWB} {}]]
+    set x [expr {$x + [ota_width 1 0.5] + 1.5}]
+    lappend devs [list XMSS 1 0.5 1 $x {DR IBR} {SLOW} {}]
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$x + [ota_width 1 0.5] + 1.5}]
+        lappend devs [list XMS$k 1 0.5 1 $x [list NK$k BP$k] {RAMP} {}]
+    }
+    set xe [expr {$x + [ota_width 1 0.5]}]
+    ota_row SW n 1.0 1 $xs $xe {{BP0} {BP1} {BP2} {BP3} {BP4} {NK0} {NK1} {NK2} {NK3} {NK4} {IBR} {DR}} $devs
+    # channel 2, right of the switch row; the nets of both channels are joined on Metal4
+    set k 0
+    foreach n {IBR DR NK0 NK1 NK2 NK3 NK4 BP0 BP1 BP2 BP3 BP4 SLOWB SLOW RAMP RAMPB} {
+        set XW($n) [expr {$xe + 2.0 + 0.8*$k}]
+        incr k
+    }
+
+    foreach n {NK0 DR NK4 NK3} { ota_bus A $n $XV($n) }
+    foreach n {NK1 NK3 NK4 NK2 DR NK0} { ota_bus B $n $XV($n) }
+    foreach r {A B} { ota_gate $r 1 0 $XV(IBR) }
+    foreach n {BP0 BP1 BP2 BP3 BP4 NK0 NK1 NK2 NK3 NK4 IBR DR} { ota_bus SW $n $XW($n) }
+    ota_gate SW 0 2 $XW(SLOWB)
+    ota_gate SW 1 1 $XW(SLOW)
+    for {set k 2} {$k < 7} {incr k} { ota_gate SW $k 0 $XW(RAMP) }
+    # the rails (the switch row's runs on Metal1 under channel 1)
+    foreach r {A B SW} { ota_rail $r $XV(VSS) }
+    set y 2.0
+    foreach n {IBR DR NK0 NK1 NK2 NK3 NK4} {
+        ota_trunk $n $y [list $XV($n) $XW($n)]
+        set y [expr {$y + 1.0}]
+    }
+
+    # ports at the top edge, on the verticals (RAMPB, which no device uses, on a piece of its own)
+    set ytop [expr {[dict get $::ota_row(B) yt] + 2.0}]
+    foreach n {BP0 BP1 BP2 BP3 BP4 RAMP SLOW SLOWB} { ota_vpt $n $XW($n) $ytop }
+    foreach n {VSS IBR} { ota_vpt $n $XV($n) $ytop }
+    ota_vpt RAMPB $XW(RAMPB) [expr {$ytop - 1.0}]
+    ota_vpt RAMPB $XW(RAMPB) $ytop
+    ota_verticals
+    ota_paint_vias
+    foreach n {BP0 BP1 BP2 BP3 BP4 RAMP RAMPB SLOW SLOWB} { ota_port $n m3 $XW($n) $ytop }
+    foreach n {VSS IBR} { ota_port $n m3 $XV($n) $ytop }
+    select top cell
+}
+
+proc pavsc_rampsink {} {
+    global OUT
+    draw_pavsc_rampsink
+    gds write $OUT/pavsc_rampsink.gds
+}
+
 pavsc_switches
 pavsc_caparray
 pavsc_ota
+pavsc_rampsink
 quit -noprompt
