@@ -16,7 +16,7 @@ CONFIG := signoff/pavsc.toml
 # every configuration in signoff/: the drawn core's cells alone, then the whole IP
 CONFIGS := signoff/pavsc_core.toml signoff/pavsc.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota pavsc_rampsink
+LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota pavsc_rampsink pavsc_ibias
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 PYTHON_EXE ?= python3
 

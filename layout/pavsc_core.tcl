@@ -1,9 +1,10 @@
 # pavsc_core: the drawn leaf cells of the programmable-gain core (architecture, "Layout of the
-# core"): pavsc_switches, pavsc_caparray, pavsc_ota and the ramp sink pavsc_rampsink. Devices come
-# from the kit's own generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl); every wire, tap and well
-# is painted here with explicit boxes. One proc a cell; each writes build/layout/CELL.gds (the
-# OTA's section has its own helper procs, named ota_*, which the ramp sink's section, at the end,
-# uses too). Run from the project's root by `make layout`:
+# core"): pavsc_switches, pavsc_caparray, pavsc_ota, the ramp sink pavsc_rampsink and the bias
+# pavsc_ibias. Devices come from the kit's own generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl,
+# ihp-sg13g2-res.tcl); every wire, tap and well is painted here with explicit boxes. One proc a
+# cell; each writes build/layout/CELL.gds (the OTA's section has its own helper procs, named ota_*,
+# which the sections of the ramp sink and the bias, at the end, use too). Run from the project's
+# root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/pavsc_core.tcl
 # Coordinates are in um. The switches use M1 for device contacts and taps, M2 for vertical
@@ -971,8 +972,178 @@ proc pavsc_rampsink {} {
     gds write $OUT/pavsc_rampsink.gds
 }
 
+# ===================================================================================================
+# pavsc_ibias: the constant-gm bias (architecture, "Layout of the core"), drawn with the OTA's row
+# helpers. Rows from the bottom (all gates on top):
+#   N1   the beta multiplier's NMOS, one unit 2u/2u on gate VBN: MN2 (8x, sources on RS) in two halves
+#        of 8 fingers, between them MO3|MN1 on one diffusion (IBCP|S|VBN|S, the diode's strip tied
+#        to the gate bar), so that MN1 and MN2 share a centroid; a dummy unit at each end, all on VSS
+#   N2   MSU|MLK (one 2-finger device VBP|S|S_node, gates S and VBN), MRS and MOFF2 (gate ENB)
+#   P    in the NWell: the PMOS mirror, one unit 2u/4u on gate VBP, 8 fingers with the drains
+#        MO2 | MP1 | MP2 | MO1 | MO4 (IBCN, VBN, VBP = the diode, IBOTA, IBRMP; the ends one finger,
+#        the others two), a dummy at each end on VDD; then MOFF1 (gate EN)
+# Right of the rows a channel of Metal3 verticals, one a net, with the ports at the top edge; right
+# of it the kick capacitor CK (cap_cmim 7 x 7 um: EN on TopMetal1, S on Metal5, each taken to the
+# channel on Metal4), then R1, rppd 0.5 um wide, as RNX straight segments of RLF um in series (the
+# generator's folded form, snake, leaves a gap of 0.13 um between the body and the last head, and
+# salicide block over that head's contact), both ends at the bottom, taken to RS and VSS on Metal2.
+# Netgen merges the segments into one 600 um body; in simulation each head adds 70 ohm (the
+# model's rzspec/w), so the 38 heads more than one body's two add 2.7 kOhm to about 308 kOhm
+# (+0.9 %). Magic writes rppd without the EXTBlock layer (GDS 111/0) that the kit's deck and Magic's
+# own GDS input need to see the resistor: the resistor's cell is given it as a mask hint
+# (MASKHINTS_EXTBLOCK), which Magic writes as that layer, over the resistor's poly grown by 0.18 um.
+set RNX 20
+set RLF 30.0
+proc draw_pavsc_ibias {} {
+    global RNX RLF
+    set ::ota_vias {}
+    array unset ::ota_vert
+    array unset ::ota_row
+    cellname create pavsc_ibias
+    load pavsc_ibias
+    drc off
+    box values 0 0 0 0
+    set x0 1.5
+
+    # ---- N1: dummy | MN2 (8) | MO3|MN1 (3) | MN2 (8) | dummy, all 2u/2u on VBN
+    set st {} ; for {set i 0} {$i <= 8} {incr i} { lappend st [expr {$i % 2 ? "VBP" : "RS"}] }
+    set x $x0
+    set devs [list [list XD1L 2 2 1 $x {VSS VSS} {VSS} {0 1}]]
+    set x [expr {$x + [ota_width 1 2] + 0.4}]
+    lappend devs [list XMN2A 2 2 8 $x $st [ota_rep 8 VBN] {}]
+    set x [expr {$x + [ota_width 8 2] + 0.4}]
+    lappend devs [list XMN1O3 2 2 3 $x {IBCP VSS VBN VSS} [ota_rep 3 VBN] {2}]
+    set x [expr {$x + [ota_width 3 2] + 0.4}]
+    lappend devs [list XMN2B 2 2 8 $x $st [ota_rep 8 VBN] {}]
+    set x [expr {$x + [ota_width 8 2] + 0.4}]
+    lappend devs [list XD1R 2 2 1 $x {VSS VSS} {VSS} {0 1}]
+    set xend [expr {$x + [ota_width 1 2]}]
+    ota_row N1 n 1.0 1 $x0 $xend {{RS} {VBP} {IBCP}} $devs
+
+    # ---- N2: MSU|MLK (VBP|S|S_node, gates S, VBN), MRS (0.5u/10u, ENB), MOFF2 (ENB)
+    set x $x0
+    set devs [list [list XMSULK 1 1 2 $x {VBP VSS S} {S VBN} {}]]
+    set x [expr {$x + [ota_width 2 1] + 1.5}]
+    lappend devs [list XMRS 0.5 10 1 $x {S VSS} {ENB} {}]
+    set x [expr {$x + [ota_width 1 10] + 1.5}]
+    lappend devs [list XOFF2 0.5 0.5 1 $x {VBN VSS} {ENB} {}]
+    ota_row N2 n [ota_next N1 n] 1 $x0 $xend {{VBP} {S} {VBN}} $devs
+
+    # ---- P: dummy | the mirror (8 fingers 2u/4u on VBP) | dummy, MOFF1 (EN), in the NWell
+    set x $x0
+    set devs [list [list XDPL 2 4 1 $x {VDD VDD} {VDD} {0 1}]]
+    set x [expr {$x + [ota_width 1 4] + 0.4}]
+    lappend devs [list XMP 2 4 8 $x {IBCN VDD VBN VDD VBP VDD IBOTA VDD IBRMP} [ota_rep 8 VBP] {4}]
+    set x [expr {$x + [ota_width 8 4] + 0.4}]
+    lappend devs [list XDPR 2 4 1 $x {VDD VDD} {VDD} {0 1}]
+    set x [expr {$x + [ota_width 1 4] + 1.5}]
+    lappend devs [list XOFF1 0.5 0.5 1 $x {VBP VDD} {EN} {}]
+    set xp [expr {$x + [ota_width 1 0.5]}]
+    set xend [expr {max($xend, $xp)}]
+    ota_row P p [expr {[ota_next N2 p 2] + 3.0}] 1 $x0 $xend {{IBCN} {VBN} {VBP} {IBOTA} {IBRMP}} $devs
+    ota_box nwell [expr {$x0 - 1.0}] [expr {[dict get $::ota_row(P) y0] - 1.2}] \
+                  [expr {$xend + 1.0}] [expr {[dict get $::ota_row(P) yt] + 1.2}]
+
+    # ---- the channel
+    set k 0
+    foreach n {VSS VDD RS VBN VBP S IBCP IBCN IBOTA IBRMP ENB EN} {
+        set XV($n) [expr {$xend + 2.0 + 0.8*$k}]
+        incr k
+    }
+    set xch [expr {$xend + 2.0 + 0.8*($k - 1)}]
+    foreach n {RS VBP IBCP} { ota_bus N1 $n $XV($n) }
+    foreach k {1 2 3} { ota_gate N1 $k 0 $XV(VBN) }
+    foreach n {VBP S VBN} { ota_bus N2 $n $XV($n) }
+    ota_gate N2 2 0 $XV(ENB)
+    ota_gate N2 3 0 $XV(ENB)
+    ota_gate N2 0 1 $XV(S)
+    ota_gate N2 1 2 $XV(VBN)
+    foreach n {IBCN VBN VBP IBOTA IBRMP} { ota_bus P $n $XV($n) }
+    ota_gate P 1 0 $XV(VBP)
+    ota_gate P 3 1 $XV(EN)
+    foreach r {N1 N2} { ota_rail $r $XV(VSS) }
+    ota_rail P $XV(VDD)
+    set ytop [expr {[dict get $::ota_row(P) yt] + 3.0}]
+
+    # ---- CK, right of the channel: S from a Metal5 tab, EN from a TopMetal1 tab through a TopVia1,
+    # each by a via4 onto Metal4 and across to its vertical
+    set xc [expr {$xch + 2.0 + 3.0 + 4.1}]
+    set yc [expr {$ytop - 6.0}]
+    set c [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7 doports 0]
+    box values [ota_g $xc]um [ota_g $yc]um [ota_g $xc]um [ota_g $yc]um
+    getcell $c child 0 0
+    identify XCK
+    set yen [expr {$yc + 2.2}] ; set ys [expr {$yc - 2.2}]
+    set xv5 [expr {$xc - 5.6}] ; set xv4 [expr {$xc - 6.8}]
+    ota_box m6 [expr {$xc - 3.3}] [expr {$yen - 0.85}] [expr {$xv5 - 0.85}] [expr {$yen + 0.85}]
+    V5 $xv5 $yen
+    ota_box m5 [expr {$xv5 - 0.35}] [expr {$yen - 0.2}] [expr {$xv4 - 0.2}] [expr {$yen + 0.2}]
+    ota_box m5 [expr {$xc - 4.1}] [expr {$ys - 0.5}] [expr {$xv4 - 0.2}] [expr {$ys + 0.5}]
+    foreach {n y} [list EN $yen S $ys] {
+        V via4 $xv4 $y 0.2
+        ota_box m4 [expr {$XV($n) - 0.2}] [expr {$y - 0.25}] [expr {$xv4 + 0.2}] [expr {$y + 0.25}]
+        ota_via 3 $XV($n) $y
+        ota_vpt $n $XV($n) $y
+    }
+
+    # ---- R1, right of CK: RNX straight segments of RLF um side by side (one cell of the generator,
+    # pitch 0.98 um), joined in series by Metal1 straps between neighbouring heads, top and bottom
+    # in turn, so that both ends are at the bottom: RS from the left one, VSS from the right one
+    # (down 1 um first), each through a via1 onto Metal2 and on to the channel
+    set hx [expr {($RNX - 1)*0.98/2.0 + 0.25}]
+    set hy [expr {$RLF/2.0 + 0.43}]
+    set yh [expr {$RLF/2.0 + 0.24}]
+    set xr [expr {$xc + 4.1 + 2.0 + $hx + 0.18}]
+    set yr [expr {-1.0 + $yh}]
+    # (the generator draws where the box stands: the resistor is made with the box at the origin)
+    box values 0 0 0 0
+    set c [magic::gencell_makecell sg13g2::rppd w 0.5 l $RLF nx $RNX guard 0 bar 0 vias 0 doports 0]
+    # EXTBlock over the resistor's poly grown by 0.18 um, as a mask hint of the resistor's own cell
+    # (Magic's GDS input finds the resistor only where EXTBlock is in the same cell)
+    load $c
+    set u [units]
+    units microns
+    property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" [expr {-$hx - 0.18}] [expr {-$hy - 0.18}] \
+        [expr {$hx + 0.18}] [expr {$hy + 0.18}]]
+    units {*}$u
+    load pavsc_ibias
+    box values [ota_g $xr]um [ota_g $yr]um [ota_g $xr]um [ota_g $yr]um
+    getcell $c child 0 0
+    identify XR1
+    set xt [expr {($RNX - 1)*0.98/2.0}]
+    for {set i 0} {$i < $RNX - 1} {incr i} {
+        set xa [expr {$xr - $xt + 0.98*$i}]
+        set yy [expr {$yr + ($i % 2 ? -$yh : $yh)}]
+        ota_box m1 [expr {$xa - 0.23}] [expr {$yy - 0.145}] [expr {$xa + 0.98 + 0.23}] [expr {$yy + 0.145}]
+    }
+    set yt -1.0
+    V via1 [expr {$xr - $xt}] $yt
+    V via1 [expr {$xr + $xt}] $yt
+    ota_box m2 [expr {$XV(RS) - 0.2}] [expr {$yt - 0.2}] [expr {$xr - $xt + 0.18}] [expr {$yt + 0.2}]
+    ota_box m2 [expr {$xr + $xt - 0.18}] [expr {$yt - 1.2}] [expr {$xr + $xt + 0.18}] [expr {$yt + 0.185}]
+    ota_box m2 [expr {$XV(VSS) - 0.2}] [expr {$yt - 1.2}] [expr {$xr + $xt + 0.18}] [expr {$yt - 0.8}]
+    ota_via 2 $XV(RS) $yt
+    ota_vpt RS $XV(RS) $yt
+    ota_via 2 $XV(VSS) [expr {$yt - 1.0}]
+    ota_vpt VSS $XV(VSS) [expr {$yt - 1.0}]
+
+    # ---- ports at the top edge, in the schematic's order
+    foreach n {VDD VSS EN ENB IBOTA IBCN IBCP IBRMP} { ota_vpt $n $XV($n) $ytop }
+    ota_verticals
+    ota_paint_vias
+    foreach n {VDD VSS EN ENB IBOTA IBCN IBCP IBRMP} { ota_port $n m3 $XV($n) $ytop }
+    select top cell
+}
+
+proc pavsc_ibias {} {
+    global OUT
+    draw_pavsc_ibias
+    gds write $OUT/pavsc_ibias.gds
+}
+
 pavsc_switches
 pavsc_caparray
 pavsc_ota
 pavsc_rampsink
+pavsc_ibias
 quit -noprompt

@@ -122,8 +122,7 @@ N -400 -40 -400 -200 {}
 N -400 -200 -200 -200 {}
 N -160 -170 -160 -100 {}
 N -160 -100 20 -100 {}
-N 20 -100 140 -100 {}
-N 140 -100 200 -100 {}
+N 20 -100 200 -100 {}
 C {lab_wire.sym} 80 -100 0 0 {name=l8 lab=VBP}
 T {off: VBP to VDD} -80 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 200 0 0 {name=MOFF2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -132,15 +131,6 @@ N 640 200 640 230 {}
 N 640 230 640 300 {}
 N 640 40 640 170 {}
 N 400 40 640 40 {}
-N 640 40 760 40 {}
-N 760 40 840 40 {}
+N 640 40 840 40 {}
 C {lab_wire.sym} 460 40 0 0 {name=l10 lab=VBN}
 T {off: VBN to VSS} 660 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 140 -40 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 140 -10 0 0 {name=l11 lab=VSS}
-N 140 -100 140 -70 {}
-T {wire load on VBP} 160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 760 100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-N 760 40 760 70 {}
-N 760 130 760 300 {}
-T {wire load on VBN} 780 150 0 0 0.2 0.2 {}
