@@ -24,10 +24,11 @@ From signoff's spec/table.md of the whole sign-off run (`make test`) by `bash .c
 clone of commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change
 documents, one comment of the controller, the Makefile's plots target, and move three
 computations of the post scripts into shared helpers, checked by the tests and one typical run,
-and let the top benches' millivolt figures stand as printed): the
-specification's locked rows.
-Whole-circuit rows run the drawn OTA, capacitor array and switches from their extracted layouts
-and every other block as its schematic; the block rows of the bandgap and buffer are schematic
+and let the top benches' millivolt figures stand as printed; later ones draw the bias and the
+ramp sink, judged alone in the drawn core's run, datasheet section 6, and not yet run in the whole
+circuit): the specification's locked rows.
+In that run the whole-circuit rows ran the drawn OTA, capacitor array and switches from their
+extracted layouts and every other block as its schematic; the block rows of the bandgap and buffer are schematic
 (doc/datasheet.md, section 4, has every row and which netlist each bench simulates). The verdict
 of that run is SIGNOFF OPEN pavsc: every row that misses or is not built yet
 stands in signoff/pending with its reason; nothing here is signed off.
@@ -68,8 +69,8 @@ The project needs these tools on PATH: `signoff` (the sign-off command; only its
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`; `make layout-png` also needs KLayout's Python
 module (`$PYTHON_EXE`), and `make plots` matplotlib.
 
-Judge the drawn cells of the core alone (DRC, LVS, extraction, one row each, the planted layout
-fault; about three minutes):
+Judge the drawn cells alone (DRC, LVS, extraction, the rows of the array, the switches and the
+OTA, the planted layout fault; about three and a half minutes on two cores):
 
     make netlists layout && signoff run signoff/pavsc_core.toml
 
@@ -94,7 +95,7 @@ doc/notes/crossings.md):
 | xschem/ | leaf cells, each drawn as a circuit: bandgap, buffer, OTA with trim DAC, bias, ramp sink, capacitor array, switches, level shifters |
 | spice/ | levels above: pavsc_pga (core), pavsc_top (macro), the controller's ngspice bridge |
 | crossings/ | pavsc_crossings.toml: the crossed corners, run by `make crossings`, never by CI |
-| layout/ | pavsc_core.tcl, the drawn leaf cells of the core (OTA with its trim DAC, capacitor array, switches) in Magic; png.py, their pictures |
+| layout/ | pavsc_core.tcl, the drawn leaf cells (OTA with its trim DAC, capacitor array, switches, ramp sink, bias) in Magic; png.py, their pictures |
 | rtl/ | pavsc_ctrl.sv, the controller |
 | bench/ | ngspice benches, one a figure group of the specification |
 | pavsc/ | measurement code (Python), with tests in tests/ |

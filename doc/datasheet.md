@@ -3,10 +3,12 @@
 pavsc holds one of 16 levels, V_REF = (5 + code)/10 x V_BG = 0.6 V + 0.12 V x code nominal, on a
 50 pF on-chip C_L, refreshed every 50 us from a duty-cycled bandgap, buffer and switched-capacitor
 gain stage, on IHP SG13G2 (sg13_hv MOS, npn13G2, rppd, cap_cmim). Every figure below comes from
-ngspice 45 with the controller's RTL in Icarus through d_cosim. The three drawn leaf cells of the
-programmable-gain core, pavsc_ota (with its trim DAC), pavsc_caparray and pavsc_switches, are
-simulated from their extracted layouts (capacitance only); every other block is its schematic,
-with the kit's junction areas and estimated wire loads. Each figure says which.
+ngspice 45 with the controller's RTL in Icarus through d_cosim. In the recorded sign-off run
+(section 4) the three leaf cells of the programmable-gain core drawn then, pavsc_ota (with its trim DAC),
+pavsc_caparray and pavsc_switches, are simulated from their extracted layouts (capacitance only);
+every other block is its schematic, with the kit's junction areas and estimated wire loads. Each
+figure says which. The bias and the ramp sink have been drawn since (section 6); the whole-circuit
+benches have not been run on them yet.
 
 ## 1. Pins (pavsc_top)
 
@@ -68,7 +70,7 @@ commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change
 comment of the controller, the Makefile's plots target, and move three computations of the post
 scripts into shared helpers of pavsc.top, checked by the tests and one typical run of top0, tc and
 code_step_down, and let the top benches' millivolt figures stand as printed, which a lone-corner
-run needs). Worst is the worst over the
+run needs, and draw the bias and the ramp sink, section 6). Worst is the worst over the
 corners typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.6 V,
 105 C, bcs), and over 8 fixed-seed mismatch samples at typical where the row says so. The table's
@@ -126,9 +128,11 @@ rows after the router's violations are the project's own (design review G1-G9), 
 | a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero (G4) | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic |
 | a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero (G4) | at most 0.1 | 2.4063e-07 | VDDL | fast_hot | 2.1596e-11 | 2.4063e-07 | met on the schematic |
 
-Which netlist each bench simulates (signoff/pavsc.toml gives the three drawn cells their layout
-keys, so every bench that instantiates one of them simulates its extracted netlist, capacitance
-only; every other block is its schematic):
+Which netlist each bench simulated in that run (signoff/pavsc.toml gave the three cells drawn
+then their layout keys, so every bench that instantiates one of them simulated its extracted
+netlist, capacitance only; every other block was its schematic). It now gives pavsc_ibias and
+pavsc_rampsink theirs too: a run from now on simulates the bias and the ramp sink extracted in every
+bench below that has them, without their two estimated wire loads.
 
 | benches | drawn cells in them, simulated extracted | blocks simulated as schematics |
 |---|---|---|
@@ -157,29 +161,34 @@ ramps it to the new level (section 3).
 
 ## 6. The drawn core
 
-layout/pavsc_core.tcl (`make layout`) draws the three leaf cells of the programmable-gain core
-with the kit's Magic device generators and explicit wires. signoff/pavsc_core.toml judges each
-cell alone on its extracted netlist (capacitance only) at typical, slow_cold and fast_hot: zero
-DRC errors, an LVS match, and one row each. Its verdict in the run above, and the rows, follow
-(signoff's spec/table.md of that configuration):
+layout/pavsc_core.tcl (`make layout`) draws five leaf cells with the kit's Magic device generators
+and explicit wires: the three of the programmable-gain core, and the bias and the ramp sink that
+the OTA's loop bench runs with it. signoff/pavsc_core.toml judges each cell alone on its extracted
+netlist (capacitance only) at typical, slow_cold and fast_hot: zero DRC errors, an LVS match, and
+one row on each of the array, the switches and the OTA. Its last run (`make netlists layout`, then
+`signoff run signoff/pavsc_core.toml -j 2`, after the bias and the ramp sink were drawn; 3.5
+minutes) ends SIGNOFF PASS pavsc_core; its rows (signoff's spec/table.md of that run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | C_S(code 15)/C_A of the drawn array against 2, top-to-bottom-plate coupling only (architecture, Budgets: cap ratio) | at most 0.05 | 0.0017897 | % | fast_hot | 0.0014683 | 0.0017897 | met |
 | V_REF droop on C_L = 50 pF held by the drawn switches alone over one 50 us sleep, s3 open | at most 500 | 3 | uV | fast_hot | 0 | 3 | met |
-| worst phase margin of the OTA's six loops (amplify, refresh, start-up at BOOST; codes 0 and 15) on the extracted cell | at least 60 | 77.627 | deg | fast_hot | 77.627 | 79.564 | met on the schematic |
+| worst phase margin of the OTA's six loops (amplify, refresh, start-up at BOOST; codes 0 and 15) on the extracted cell | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met |
 
 | cell | size | DRC | LVS | extracted wiring |
 |---|---|---|---|---|
 | pavsc_caparray: 30 units of 16.3 x 16.3 um (0.40 pF), common centroid, a ring of 28 dummies and 5 inside | 176.4 x 141.1 um | clean | match | 568 fF |
 | pavsc_switches: s1_k, s4_k, s2, s5, s6, s3 | 27.5 x 10.0 um | clean | match | 19.4 fF |
 | pavsc_ota: pair interdigitated with a dummy at each end, sinks and mirror interdigitated, the trim DAC and the calibration cell as one array beside the folding nodes | 165.9 x 76.6 um | clean | match (43 devices, 23 ports) | 743 fF |
+| pavsc_rampsink: the mirror and the five sinks as 28 units of 2u/4u on one IBR gate line, interdigitated over two rows with a dummy at each row's end; the RAMP and SLOW switches beside | 113.1 x 18.2 um | clean | match | 190 fF |
+| pavsc_ibias: MN1 between the two halves of MN2, the PMOS mirror interdigitated with its diode in the middle, CK (cap_cmim 7 x 7 um), R1 (rppd, 20 segments of 30 um in series) | 99.6 x 32.1 um | clean | match | 216 fF |
 
-The OTA's own row is met on its extracted netlist at every corner, but it stays open: its bench
-also runs the bias and the ramp sink, which are not drawn, and a row of a drawn-cell
-configuration counts only when every cell of its bench is drawn (signoff/pending, row
-pavsc_core:spec:ota_pm). The planted fault array_top_plate_open (one unit's top plate off X) is
-caught by LVS.
+The OTA's row now counts: every cell of its bench is drawn, and the margins on the extracted bias
+and ramp sink are within 0.05 degree of those with their schematics. R1's segments add 38 heads
+of 70 ohm to the resistor that the schematic simulates as one body (+0.9 %), so the extracted bias
+runs about 1 % lower: 0.867 uA at typical against 0.876 uA in bias_start (note "The drawn bias and
+ramp sink: what failed and how it was fixed"). The planted fault array_top_plate_open (one unit's
+top plate off X) is caught by LVS.
 
 ![pavsc_caparray: 9 x 7 units; bottom-plate tracks on Metal4 and trunks on Metal3 at the left, X on TopMetal2 at the top](img/pavsc_caparray_layout.png)
 
@@ -187,10 +196,15 @@ caught by LVS.
 
 ![pavsc_ota: DAC switches, DAC rows, pair and tail on the left; sinks, cascodes, mirror and bias on the right; Metal3 verticals between](img/pavsc_ota_layout.png)
 
+![pavsc_rampsink: the two mirror rows on the left, their Metal3 channel, the switch row and its own channel, Metal4 trunks between the channels](img/pavsc_rampsink_layout.png)
+
+![pavsc_ibias: beta-multiplier NMOS row at the bottom, start-up and enable row, the PMOS mirror in its NWell; the channel, CK and the 20 resistor segments on the right](img/pavsc_ibias_layout.png)
+
 (`make layout-png`, KLayout with the kit's layer colours.)
 
 ## 7. Not done yet
 
 The real-number model and its agreement row, the controller's self-checking bench and its
 stock-flow run, and two of the four planted faults (a C_S unit short, the search's sign): each is
-a row of signoff/pending. The bias and the ramp sink are not drawn.
+a row of signoff/pending. The whole-circuit benches have not yet been run with the bias and the
+ramp sink drawn.
