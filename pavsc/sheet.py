@@ -20,15 +20,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-WHOLE = "whole circuit: drawn cells extracted, other blocks schematic, controller RTL"
+WHOLE = ("whole circuit: the core's five cells extracted; bandgap, buffer and level shifters "
+         "schematic; controller RTL")
 SOURCES = {
     "top15": WHOLE, "top0": WHOLE, "code_step_up": WHOLE, "code_step_down": WHOLE, "tc": WHOLE,
     "droop": WHOLE,
-    "noise": "OTA, bias and array extracted; bandgap and buffer schematic (.noise and kT/C)",
-    "ota_loop": "OTA, bias and ramp sink (drawn cells extracted)",
-    "ota_offset": "OTA, bias and ramp sink (drawn cells extracted)",
-    "cal_decision": "OTA, bias and ramp sink (drawn cells extracted); comparator shifter schematic",
-    "bias_start": "bias and OTA (drawn cells extracted)",
+    "noise": "OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C)",
+    "ota_loop": "OTA, bias and ramp sink, extracted",
+    "ota_offset": "OTA, bias and ramp sink, extracted",
+    "cal_decision": "OTA, bias and ramp sink extracted; comparator shifter schematic",
+    "bias_start": "OTA, bias and ramp sink, extracted",
     "bg_loop": "bandgap schematic", "buf_loop": "bandgap and buffer schematic",
     "bg_start": "bandgap and buffer schematic",
     "model": "the model, from block benches, against one whole-circuit run",
