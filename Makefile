@@ -6,6 +6,8 @@
 #   make layout     the drawn leaf cells of the core (Magic, layout/pavsc_core.tcl) as GDS
 #   make layout-png one small PNG of each drawn cell for the datasheet (KLayout)
 #   make plots      the datasheet's curves, from the tables of the last sign-off run (make test)
+#   make sheet      the datasheet's row tables, from the spec/table.md of the last sign-off run
+#   make ctrl-bench the controller's self-checking bench around the model (prints failures = N)
 #   make crossings  each block's shortest bench at the crossed corners, once, outside CI
 #                   (crossings/pavsc_crossings.toml; log in build/crossings.log)
 #   make flow       the controller through the kit's stock OpenROAD flow (flow/flow.mk)
@@ -83,10 +85,12 @@ clean:
 	rm -rf build
 
 # The datasheet's row tables from the last `make test`: each configuration's spec/table.md, with the
-# row's name and what its bench simulates, between that table's markers in doc/datasheet.md.
+# row's name and what its bench simulates, between that table's markers in doc/datasheet.md (and
+# the whole IP's in README.md).
 sheet:
 	python3 -m pavsc.sheet signoff/pavsc_core.toml build/signoff/pavsc_core/spec/table.md doc/datasheet.md
 	python3 -m pavsc.sheet signoff/pavsc.toml build/signoff/pavsc/spec/table.md doc/datasheet.md
+	python3 -m pavsc.sheet signoff/pavsc.toml build/signoff/pavsc/spec/table.md README.md
 
 # The datasheet's curves from the tables and logs that the last `make test` left.
 RUNS := build/signoff/pavsc/spec

@@ -39,7 +39,7 @@ item stands in ``signoff/pending``.
      - misses programming error
      - Break before make: s3 opens one clock before s5 and s2 close; disable in the same order;
        s5 opens a clock before s3 closes in the start-up period.
-     - top15 err_mv; the controller's phase table (its self-checking bench is pending)
+     - top15 err_mv; ctrl_bench (checks bbm_overlap, bbm_open, bbm_close, disable_order)
    * - F4
      - A trim found at 4x bias is used at normal bias, where the pair's gm/I and the sinks'
        offset differ: 2 to 4 mV at V_REF in the worst of 8 samples.
@@ -88,7 +88,7 @@ item stands in ``signoff/pending``.
      - breaks the function after a code change
      - A code change runs the 16 wake-and-sample clocks with the new code, then the start-up
        period.
-     - the controller's phase table; a transistor run stepping the code is pending
+     - code_step_up, code_step_down; ctrl_bench (check code_change)
    * - R3
      - The top two trim bits decided at BOOST, where a trim step is worth a different voltage,
        cannot be corrected by the last three: up to 1.75 mV of residual.
@@ -215,19 +215,22 @@ item stands in ``signoff/pending``.
    * - H3
      - The model counting capacitor units misses what the extracted array's ratio does.
      - locked model row
-     - For the model (not built yet): C_S and C_A as capacitances measured on the simulated array.
-     - model_agreement (pending)
+     - The model takes C_S and C_A as capacitances measured on the simulated (extracted) array by
+       the bench model_array; its search may land one trim step from the transistors', which the
+       row bears (note "The real-number model against the transistors").
+     - model_agreement
    * - H4
      - A C_S fault in the schematic alone changes nothing simulated once the array is drawn.
      - uncaught planted fault
-     - For the fault (not built yet): the patch changes the schematic and the layout script
-       alike and
-       aims at array_ratio.
-     - fault_cs_unit (pending)
+     - The patch tests/faults/cs_unit.patch changes the schematic and the layout script alike (LVS
+       still matches) and aims at array_ratio of the drawn core's configuration; it moves the
+       model's measured C_S3 from 1.611 to 1.209 pF.
+     - fault cs_unit (caught)
    * - H5
      - code_step 0 to 15 to 0 in one run would be the longest job of CI.
      - CI past 30 minutes
      - code_step_up and code_step_down are two benches run side by side; an extracted whole-circuit
        run was timed before the layout landed (198 s at typical with the array and switches
        extracted, against 220 s on the schematic, one thread each).
-     - CI time, in the results of the datasheet
+     - CI time: 24.7 minutes on a clean clone with 8 cores (note "Sign-off time of the
+       whole-circuit runs")

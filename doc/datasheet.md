@@ -1,16 +1,49 @@
-# pavsc datasheet (schematic and extracted core)
+# pavsc datasheet
 
-pavsc holds one of 16 levels, V_REF = (5 + code)/10 x V_BG = 0.6 V + 0.12 V x code nominal, on a
-50 pF on-chip C_L, refreshed every 50 us from a duty-cycled bandgap, buffer and switched-capacitor
-gain stage, on IHP SG13G2 (sg13_hv MOS, npn13G2, rppd, cap_cmim). Every figure below comes from
-ngspice 45 with the controller's RTL in Icarus through d_cosim. In the recorded sign-off run
-(section 4) the three leaf cells of the programmable-gain core drawn then, pavsc_ota (with its trim DAC),
-pavsc_caparray and pavsc_switches, are simulated from their extracted layouts (capacitance only);
-every other block is its schematic, with the kit's junction areas and estimated wire loads. Each
-figure says which. The bias and the ramp sink have been drawn since (section 6); the whole-circuit
-benches have not been run on them yet.
+pavsc is a programmable voltage reference for IHP SG13G2: it holds one of 16 levels, V_REF = (5 +
+code)/10 x V_BG = 0.6 V + 0.12 V x code nominal, on a 50 pF on-chip C_L, refreshed every 50 us from
+a duty-cycled bandgap, buffer and switched-capacitor gain stage, from a 3.0-3.6 V supply over -40 to
+105 C at under 5 uA average. Every figure here names where it comes from: ngspice 45 on transistors,
+with the controller's RTL in Icarus through d_cosim (whole circuit), the five drawn cells of the
+core from their extracted layouts (capacitance only) and the other blocks as schematics; the real-
+number model; or the controller's RTL and its routed netlist. The figures of sections 4 to 8 are
+those of the clean-clone sign-off of commit cc7433a (`bash .ci/run`, which runs `make test`,
+2026-12-23: 24.7 minutes on 8 cores, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc); the tables and
+logs that the plots read come from `signoff run signoff/pavsc.toml --release` on the same clone,
+which reran every bench of signoff/pavsc.toml with the same figures (SIGNOFF PASS pavsc).
 
-## 1. Pins (pavsc_top)
+## 1. Description
+
+Each enable first trims the OTA's input offset by a binary search, then samples V_BG onto the
+selected C_S bits, moves that charge onto C_A through the OTA, and holds the OTA's output on C_L
+through the hold switch s3; a steady period of 50 clocks (1 MHz) wakes the bandgap for 16 clocks
+and refreshes C_L for 3. The blocks, one leaf cell each (xschem/), with the levels above them in
+spice/:
+
+```
+ [pavsc_bandgap]--VBG-->[pavsc_buffer]--VB--s1_k--+ BP_k          s6 (all but calibration)
+  Brokaw 1:24 npn13G2,   PMOS-in 5T,              = C_S_k        +--C_A--o/o--+
+  hv cascodes, start-up  unity gain               | (k=0..4)     |            |       s3 (TG)
+                                   [pavsc_rampsink]<-s4_k        X -----------+-[pavsc_ota]-OUT-o/o--> VREF -- C_L 50 pF
+                                   current-limited discharge     | s2 to VSS    IN+ = VSS       |
+                                                                 |              5-bit trim DAC  +- s5 to VSS
+                                                      [pavsc_ibias]-> OTA, ramp sink    +->[pavsc_lvldn]-> cmp (auto-zeroed, az)
+ [pavsc_ctrl] SystemVerilog, VDDL, 1 MHz --> [pavsc_lvlup] x 25 (1.2 V -> VDD) --> enables, s*, ramp, trim, az
+```
+
+| block | cell | what sets it |
+|---|---|---|
+| bandgap | pavsc_bandgap | Brokaw cell, npn13G2 1:24, thick-oxide cascodes, a start-up branch |
+| buffer | pavsc_buffer | PMOS-input five-transistor amplifier at unity gain, drives C_S through s1 |
+| capacitor array | pavsc_caparray (drawn) | 30 units of 0.40 pF: C_S0 5, C_S1..C_S4 1, 2, 4, 8, C_A 10 (G = C_S/C_A) |
+| OTA | pavsc_ota (drawn) | PMOS-input folded cascode, a 5-bit trim DAC and a calibration cell, BOOST for start-up |
+| bias | pavsc_ibias (drawn) | beta-multiplier on rppd, start-up kick |
+| ramp sink | pavsc_rampsink (drawn) | current-limited discharge of the bottom plates (50 nA a unit, SLOW at start-up) |
+| switches | pavsc_switches (drawn) | s1, s4, s2, s5, s6 and the hold gate s3 |
+| level shifters | pavsc_lvlup, pavsc_lvldn | 1.2 V controller to VDD, and OUT back to 1.2 V with an auto-zero |
+| controller | rtl/pavsc_ctrl.sv | phases, the trim search, code changes; synthesisable, routed by the stock flow |
+
+## 2. Pins (pavsc_top)
 
 The macro's pins, with their levels:
 
@@ -26,7 +59,7 @@ The macro's pins, with their levels:
 pavsc_ctrl (rtl/pavsc_ctrl.sv): clk (1 MHz), rst_n, en, code[3:0], cmp in; the controls above and
 ready out. cmp passes two flops before the search uses it.
 
-## 2. Sequence and timing (1 MHz clock)
+## 3. Sequence and timing (1 MHz clock)
 
 The controller runs these phases from enable; clock numbers count from each phase's first clock:
 
@@ -45,135 +78,175 @@ the OTA off, and OUT leaves its low rail before X freezes (G3); both ramps are l
 ramp sink at -40 C, and the steady ramp starts a clock after s6 closes (G2); the start-up period
 holds BOOST until OUT has caught up with C_L, then 16 clocks at normal bias (G1, H1).
 
-## 3. Behaviour on a code change
+## 4. Electrical characteristics
+
+### 4.1 Rows of the specification and of the design review
+
+Each row of signoff/pavsc.toml as the run named at the top printed it: its limit, its worst figure over the corners
+typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBT) and fast_hot (ff,
+3.6 V, 105 C, bcs), and over 8 fixed-seed mismatch samples at typical where the row says so, and
+what its bench simulates. The words "on the schematic" are signoff's for a configuration of kind
+models; the last column says which cells were extracted. The rows after route_violations are the
+project's own, from the design review (G1-G9, R2), not locked. The two stretch rows are goals
+beyond the limit: they are printed as missed and do not fail the sign-off.
+
+<!-- rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
+| Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
+|---|---|---|---|---|---|---|---|---|---|
+| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4114 | V | typical | 2.4114 | 2.4114 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4128 | V | slow_cold | 2.3985 | 2.4128 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 4.6247 | mV | slow_cold | 0.66229 | 4.6247 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.4584 | mV | fast_hot | 0.24367 | 1.4584 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 6.6134 | mV | typical sample 7 | 0.82837 | 6.6134 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.7448 | mV | typical sample 7 | 0.38563 | 1.7448 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 140.2 | us | slow_cold | 106 | 140.2 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 133.2 | us | slow_cold | 98.904 | 133.2 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 388.8 | uV | fast_hot | 280.5 | 388.8 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C) |
+| output noise at code 15, stretch | noise_stretch | at most 250 | 388.8 | uV | fast_hot | 280.5 | 388.8 | missed on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C) |
+| V_REF droop over one 50 us refresh period at code 15 | droop | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 46.96 | ppm/C | slow_cold | 9.506 | 46.96 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 46.96 | ppm/C | slow_cold | 9.506 | 46.96 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.8268 | uA | typical | 4.8268 | 4.8268 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| phase margin of the bandgap's amplifier loop | bandgap_stability | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic | bandgap schematic |
+| phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | buffer_stability | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic | bandgap and buffer schematic |
+| phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | ota_stability | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
+| from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | bandgap_startup | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic | bandgap and buffer schematic |
+| from the OTA bias's enable to its current within 1% of final | bias_startup | at most 5 | 0.85825 | us | slow_cold | 0.72217 | 0.85825 | met | OTA, bias and ramp sink, extracted |
+| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.9276 | mV | slow_cold | 0.3715 | 1.9276 | met on the schematic | the model, from block benches, against one whole-circuit run |
+| failed checks of the controller's self-checking bench around the model | ctrl_bench | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL around the model (Icarus) |
+| outputs unknown after reset in Icarus | ctrl_reset | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL (Icarus) |
+| worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.74 | ns | typical | 498.74 | 498.74 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1055 | ns | typical | 0.1055 | 0.1055 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| violations left by the router and the kit's DRC on the routed controller | flow_route | at most 0 | 0 | count | typical | 0 | 0 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| V_REF when the start-up period ends against its settled value, code 15 (G1, H1) | startup_err_code15 | at most 2 | 0.6251 | mV | fast_hot | 0.0142 | 0.6251 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 0 (G1, H1) | startup_err_code0 | at most 2 | 0.33912 | mV | slow_cold | 0.14547 | 0.33912 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15 (G2) | bp_at_s4_code15 | at most 10 | 9.5704 | mV | slow_cold | 0.077646 | 9.5704 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 0 (G2) | bp_at_s4_code0 | at most 10 | 3.4279 | mV | slow_cold | 0.011098 | 3.4279 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 15 (F1, G2) | x_min_code15 | at least -0.1 | -0.097833 | V | fast_hot | -0.097833 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 0 (F1, G2) | x_min_code0 | at least -0.1 | -0.022943 | V | slow_cold | -0.022943 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 15 (G4, H2) | residual_code15 | at most 0.5 | 0.35341 | mV | slow_cold | 0.17591 | 0.35341 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 0 (G4, H2) | residual_code0 | at most 0.5 | 0.31784 | mV | typical | 0.13526 | 0.31784 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29719 | mV | typical sample 6 | 0.0037503 | 0.29719 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.031679 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-15 figures are taken settled (G6) | vref_step_code15 | at most 1 | 0.25656 | mV | fast_hot | 0.01582 | 0.25656 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-0 figures are taken settled (G6) | vref_step_code0 | at most 1 | 0.1438 | mV | slow_cold | 0.061143 | 0.1438 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range (G7) | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
+| the same, every sample of a fixed-seed mismatch run | ota_offset_in_range_mismatch | at most 7.5 | 2.9143 | mV | typical sample 8 | 0.35921 | 2.9143 | met | OTA, bias and ramp sink, extracted |
+| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner (G8) | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
+| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run (G9) | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
+| V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | code_step_up | at most 150 | 93.307 | us | slow_cold | 58.907 | 93.307 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | code_step_down | at most 150 | 85.707 | us | slow_cold | 51.707 | 85.707 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero (G4) | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
+| a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero (G4) | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
+<!-- end of rows of signoff/pavsc.toml -->
+
+### 4.2 The drawn cells alone
+
+signoff/pavsc_core.toml judges each drawn cell on its own extracted netlist, with one row on each of
+the array, the switches and the OTA, in the same run:
+
+<!-- rows of signoff/pavsc_core.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
+| Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
+|---|---|---|---|---|---|---|---|---|---|
+| C_S(code 15)/C_A of the drawn array against 2, top-to-bottom-plate coupling only (architecture, Budgets: cap ratio) | array_ratio | at most 0.05 | 0.0017897 | % | fast_hot | 0.0014683 | 0.0017897 | met | the drawn array alone, extracted |
+| V_REF droop on C_L = 50 pF held by the drawn switches alone over one 50 us sleep, s3 open | switches_droop | at most 500 | 3 | uV | fast_hot | 0 | 3 | met | the drawn switches alone, extracted |
+| worst phase margin of the OTA's six loops (amplify, refresh, start-up at BOOST; codes 0 and 15) on the extracted cell | ota_pm | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
+<!-- end of rows of signoff/pavsc_core.toml -->
+
+### 4.3 Supply current by phase
+
+The average current of the steady period (row idd), split by phase from the top15 run at typical
+of the run named at the top (whole circuit; `make plots`, figure in section 6.4):
+
+| phase | clocks | mean current | share of the period's average |
+|---|---|---|---|
+| sample (bandgap and buffer on, s1 closed) | 16 | 6.35 uA | 2.03 uA |
+| amplify (OTA on, ramp, s4) | 22 | 5.40 uA | 2.38 uA |
+| refresh (s3 closed) | 3 | 4.83 uA | 0.29 uA |
+| sleep | 9 | 0.73 uA | 0.13 uA |
+| the period | 50 | | 4.83 uA (row idd, at most 5 uA) |
+
+## 5. Behaviour on a code change
 
 A code change in sleep samples with the new code and runs the start-up period again, with ready
 low. With C_L charged, the start-up period first pulls V_REF toward the ramp's starting level: s3
-closes onto C_L while the plates still hold VB, so OUT, and V_REF with it, go down before the
-ramp brings them to the new level. The code-step benches of the run in section 4 give, from the
-code step (whole circuit, the OTA, array and switches extracted):
+closes onto C_L while the plates still hold VB, so OUT, and V_REF with it, go down before the ramp
+brings them to the new level. The code-step benches (whole circuit) give, from the code step:
 
 | change | lowest V_REF during the change (typical / slow_cold / fast_hot) | to within 12 mV of the new level (row at most 150 us) |
 |---|---|---|
-| code 0 to 15 (0.6 V to 2.4 V) | 0.21 / 0.19 / 0.23 V | 72.9 / 92.4 / 58.5 us |
-| code 15 to 0 (2.4 V to 0.6 V) | 0.33 / 0.31 / 0.35 V | 64.3 / 84.6 / 51.2 us |
+| code 0 to 15 (0.6 V to 2.4 V) | 0.22 / 0.20 / 0.24 V | 73.7 / 93.3 / 58.9 us |
+| code 15 to 0 (2.4 V to 0.6 V) | 0.33 / 0.31 / 0.35 V | 65.1 / 85.7 / 51.7 us |
 
-A load on VREF therefore sees V_REF fall to about 0.2-0.35 V for tens of microseconds on any code
-change between these two codes, and must wait for ready (the plan read about 1 V for a change
-from 15 to 14 at slow_cold; a one-code change was not run here).
+A load on VREF therefore sees V_REF fall to about 0.2-0.35 V for tens of microseconds on a code
+change between these two codes, and must wait for ready; a one-code change was not run.
 
-## 4. Electrical characteristics
+## 6. Curves
 
-From signoff's spec/table.md of the whole sign-off run (`make test`: `signoff run` on
-signoff/pavsc_core.toml, then on signoff/pavsc.toml), run by `bash .ci/run` on a clean clone of
-commit b68c555, 2026-12-23, 47.9 minutes on 8 cores (the commits after it change documents, one
-comment of the controller, the Makefile's plots target, and move three computations of the post
-scripts into shared helpers of pavsc.top, checked by the tests and one typical run of top0, tc and
-code_step_down, and let the top benches' millivolt figures stand as printed, which a lone-corner
-run needs, and draw the bias and the ramp sink, section 6). Worst is the worst over the
-corners typical
-(tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.6 V,
-105 C, bcs), and over 8 fixed-seed mismatch samples at typical where the row says so. The table's
-own words "on the schematic" are signoff's for a configuration of kind models; which netlist each
-row's bench simulates is in the table after it. The verdict of that run is SIGNOFF OPEN pavsc:
-the rows not met stand in signoff/pending with their reasons; nothing here is signed off. The
-rows after the router's violations are the project's own (design review G1-G9), not locked.
+Each plot is made by `make plots` from the tables and logs that the run named at the top left (`make test`), and
+names its bench in its title.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | at least 2.376, at most 2.424 | 2.4114 | V | typical | 2.4114 | 2.4114 | met on the schematic |
-| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | at least 2.34, at most 2.46 | 2.4129 | V | slow_cold | 2.3985 | 2.4129 | met on the schematic |
-| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | at most 12 | 4.3319 | mV | slow_cold | 0.67093 | 4.3319 | met on the schematic |
-| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | at most 12 | 1.4812 | mV | fast_hot | 0.22882 | 1.4812 | met on the schematic |
-| the same at code 15, every sample of a fixed-seed mismatch run | at most 12 | 6.6398 | mV | typical sample 7 | 0.85819 | 6.6398 | met on the schematic |
-| the same at code 0, every sample of a fixed-seed mismatch run | at most 12 | 1.7622 | mV | typical sample 7 | 0.37638 | 1.7622 | met on the schematic |
-| from enable to V_REF within 12 mV of its final value, code 15 | at most 150 | 139.31 | us | slow_cold | 105.5 | 139.31 | met on the schematic |
-| from enable to V_REF within 12 mV of its final value, code 0 | at most 150 | 132.07 | us | slow_cold | 98.465 | 132.07 | met on the schematic |
-| output noise at code 15, rms, estimated from .noise plus kT/C | at most 400 | 388.8 | uV | fast_hot | 280.5 | 388.8 | met on the schematic |
-| output noise at code 15, stretch | at most 250 | 388.8 | uV | fast_hot | 280.5 | 388.8 | missed on the schematic (stretch) |
-| V_REF droop over one 50 us refresh period at code 15 | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic |
-| V_REF at code 15, box method over -40 to 105 C, at each process corner | at most 60 | 46.46 | ppm/C | slow_cold | 9.536 | 46.46 | met on the schematic |
-| V_REF drift at code 15, stretch | at most 30 | 46.46 | ppm/C | slow_cold | 9.536 | 46.46 | missed on the schematic (stretch) |
-| average current from the analog supply over a steady refresh period, logic excluded | at most 5 | 4.5706 | uA | typical | 4.5706 | 4.5706 | met on the schematic |
-| phase margin of the bandgap's amplifier loop | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic |
-| phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic |
-| phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | at least 60 | 77.627 | deg | fast_hot | 77.627 | 79.564 | met on the schematic |
-| from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic |
-| from the OTA bias's enable to its current within 1% of final | at most 5 | 0.79471 | us | slow_cold | 0.71612 | 0.79471 | met on the schematic |
-| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | at most 2 |  | mV |  |  |  | not measured |
-| failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 | 0 | count | typical | 0 | 0 | met |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| violations left by the router and the kit's DRC on the routed controller | at most 0 |  | count |  |  |  | not measured |
-| V_REF when the start-up period ends against its settled value, code 15 (G1, H1) | at most 2 | 0.6317 | mV | fast_hot | 0.0794 | 0.6317 | met on the schematic |
-| V_REF when the start-up period ends against its settled value, code 0 (G1, H1) | at most 2 | 0.30542 | mV | slow_cold | 0.1417 | 0.30542 | met on the schematic |
-| highest selected bottom plate when its s4 closes, code 15 (G2) | at most 10 | 7.2677 | mV | slow_cold | 0.076792 | 7.2677 | met on the schematic |
-| highest selected bottom plate when its s4 closes, code 0 (G2) | at most 10 | 2.169 | mV | slow_cold | 0.0089155 | 2.169 | met on the schematic |
-| lowest V(X) while s2 is open, code 15 (F1, G2) | at least -0.1 | -0.096712 | V | fast_hot | -0.096712 | -0.059581 | met on the schematic |
-| lowest V(X) while s2 is open, code 0 (F1, G2) | at least -0.1 | -0.022302 | V | fast_hot | -0.022302 | -0.017519 | met on the schematic |
-| \|V(X)\| over the last clock of amplify after calibration, code 15 (G4, H2) | at most 0.5 | 0.33023 | mV | slow_cold | 0.1776 | 0.33023 | met on the schematic |
-| \|V(X)\| over the last clock of amplify after calibration, code 0 (G4, H2) | at most 0.5 | 0.31828 | mV | typical | 0.13695 | 0.31828 | met on the schematic |
-| the same, code 15, every sample of the fixed-seed mismatch run | at most 0.5 | 0.30152 | mV | typical sample 6 | 0.0049806 | 0.30152 | met on the schematic |
-| the same, code 0, every sample of the fixed-seed mismatch run | at most 0.5 | 0.33836 | mV | typical sample 6 | 0.0025847 | 0.33836 | met on the schematic |
-| the last two refresh reads of V_REF agree: the code-15 figures are taken settled (G6) | at most 1 | 0.2502 | mV | fast_hot | 0.0328 | 0.2502 | met on the schematic |
-| the last two refresh reads of V_REF agree: the code-0 figures are taken settled (G6) | at most 1 | 0.12777 | mV | slow_cold | 0.05755 | 0.12777 | met on the schematic |
-| the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range (G7) | at most 7.5 | 0.20974 | mV | typical | 0.15091 | 0.20974 | met on the schematic |
-| the same, every sample of a fixed-seed mismatch run | at most 7.5 | 4.861 | mV | typical sample 5 | 0.2168 | 4.861 | met on the schematic |
-| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner (G8) | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic |
-| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run (G9) | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic |
-| V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic |
-| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | at most 150 | 92.387 | us | slow_cold | 58.457 | 92.387 | met on the schematic |
-| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | at most 150 | 84.587 | us | slow_cold | 51.237 | 84.587 | met on the schematic |
-| a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero (G4) | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic |
-| a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero (G4) | at most 0.1 | 2.4063e-07 | VDDL | fast_hot | 2.1596e-11 | 2.4063e-07 | met on the schematic |
+### 6.1 V_REF against code (the model, three corners)
 
-Which netlist each bench simulated in that run (signoff/pavsc.toml gave the three cells drawn
-then their layout keys, so every bench that instantiates one of them simulated its extracted
-netlist, capacitance only; every other block was its schematic). It now gives pavsc_ibias and
-pavsc_rampsink theirs too: a run from now on simulates the bias and the ramp sink extracted in every
-bench below that has them, without their two estimated wire loads.
+![model: settled V_REF at each code at each corner, and its difference from 0.6 V + 0.12 V x code](img/model_codes.png)
 
-| benches | drawn cells in them, simulated extracted | blocks simulated as schematics |
-|---|---|---|
-| top15, top0, code_step_up, code_step_down, tc, droop (the whole macro) | pavsc_ota, pavsc_caparray, pavsc_switches | bandgap, buffer, bias, ramp sink, level shifters (with estimated wire loads); the controller is RTL in Icarus |
-| noise | pavsc_ota, pavsc_caparray | bandgap, buffer, bias, ramp sink |
-| ota_loop, ota_offset, cal_decision, bias_start | pavsc_ota | bias, ramp sink (and in cal_decision the comparator shifter) |
-| bg_loop, buf_loop, bg_start | none | bandgap, buffer |
-| ctrl_reset | none | the controller's RTL in Icarus |
+The model's settled V_REF at every code, with its quantities taken from block benches at each
+corner (section 8); above, the level, below, its difference from the nominal 0.6 V + 0.12 V x code.
+The difference grows with the code because V_BG is not trimmed (1.2008 to 1.2086 V at the
+freeze over the corners) and is multiplied by G = (5 + code)/10. The model agrees with the
+transistors at code 15 within 1.93 mV (row model_agreement).
 
-## 5. Curves
+### 6.2 V_REF against temperature at code 15 (tc bench, three corners)
+
+![tc: settled V_REF at code 15 from -40 to 105 C at each process and supply](img/tc_temperature.png)
+
+Settled V_REF at code 15 at -40, 0, 27, 65 and 105 C, at each corner's process and supply (whole
+circuit). The box-method drift is 19.16 (tt), 46.96 (ss) and 9.51 (ff) ppm/C (row tc, at most 60; the stretch of 30 is missed
+at ss).
+
+### 6.3 The enable transient
 
 ![top15 at typical: V_REF, OUT, V_BG and X from enable](img/top15_typical.png)
 
-V_REF, the OTA's output, V_BG and the summing node X from enable, code 15, typical corner (whole
-circuit, the OTA, array and switches extracted; `make plots` from the top.txt table of the run in
-section 4). Calibration (7 to 54 us: OUT leaving the comparator's trip point up or down in each
-decision), sampling, the slow start-up ramp that carries C_L to 2.4 V, then steady periods with
-the bandgap awake for 16 us of 50. The short dips of X to -0.45 V come when C_A is reset with s2
+V_REF, the OTA's output, V_BG and the summing node X from enable, code 15, typical (whole
+circuit). Calibration (7 to 54 us: OUT leaving the comparator's trip point up or down in each
+decision), sampling, the slow start-up ramp that carries C_L to 2.4 V, then steady periods with the
+bandgap awake for 16 us of 50. The short dips of X to -0.45 V come when C_A is reset with s2
 closing (note "X dips to -0.45 V when C_A is reset at the start of sleep").
+
+### 6.4 Current by phase
+
+![top15 at typical: the supply current's mean in each phase and its share of the period's average](img/current_by_phase.png)
+
+### 6.5 The noise terms
+
+![noise: the terms of the output noise estimate at code 15 at each corner](img/noise_terms.png)
+
+ngspice has no periodic noise analysis, so the noise bench estimates the output noise at code 15
+from two .noise runs (the bandgap and buffer, times the gain; the OTA in amplify) and the kT/C of
+the charge frozen on X and of C_L, summed as root of squares. The bandgap and buffer dominate: 320 uV of
+the 332 uV total at typical, 376 of 389 uV at fast_hot (row noise, at most 400 uV; the 250 uV
+stretch is missed).
+
+### 6.6 A code change
 
 ![code_step_up and code_step_down at typical: V_REF through a code change in sleep](img/code_step_typical.png)
 
-V_REF through the two code-step benches at typical (same run, `make plots`): enabled at code 0 or
-15, the code changed at 165 us in sleep; the new start-up period first pulls V_REF down, then
-ramps it to the new level (section 3).
+V_REF through the two code-step benches at typical: enabled at code 0 or 15, the code changed at
+165 us in sleep; the new start-up period first pulls V_REF down, then ramps it to the new level
+(section 5).
 
-## 6. The drawn core
+## 7. The drawn core
 
 layout/pavsc_core.tcl (`make layout`) draws five leaf cells with the kit's Magic device generators
 and explicit wires: the three of the programmable-gain core, and the bias and the ramp sink that
 the OTA's loop bench runs with it. signoff/pavsc_core.toml judges each cell alone on its extracted
 netlist (capacitance only) at typical, slow_cold and fast_hot: zero DRC errors, an LVS match, and
-one row on each of the array, the switches and the OTA. Its last run (`make netlists layout`, then
-`signoff run signoff/pavsc_core.toml -j 2`, after the bias and the ramp sink were drawn; 3.5
-minutes) ends SIGNOFF PASS pavsc_core; its rows (signoff's spec/table.md of that run):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| C_S(code 15)/C_A of the drawn array against 2, top-to-bottom-plate coupling only (architecture, Budgets: cap ratio) | at most 0.05 | 0.0017897 | % | fast_hot | 0.0014683 | 0.0017897 | met |
-| V_REF droop on C_L = 50 pF held by the drawn switches alone over one 50 us sleep, s3 open | at most 500 | 3 | uV | fast_hot | 0 | 3 | met |
-| worst phase margin of the OTA's six loops (amplify, refresh, start-up at BOOST; codes 0 and 15) on the extracted cell | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met |
+one row on each of the array, the switches and the OTA (section 4.2). In the run named at the
+top it ends SIGNOFF PASS pavsc_core; its two planted faults are caught: array_top_plate_open (one
+unit's top plate off X) by LVS, and cs_unit (C_S3 a unit short in the schematic and the layout
+script alike, so that LVS still matches) by the row array_ratio.
 
 | cell | size | DRC | LVS | extracted wiring |
 |---|---|---|---|---|
@@ -187,8 +260,7 @@ The OTA's row now counts: every cell of its bench is drawn, and the margins on t
 and ramp sink are within 0.05 degree of those with their schematics. R1's segments add 38 heads
 of 70 ohm to the resistor that the schematic simulates as one body (+0.9 %), so the extracted bias
 runs about 1 % lower: 0.867 uA at typical against 0.876 uA in bias_start (note "The drawn bias and
-ramp sink: what failed and how it was fixed"). The planted fault array_top_plate_open (one unit's
-top plate off X) is caught by LVS.
+ramp sink: what failed and how it was fixed"). 
 
 ![pavsc_caparray: 9 x 7 units; bottom-plate tracks on Metal4 and trunks on Metal3 at the left, X on TopMetal2 at the top](img/pavsc_caparray_layout.png)
 
@@ -202,9 +274,73 @@ top plate off X) is caught by LVS.
 
 (`make layout-png`, KLayout with the kit's layer colours.)
 
-## 7. Not done yet
+## 8. The model
 
-The real-number model and its agreement row, the controller's self-checking bench and its
-stock-flow run, and two of the four planted faults (a C_S unit short, the search's sign): each is
-a row of signoff/pending. The whole-circuit benches have not yet been run with the bias and the
-ramp sink drawn.
+model/pavsc_model.sv is a real-number model of the analog part, driven by the controller's RTL
+unchanged; its quantities follow the design's equations (the gain law, the charge on X, the
+refresh and the droop of "Model of Switched-Capacitor Programmable Voltage Reference" by Boni and
+Caselli, section II.A). The model bench (pavsc.characterise) takes every quantity from a block bench
+at the corner, C_S and C_A as capacitances measured on the extracted array (design review H3), runs
+the model at all 16 codes and one whole-circuit run at code 15, and prints err_mv. The quantities
+of the run named at the top:
+
+| quantity | bench | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| C_S0 .. C_S4 (pF) | model_array (extracted array, AC) | 2.0152 0.4031 0.8061 1.6114 3.2235 | 2.2140 0.4428 0.8856 1.7704 3.5415 | 1.8165 0.3633 0.7266 1.4524 2.9055 |
+| C_A (pF) | model_array | 4.0296 | 4.4271 | 3.6321 |
+| V_BG at the freeze (V) | model_sample | 1.20606 | 1.20864 | 1.20078 |
+| buffer's part of V_B (mV) | model_sample | -0.373 | -1.419 | -0.477 |
+| a0 (V/V) | model_ota | 13542 | 13415 | 15421 |
+| vos at trim 16 (mV) | model_ota | -0.058 | -0.031 | -0.017 |
+| vtrim (mV a step) | model_ota | -0.515 | -0.399 | -0.661 |
+| vcal (mV) | model_ota | +0.054 | +0.006 | +0.135 |
+| qfix (fC) | model_freeze | 1.74 | 1.49 | 1.94 |
+| tau_r, tau_b (us) | ota_loop | 8.8, 3.1 | 10.6, 3.7 | 7.2, 2.6 |
+| droop (V/s) | switches_droop | 0 | 0 | 0.06 |
+| V_REF at code 15: model, transistors (V) | | 2.41182, 2.41145 | 2.41470, 2.41277 | 2.39959, 2.39854 |
+| trim found: model, transistors | | 15, 15 | 15, 16 | 16, 16 |
+| err_mv (row model_agreement, at most 2) | | 0.37 | 1.93 | 1.05 |
+
+At slow_cold the model's search lands one step below the transistors' (its decision at trim 16 is
+0.025 mV from the null, ten times finer than the comparator reads), which is 1.2 of the 1.93 mV;
+the issue and the attempts to close it are in the note "The real-number model against the
+transistors". The model leaves out the buffer's and the OTA's settling and the ramp's duration, so
+its start-up and code-change dips are not the circuit's.
+
+## 9. The controller
+
+rtl/pavsc_ctrl.sv is checked three ways, each a row of section 4.1:
+- ctrl_reset: every output known through reset and a whole enable sequence (Icarus);
+- ctrl_bench: the controller around the model with ideal quantities, every output read at every
+  clock: the phase order, break before make on s3, the OTA warm before X freezes, C_A reset with
+  the OTA off before every amplify, the trim found for planted offsets of both signs and of a
+  fraction of a step (within one step), a code change taken in sleep, disable in order, and reset
+  from every phase (21 named checks; failures = 0);
+- flow: the stock OpenROAD flow for ihp-sg13g2 (flow/), slow and fast corners with a 5% derate,
+  then OpenSTA one corner at a time on the routed netlist with its extracted parasitics, and the
+  kit's KLayout DRC on the routed GDS. Worst setup slack 498.74 ns (the outputs keep half the period for
+the level shifters), worst hold slack 0.1055 ns (fast corner), no violation left by the router or
+the kit's DRC (note "The controller through the kit's stock OpenROAD flow"). The state register is
+kept binary through synthesis, so that its unused codes return to IDLE as the RTL says.
+
+## 10. Open items
+
+Nothing stands in signoff/pending: every row of the specification and of the drawn core is built
+and met in the run named at the top. What is still open, and why:
+
+- The stretch rows: noise 388.8 uV against 250 uV (fast_hot) and drift 46.96 ppm/C against 30
+  (slow_cold). They are goals beyond the limits, which are met; the noise is the bandgap's and
+  the buffer's, and the drift the untrimmed bandgap's curvature at ss.
+- Thin margins: model_agreement 1.93 mV of 2 (one trim step, above); bp_at_s4 at code 15 9.57 mV
+  of 10 at slow_cold, where the drawn bias runs about 1 % lower than its schematic.
+- Design review G9: a start-up that holds the bandgap until its core current is near final was
+  not built; the wake is at most 7.9 us at the corners and 7.0 us over the mismatch samples.
+- About 2.5 mV of the 4.6 mV error at code 15 at slow_cold is not traced beyond the buffer's part
+  of V_B (-1.42 mV) and the residual at X (note "A fixed error from C_A reset with the OTA on").
+- ota_offset prints cal_shift_lsb from a closed-loop operating point, which is not what the
+  search sees (note "Calibration: a decision that reads small offsets both ways, and a search that
+  rounds").
+- Drawn: the five cells of the core; the bandgap, the buffer, the level shifters, C_L and the
+  macro's top level are not drawn, and antenna and density rules are not run on the drawn cells.
+- The crossed corners (doc/notes/crossings.md) were last run before the bias and the ramp sink
+  were drawn and before the model.

@@ -42,3 +42,22 @@ other bits within 0.01 fF (typical).
 **Not modelled:** the buffer's and the OTA's settling and the ramp's duration (V_B and OUT take
 their final values at the event that sets them), so the model's start-up and code-change dips are
 not the circuit's; a0 is taken near OUT = 2.4 V and used at every code.
+
+## With the bias and the ramp sink drawn
+
+The clean-clone sign-off of commit cc7433a (`bash .ci/run`, every cell of the core extracted)
+gives err_mv = 0.37 (typical), 1.93 (slow_cold) and 1.05 (fast_hot): met, with 0.07 mV to spare at
+slow_cold. The transistors' V_REF at slow_cold moved to 2.41277 V (2.41300 V before), the model's
+stayed at 2.41470 V; the search lands on 15 in the model and on 16 in the transistors, as before.
+
+**A bench of the decision itself, tried and not taken.** To bring the model's search onto the
+transistors' code, a bench that finds where the calibration's decision flips was tried: the OTA,
+its bias and ramp sink, the comparator shifter with its auto-zero driven as in calibration, the
+calibration cell on, a bisection over the input to 2 uV, CMP read 6 us after the release. With the
+trim held at 16 it put the decision's null at X = -0.18, -0.20 and -0.06 mV (typical, slow_cold,
+fast_hot), so the model's search would land on 15, 15 and 16; with the trim stepping from 0 to 16
+under the auto-zero, as the search's first step does, at -0.21, -0.28 and -0.09 mV, the same
+codes. The whole circuit keeps the trial 16 at slow_cold, so the decision in the whole circuit
+differs from both benches by more than 0.2 mV in the other sense; the cause (the hold of X through
+s2, the previous steps' history, OUT's load) is not traced. The operating-point figure (vcal from
+model_ota) stays: it gives the same codes and is the simpler bench.

@@ -28,3 +28,9 @@ at 100 ns, and bench/top.inc, which every whole-circuit run includes, sets KLU. 
 within 0.1 mV (err_mv at slow_cold moved by 0.07 mV with KLU, inside the runs' own tolerance,
 reltol 1e-4 of 2.4 V), the trim and the settling time are unchanged. KLU is never used for .noise
 (the noise bench has its own decks).
+
+**Result:** `bash .ci/run` on a clean clone with 8 cores took 21.9 minutes at commit 89ec17b
+(144 CPU-minutes of user time; the model bench and the controller's flow new in it) and 24.7
+minutes at commit cc7433a (173 CPU-minutes), where the bias and the ramp sink are drawn and every
+whole-circuit run simulates their extracted netlists too. Both runs ended SIGNOFF PASS for
+signoff/pavsc.toml.

@@ -17,3 +17,6 @@ figure depended on where the simulator had put its points. All earlier figures w
 same four runs then give 4.9110, 4.9105, 4.9105 and 4.9105 uA (10, 100, 250 and 500 ns). The row
 is met, with less margin than the old figure showed (4.91 against 5 uA); the datasheet's current
 figures are taken again from the sign-off run.
+
+In the clean-clone sign-off of commit cc7433a, with the bias and the ramp sink drawn (the extracted
+bias runs about 1 % lower), the row reads 4.827 uA.
