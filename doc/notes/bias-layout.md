@@ -135,8 +135,10 @@ bias_start (`signoff sim signoff/pavsc.toml bias_start --corner typical,slow_col
 | slow_cold | 0.858 | 0.707 | 0.619 | 0.625 |
 | fast_hot | 0.744 | 0.657 | 1.213 | 1.225 |
 
-The row (at most 5 us) is met either way. The whole-circuit benches were not run on the drawn
-bias and ramp sink.
+The row (at most 5 us) is met either way. When the layouts were drawn the whole-circuit benches
+had not been run on them; the clean-clone sign-off of commit cc7433a then ran every bench with the
+bias and the ramp sink extracted (SIGNOFF PASS). There the slower bias shows most in bp_at_s4 at
+code 15, 9.57 mV at slow_cold (at most 10), and in idd, 4.83 uA at typical.
 
 Not checked: antennas, density (no density = true), mismatch, and the cells' pins against the
 level above (pavsc_pga is not drawn).
