@@ -61,21 +61,21 @@ def test_bad_router_report_is_refused(json_name, rpt_name):
 
 
 def test_drc_markers_by_rule():
-    assert flowreport.read_lyrdb(CASES / "drc_clean.lyrdb") == {}
-    assert flowreport.read_lyrdb(CASES / "drc_markers.lyrdb") == {"M1.b": 2, "V1.b": 1}
+    assert flowreport.read_lyrdb(CASES / "drc_clean.xml") == {}
+    assert flowreport.read_lyrdb(CASES / "drc_markers.xml") == {"M1.b": 2, "V1.b": 1}
 
 
 def test_bad_drc_results_are_refused():
     with pytest.raises(MeasureError):
-        flowreport.read_lyrdb(CASES / "drc_garbled.lyrdb")
+        flowreport.read_lyrdb(CASES / "drc_garbled.xml")
     with pytest.raises(MeasureError):
-        flowreport.read_lyrdb(CASES / "drc_clean.lyrdb", top="another_cell")
+        flowreport.read_lyrdb(CASES / "drc_clean.xml", top="another_cell")
 
 
 def test_figures_add_router_and_drc():
     values, _ = flowreport.figures(
         [CASES / "sta_slow.rpt", CASES / "sta_fast.rpt"], CASES / "route_two.json",
-        CASES / "route_two.rpt", [CASES / "drc_clean.lyrdb", CASES / "drc_markers.lyrdb"])
+        CASES / "route_two.rpt", [CASES / "drc_clean.xml", CASES / "drc_markers.xml"])
     assert values == {"setup_slack_ns": 498.6865, "hold_slack_ns": -0.042, "route_violations": 5}
 
 
@@ -83,5 +83,5 @@ def test_main_prints_nothing_when_a_report_is_garbled(capsys):
     with pytest.raises(MeasureError):
         flowreport.main(["flowreport", str(CASES / "sta_slow.rpt"), str(CASES / "sta_garbled.rpt"),
                          str(CASES / "route_clean.json"), str(CASES / "route_clean.rpt"),
-                         str(CASES / "drc_clean.lyrdb")])
+                         str(CASES / "drc_clean.xml")])
     assert capsys.readouterr().out == ""
