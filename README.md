@@ -30,7 +30,9 @@ their extracted layouts, the bandgap, buffer and level shifters as schematics an
 RTL; the last column says what each bench simulates (doc/datasheet.md, section 4, has every row and
 the curves). The two stretch rows are goals beyond the limits and are missed; they do not fail the
 sign-off. The table below is the spec/table.md of the release run, which emptied the CI run's
-folder when it started; its worst figure in each row equals the one the CI run printed.
+folder when it started; its worst figure in each row equals the one the CI run printed. A last
+clean-clone `bash .ci/run` at commit 670ad6a (documents, Makefile targets and test-input names
+changed since cc7433a) ended SIGNOFF PASS for both configurations in 23.3 minutes, with the same table.
 
 <!-- rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
