@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by reading the specification, the 
 architecture and working concrete cases by hand; nothing was simulated in the review itself. A
 second reading of the plan added the cases R1-R4. The first design, run at every corner, was then
 read in the same way, with two 400 us whole-circuit runs that saved the OTA's inner nodes (G1-G12),
-and the repaired plan once more (H1-H5). Each row gives the failing case, its severity,
+and the repaired plan once more (H1-H5). The signed-off design was read with three more runs (I1-I10);
+the rows I7 and I8 are entered here, and the others with the work that answers them. Each row gives the failing case, its severity,
 the fix taken into the design, and the test or run that covers it now. "Covered by" names a bench
 of ``signoff/pavsc.toml`` or a test; where that coverage does not exist yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -234,3 +235,18 @@ item stands in ``signoff/pending``.
        extracted, against 220 s on the schematic, one thread each).
      - CI time: 24.7 minutes on a clean clone with 8 cores (note "Sign-off time of the
        whole-circuit runs")
+   * - I7
+     - The README opens with a 44-row, 10-column table, and the specification's rows drown among
+       the project's own.
+     - readability
+     - The README's table holds the specification's rows alone (row, limit, worst figure, where,
+       what it simulates), written by ``python3 -m pavsc.sheet --specification``. The datasheet
+       keeps every row.
+     - README; tests/test_sheet.py
+   * - I8
+     - One 1,100-line script drew the five cells of the core, and the bandgap, buffer, shifters
+       and C_L are still to be drawn.
+     - one block a file
+     - One layout script a cell (layout/CELL.tcl) with one small file of shared drawing steps. The
+       cells' extracted netlists equal those of the single script.
+     - drc, lvs and pex of ``signoff/pavsc_core.toml``; faults array_top_plate_open and cs_unit

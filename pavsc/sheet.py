@@ -91,8 +91,9 @@ def specification_lines(config, table_md):
         _, bench, stretch, locked = lookup(rows, about.replace("\\|", "|"), config, table_md)
         if not locked:
             continue
-        limit = f"{limit} {unit}" + (", stretch" if stretch else "")
-        worst = f"{worst} {unit}" + ("" if status.startswith("met") else f", {status}")
+        unit = "" if unit == "count" else f" {unit}"
+        limit = f"{limit}{unit}" + (", stretch" if stretch else "")
+        worst = f"{worst}{unit}" + ("" if status.startswith("met") else f", {status}")
         out.append("| " + " | ".join([about, limit, worst, where, SOURCES[bench]]) + " |")
     if len(out) == 2:
         raise SystemExit(f"{table_md}: no row of the specification")
