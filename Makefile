@@ -38,13 +38,17 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-# The drawn cells: one Magic script draws them all with the kit's device generators and writes
-# one GDS a cell. It is always rerun (under a second); a cell whose GDS is missing afterwards fails.
+# The drawn cells: one Magic script a cell (layout/CELL.tcl), each writing build/layout/CELL.gds
+# and its log build/layout/CELL.log. Always rerun (under a second a cell); a cell whose GDS is
+# missing afterwards fails.
 layout:
 	@mkdir -p build/layout
 	rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pavsc_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@for g in $(LAYOUT_GDS); do test -s $$g || { echo "layout: $$g was not written (build/layout/magic.log)"; exit 1; }; done
+	@for c in $(LAYOUT_CELLS); do \
+	  echo "magic layout/$$c.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout/$$c.log 2>&1; \
+	  test -s build/layout/$$c.gds || { echo "layout: build/layout/$$c.gds was not written (build/layout/$$c.log)"; exit 1; }; \
+	done
 
 layout-png: layout
 	@mkdir -p doc/img

@@ -1,15 +1,16 @@
-"""Draw a small PNG of each drawn cell from its GDS, with the kit's KLayout layer colours.
-
-Usage (from the project's root, with the klayout module of $PYTHON_EXE):
-    $PYTHON_EXE layout/png.py build/layout/CELL.gds doc/img/CELL_layout.png [width_px]
-"""
+# ==================================================================================================
+# layout/png.py
+# Small PNG of a drawn cell from its GDS
+# ==================================================================================================
 import os
 import sys
 
 import klayout.lay as lay
 
-LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-# The kit's colours assume a dark background: its pale TopMetal1, TopVia1 and Vmim vanish on white.
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                   "sg13g2.lyp")
+
+# Draw TopMetal1, TopVia1 and Vmim darker, because the kit's pale colours vanish on white.
 DARKER = {126: 0xB07000, 125: 0x804000, 129: 0x804000}
 
 
@@ -20,6 +21,8 @@ def main(gds, png, width=900):
     view.set_config("text-visible", "true")
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
+
+    # kit colours, a few darker
     it = view.begin_layers()
     while not it.at_end():
         props = it.current()
@@ -27,6 +30,8 @@ def main(gds, png, width=900):
             props.fill_color = props.frame_color = DARKER[props.source_layer]
             view.set_layer_properties(it, props)
         it.next()
+
+    # whole cell, 1 um margin
     view.max_hier()
     box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
     height = max(int(width * box.height() / box.width()), 100)

@@ -1,11 +1,11 @@
 # The drawn bias and ramp sink: what failed and how it was fixed
 
-layout/pavsc_core.tcl draws pavsc_rampsink and pavsc_ibias, the two cells that the OTA's loop
-bench uses besides the OTA, with the kit's Magic generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim,
-rppd) and the OTA's row helpers (ota_row, ota_bus, ota_gate, ota_rail, the Metal3 verticals and
-Metal4 trunks). `make layout` writes their GDS with the other drawn cells; signoff/pavsc_core.toml
-judges each alone. Each failure met while drawing, with its cause and fix, in the order met. The
-figures at the end are those of the last run.
+layout/pavsc_rampsink.tcl and layout/pavsc_ibias.tcl draw pavsc_rampsink and pavsc_ibias, the two
+cells that the OTA's loop bench uses besides the OTA, with the kit's Magic generators (sg13_hv_nmos,
+sg13_hv_pmos, cap_cmim, rppd) and the OTA's row procedures in layout/draw.tcl (row, bus, gate_line,
+rail, the Metal3 verticals and Metal4 trunks). `make layout` writes their GDS with the other drawn
+cells; signoff/pavsc_core.toml judges each alone. Each failure met while drawing, with its cause and
+fix, in the order met. The figures at the end are those of the last run.
 
 ## Plan
 

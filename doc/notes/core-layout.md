@@ -1,9 +1,9 @@
 # The drawn core, first two cells: what failed and how it was fixed
 
-layout/pavsc_core.tcl draws pavsc_switches and pavsc_caparray with the kit's Magic generators
-(sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and painted wires; `make layout` writes one GDS a cell and
-signoff/pavsc_core.toml judges each cell alone. Each failure met while drawing, with its cause and
-fix, in the order met. The figures at the end are those of the last run.
+layout/pavsc_switches.tcl and layout/pavsc_caparray.tcl draw pavsc_switches and pavsc_caparray with
+the kit's Magic generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and painted wires; `make layout`
+writes one GDS a cell and signoff/pavsc_core.toml judges each cell alone. Each failure met while
+drawing, with its cause and fix, in the order met. The figures at the end are those of the last run.
 
 ## 1. Switches: every gate open in LVS
 

@@ -1,11 +1,11 @@
 # The drawn OTA: what failed and how it was fixed
 
-*Where it is now:* the proc draw_pavsc_ota and its ota_* helpers are the last section of
-layout/pavsc_core.tcl, built with the other drawn cells by `make layout`, and the cell's row is
-ota_pm in signoff/pavsc_core.toml. The commands below name the files as they were when run (a
-separate script and configuration for the OTA alone). Since the bias and the ramp sink were
-drawn, the row counts and is met (note "The drawn bias and ramp sink: what failed and how it was
-fixed"); section 6 below is the state before.
+*Where it is now:* layout/pavsc_ota.tcl draws the cell with the row procedures of layout/draw.tcl,
+built with the other drawn cells by `make layout`, and the cell's row is ota_pm in
+signoff/pavsc_core.toml. The commands below name the files as they were when run (a separate script
+and configuration for the OTA alone). Since the bias and the ramp sink were drawn, the row counts
+and is met (note "The drawn bias and ramp sink: what failed and how it was fixed"); section 6 below
+is the state before.
 
 layout/pavsc_ota.tcl draws pavsc_ota with the kit's Magic generator (sg13_hv_nmos, sg13_hv_pmos
 from ihp-sg13g2-fet.tcl) and painted wires, in one proc, draw_pavsc_ota, that layout/pavsc_core.tcl
