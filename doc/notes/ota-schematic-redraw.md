@@ -1,6 +1,6 @@
 # OTA schematic drawn as a circuit (design review G12)
 
-*Where it is now:* the layout named below is the OTA's section of layout/pavsc_core.tcl.
+*Where it is now:* the layout named below is layout/pavsc_ota.tcl.
 
 xschem/pavsc_ota.sch was written by a device-list generator (xschem/gen/cells.py, function
 ota()) as a grid of devices with a label on every pin and no wire. It is now drawn as a circuit:
