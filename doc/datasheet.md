@@ -239,28 +239,60 @@ V_REF through the two code-step benches at typical: enabled at code 0 or 15, the
 
 ## 7. The drawn core
 
-layout/pavsc_core.tcl (`make layout`) draws five leaf cells with the kit's Magic device generators
-and explicit wires: the three of the programmable-gain core, and the bias and the ramp sink that
-the OTA's loop bench runs with it. signoff/pavsc_core.toml judges each cell alone on its extracted
-netlist (capacitance only) at typical, slow_cold and fast_hot: zero DRC errors, an LVS match, and
-one row on each of the array, the switches and the OTA (section 4.2). In the run named at the
-top it ends SIGNOFF PASS pavsc_core; its two planted faults are caught: array_top_plate_open (one
-unit's top plate off X) by LVS, and cs_unit (C_S3 a unit short in the schematic and the layout
-script alike, so that LVS still matches) by the row array_ratio.
+Five leaf cells are drawn in Magic, each by its own script (layout/CELL.tcl), with the kit's Magic
+device generators and explicit wires, taps and wells. The steps that several cells share (boxes,
+vias, port labels, and the device rows, buses, rails and Metal3 verticals of the OTA, the ramp sink
+and the bias) are in layout/draw.tcl. `make layout` runs the five scripts and writes
+build/layout/CELL.gds. signoff/pavsc_core.toml judges each cell alone on its extracted netlist
+(capacitance only) at typical, slow_cold and fast_hot, with zero DRC errors, an LVS match, and one
+row on each of the array, the switches and the OTA (section 4.2). Its two planted faults are caught
+in the run named at the top. array_top_plate_open leaves one unit's top plate off X and is caught by
+LVS. cs_unit makes C_S3 a unit short in the schematic and the layout script alike, so LVS still
+matches, and is caught by the row array_ratio.
 
-| cell | size | DRC | LVS | extracted wiring |
-|---|---|---|---|---|
-| pavsc_caparray: 30 units of 16.3 x 16.3 um (0.40 pF), common centroid, a ring of 28 dummies and 5 inside | 176.4 x 141.1 um | clean | match | 568 fF |
-| pavsc_switches: s1_k, s4_k, s2, s5, s6, s3 | 27.5 x 10.0 um | clean | match | 19.4 fF |
-| pavsc_ota: pair interdigitated with a dummy at each end, sinks and mirror interdigitated, the trim DAC and the calibration cell as one array beside the folding nodes | 165.9 x 76.6 um | clean | match (43 devices, 23 ports) | 743 fF |
-| pavsc_rampsink: the mirror and the five sinks as 28 units of 2u/4u on one IBR gate line, interdigitated over two rows with a dummy at each row's end; the RAMP and SLOW switches beside | 113.1 x 18.2 um | clean | match | 190 fF |
-| pavsc_ibias: MN1 between the two halves of MN2, the PMOS mirror interdigitated with its diode in the middle, CK (cap_cmim 7 x 7 um), R1 (rppd, 20 segments of 30 um in series) | 99.6 x 32.1 um | clean | match | 216 fF |
+The drawn cells, their sizes and their checks are listed below.
 
-The OTA's row now counts: every cell of its bench is drawn, and the margins on the extracted bias
-and ramp sink are within 0.05 degree of those with their schematics. R1's segments add 38 heads
-of 70 ohm to the resistor that the schematic simulates as one body (+0.9 %), so the extracted bias
-runs about 1 % lower: 0.867 uA at typical against 0.876 uA in bias_start (note "The drawn bias and
-ramp sink: what failed and how it was fixed"). 
+| cell | plan | size | DRC | LVS | extracted wiring |
+|---|---|---|---|---|---|
+| pavsc_caparray | 30 units of 16.3 x 16.3 um (0.40 pF) on a 7 x 5 grid with 5 dummies inside and a ring of 28 dummies, every group's centroid on the centre | 176.4 x 141.1 um | clean | match | 568 fF |
+| pavsc_switches | NMOS row with s4_k beside each s1_k, PMOS row in one NWell above, gates out on Metal2 at the bottom and top edges | 27.5 x 10.0 um | clean | match | 19.4 fF |
+| pavsc_ota | the pair interdigitated with a dummy at each end, sinks and mirror interdigitated, the trim DAC and the calibration cell as one array beside the folding nodes | 165.9 x 76.6 um | clean | match (43 devices, 23 ports) | 743 fF |
+| pavsc_rampsink | the mirror and the five sinks as 28 units of 2u/4u on one IBR gate line over two rows, a dummy at each row's end, the RAMP and SLOW switches beside | 113.1 x 18.2 um | clean | match | 190 fF |
+| pavsc_ibias | MN1 between the two halves of MN2, the PMOS mirror interdigitated with its diode in the middle, CK (cap_cmim 7 x 7 um), R1 (rppd, 20 segments of 30 um in series) | 99.6 x 32.1 um | clean | match | 216 fF |
+
+The array's map is shown below, top row first. The digits 0 to 4 are C_S0 to C_S4 on BP0 to BP4,
+A is C_A on OUTA and D is a dummy with both plates on VSS.
+
+    D D D D D D D D D
+    D 4 A 3 D 4 D 3 D
+    D A 0 2 4 A 0 A D
+    D 4 A 0 1 0 A 4 D
+    D A D A 4 2 D A D
+    D 3 D 4 0 3 A 4 D
+    D D D D D D D D D
+
+No unit has a 4-neighbour of its own group. A top plate couples to the bottom plates of its active
+neighbours as well as to its own, so the map gives the C_S and C_A units the same mean number of
+active neighbours (2.8 on the sides, 2.25 and 2.30 on the diagonals), and the ratio C_S/C_A keeps
+those couplings in proportion. X joins the top plates on TopMetal1 straps in the upper half of each
+unit and leaves on TopMetal2 at the top edge. An active unit with no active neighbour on a side has
+a TopMetal1 stub over its own rim there, so every active unit sees the same wiring. The bottom
+plates leave through a via4 under each unit on Metal4 tracks in the lower half of each row, then on
+Metal3 trunks through the bottom edge.
+
+The OTA, the ramp sink and the bias are built of rows drawn alike. The tap rail is at the bottom of
+a row, then one Metal2 bus for each of the row's nets, then the devices with their gates on top.
+Buses and gate lines leave the row sideways on Metal2 to Metal3 verticals in a channel beside the
+rows, and Metal4 trunks join verticals of one net. The bias's R1 is drawn as 20 straight rppd
+segments joined by Metal1 straps, because the generator's folded form leaves a gap of 0.13 um
+between the body and the last head. Magic writes rppd without the EXTBlock layer (GDS 111/0), so
+the resistor's cell carries EXTBlock as a mask hint over its poly grown by 0.18 um.
+
+Every cell of the OTA's loop bench is drawn, and the margins on the extracted bias and ramp sink
+are within 0.05 degree of those with their schematics. R1's segments add 38 heads of 70 ohm to the
+resistor that the schematic simulates as one body (+0.9 %), so the extracted bias runs about 1 %
+lower, 0.867 uA at typical against 0.876 uA in bias_start (note "The drawn bias and ramp sink: what
+failed and how it was fixed").
 
 ![pavsc_caparray: 9 x 7 units; bottom-plate tracks on Metal4 and trunks on Metal3 at the left, X on TopMetal2 at the top](img/pavsc_caparray_layout.png)
 
@@ -272,7 +304,8 @@ ramp sink: what failed and how it was fixed").
 
 ![pavsc_ibias: beta-multiplier NMOS row at the bottom, start-up and enable row, the PMOS mirror in its NWell; the channel, CK and the 20 resistor segments on the right](img/pavsc_ibias_layout.png)
 
-(`make layout-png`, KLayout with the kit's layer colours.)
+The pictures are drawn by `make layout-png` (layout/png.py, KLayout in batch with the kit's layer
+colours, TopMetal1, TopVia1 and Vmim darker for a white background).
 
 ## 8. The model
 
