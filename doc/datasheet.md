@@ -356,7 +356,62 @@ the level shifters), worst hold slack 0.1055 ns (fast corner), no violation left
 the kit's DRC (note "The controller through the kit's stock OpenROAD flow"). The state register is
 kept binary through synthesis, so that its unused codes return to IDLE as the RTL says.
 
-## 10. Open items
+## 10. Benches
+
+Every bench is a plain ngspice deck in bench/, or a command that builds its decks from bench/*.inc,
+and prints its figures as "name = value". The whole-circuit benches include bench/top.inc. It
+ramps both supplies from 0 V in 2 us, so the run starts from an all-zero operating point, clocks
+the controller at 1 MHz with 5 ns edges through 50 ohm, releases reset at 3 us and enables at 5 us
+(1 kOhm each). The controller runs in Icarus through d_cosim, bridged at VDDL with real edges and
+2 kOhm, and VREF carries the next stage's gate (0.5 pF of sg13_hv_nmos, 10 x 10 um). The
+whole-circuit runs print every 100 ns, which is also ngspice's largest step, and use KLU, which is
+never used for .noise. Block benches drive switch gates through 2 kOhm with 20 ns edges, as the
+level shifters would.
+
+The benches of signoff/pavsc.toml and signoff/pavsc_core.toml and the figures they print are listed
+below.
+
+| bench | what runs | figures |
+|---|---|---|
+| top15, top0 | the whole circuit from enable at code 15 or 0 for 266 us, two steady refreshes after the start-up period (pavsc.top) | vref_v (V_REF 1 us after s3 opens in the last refresh), vref_step_mv (the last two such reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its final value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim |
+| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, two refreshes after the new start-up period (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v, vref_step_mv, err_mv |
+| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature, tc_step_mv (the worst step of the last two refresh reads) |
+| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v |
+| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L, plus kT/C (pavsc.noise) | vn_uv and its terms |
+| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 (pavsc.characterise) | err_mv and the model's quantities (section 8) |
+| bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v |
+| buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) |
+| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db |
+| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1 | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v |
+| bias_start | pavsc_ibias from EN, loaded by the OTA and the ramp sink | wake_us (to its current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na |
+| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb |
+| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v |
+| ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs |
+| ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures |
+| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations |
+| array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct |
+| switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv |
+
+crossings/pavsc_crossings.toml runs the block benches and bench/lvl.sp (both level shifters) once at
+four crossed corners, outside CI (`make crossings`). They are slow MOS at -40 C and 3.6 V, fast MOS
+at 105 C and 3.0 V, and fast or slow MOS with the passives and HBTs of the other side at 3.3 V and
+27 C. The results are in the note "Crossings: each block's shortest bench at the crossed corners".
+
+The Makefile's targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make` | the leaf cells' netlists, the drawn cells' GDS and the controller's Icarus image |
+| `make vref` | the whole circuit at typical, code 15, printing V_REF |
+| `make test` | the measurement tests and the whole sign-off of both configurations (what CI runs) |
+| `make layout`, `make layout-png` | the drawn cells' GDS, and one small PNG of each for this datasheet |
+| `make model-run` | the model driven by the controller (CODE=, TSTOP_US=, ARGS='+vbg=...') |
+| `make ctrl-bench`, `make ctrl-reset` | the controller's self-checking bench and reset test |
+| `make flow`, `make flow-figures` | the controller through the stock flow, and its three figures |
+| `make crossings` | the crossed corners, outside CI, log in build/crossings.log |
+| `make sheet`, `make plots` | this datasheet's row tables and curves from the last `make test` |
+
+## 11. Open items
 
 Nothing stands in signoff/pending: every row of the specification and of the drawn core is built
 and met in the run named at the top. What is still open, and why:
