@@ -1,74 +1,17 @@
-// ctrl_bench: the controller's self-checking bench. rtl/pavsc_ctrl.sv drives the real-number model
-// of the analog part (model/pavsc_model.sv) in Icarus, with a 1 MHz clock (rising edges at 0.5 us,
-// 1.5 us, ...) as in bench/top.inc. Every output is read at each falling clock edge (mid-clock,
-// where the flip-flops are settled) and checked:
-//
-//   phase_order     after each enable or reset: calibration 47 clocks, sample 16, start-up 93, then
-//                   steady periods; every clock of these is one recognisable phase (below)
-//   cal_steps       in calibration: auto-zero at clocks 0-2, then at the first clock of each
-//                   9-clock step; trial bit 4..0 set at clocks 2, 11, 20, 29, 38, lower bits clear
-//   az_outside_cal  az is high only in calibration
-//   trim_held       the trim changes only in calibration, its last decision on the clock after
-//                   it, and by reset
-//   steady_order    each steady period: wake, s1 closes, X frozen, ramp, s4, s3 closes, s3 opens,
-//                   s2 and s5 close (sleep), in that order, 50 clocks from wake to wake
-//   startup_order   the start-up period: X frozen, then s3 closes, BOOST on, the ramp (with SLOW,
-//                   at least StartRampClocks long), s4, BOOST off, and s3 held at least
-//                   HoldClocks after BOOST before it opens; SLOW never on in a steady period
-//   bbm_overlap     s3 is never closed on a clock where s5 or s2 is closed
-//   bbm_open        s3 opens a clock before s5 and s2 close (never on the same clock)
-//   bbm_close       s5 and s2 are open the clock before s3 closes
-//   plate_short     s1_k and s4_k never closed together, nor s1_k closing as s4_k opens
-//   ota_warm        the OTA is on for at least WarmClocks clocks before X is frozen (s2 opens)
-//   out_release     s5 opens (OUT released) at least a clock before X is frozen
-//   ca_reset        C_A reset (s2, s5 and s6 closed together) before every freeze, and s6 not
-//                   closed again with OUT or X released until the freeze
-//   ca_reset_ota_off  the OTA off on the clock before s6 opens and on the clock it opens (G3)
-//   trim_found      the trim found for an OTA offset planted in the model (vos), of either sign
-//                   and of a fraction of a step: within one step of the trim that nulls it
-//   code_change     a code change is taken in sleep, and reruns sample then start-up (no
-//                   calibration; ready low meanwhile; the trim kept; s1 with the new code)
-//   disable_order   after en falls: s3 opens first (others held), s5 and s2 close on the next
-//                   clock, then all idle; idle stays while disabled; re-enable runs the whole order
-//   reset_outputs   rst_n low gives every output its reset value at once, from every phase
-//   reset_restart   after reset from any phase, enable runs the whole order again
-//   vref_level      the model's V_REF as s3 opens at the end of the start-up period and of each
-//                   steady refresh within VrefTol of 0.6 V + 0.12 V x code (the code read from
-//                   s1 while sampling)
-//   watchdog        the bench finished within its time
-//
-// Phases as read from the outputs (1 = on / closed):
-//   IDLE     all off, s4 all closed, s2 s5 s6 closed, s3 open, ready low
-//   CAL      bandgap and OTA on, s2 closed, s5 and s6 open, s1 open, s4 all closed, s3 open
-//   SAMPLE   bandgap on, s2 closed, s3 open, s4 open on selected plates, s1 open or on them alone
-//   STARTUP  ready low, OTA on, and s2 open or s3 closed or BOOST or the ramp on
-//   STEADY   ready high
-//   OTHER    anything else (the two clocks of a disable)
-//
-// The run: power-up as bench/top.inc (reset released at 3 us, enable at 5 us, code 15); eight
-// enables with an OTA offset planted in the model (vos from -7.2 to +6.9 mV, three of them under
-// one trim step); three code changes from steady, the new code arriving in amplify or in sleep;
-// a disable in calibration, sample, the start-up ramp, the start-up hold, two clocks before a
-// refresh (so that s3 is closed when the controller sees it), amplify and sleep, each followed by
-// a re-enable; a reset in idle, calibration, sample, the start-up ramp and hold, wake, freeze,
-// amplify, refresh, sleep and the two disable clocks, each followed by a whole enable. The moment
-// of a reset is taken from the controller's state register; every check reads outputs only.
-//
-// Prints 'FAIL <check>: <detail>' for each failure (the first ten of each check), a count for each
-// check, and at the end 'failures = N'. A bench that stops before its end prints no such line;
-// the watchdog prints it with its own failure counted.
+// =================================================================================================
+// bench/ctrl_bench.sv
+// Self-checking bench of the controller around the model
+// =================================================================================================
 
 `timescale 1ns / 1ps
 
 module ctrl_bench_tb;
-  // OTA on before the freeze: the controller's timing since design review G3 (OTA on at 13, OUT
-  // released at 14, X frozen at 15); the bias settles in under 1 us (bias_start). Review row F7
-  // names three clocks, from before G3.
-  localparam int  WarmClocks = 2;
-  localparam real VrefTol    = 1.0e-3;  // a trim residual of half a step is 0.75 mV at V_REF
-  localparam real WatchdogUs = 50000.0;
-  localparam int  StartRampClocks = 62;  // the slow start-up ramp, long enough for the cold sink (G1, G2)
-  localparam int  HoldClocks = 16;       // s3 closed at normal bias after BOOST (H1)
+  // ---- Limits -----------------------------------------------------------------------------------
+  localparam int  WarmClocks      = 2;        // OTA on at 13, X frozen at 15, bias in under 1 us
+  localparam real VrefTol         = 1.0e-3;   // half a trim step is 0.75 mV at V_REF
+  localparam real WatchdogUs      = 50000.0;
+  localparam int  StartRampClocks = 62;       // slow start-up ramp for the cold sink
+  localparam int  HoldClocks      = 16;       // s3 closed at normal bias after BOOST
 
   logic clk = 1'b0, rst_n, en;
   logic [3:0] code;
@@ -81,6 +24,7 @@ module ctrl_bench_tb;
   pavsc_model dut (.en_bg, .en_ota, .boost, .ramp, .slow, .s1, .s4, .s2, .s5, .s6, .s3,
                    .t(trim), .az, .cmp, .vref, .out, .x, .vb);
 
+  // 1 MHz, first rising edge at 0.5 us
   initial begin
     #500;
     forever begin
@@ -90,7 +34,7 @@ module ctrl_bench_tb;
     end
   end
 
-  // ---- failures, by check --------------------------------------------------------------------
+  // ---- Failures by check ------------------------------------------------------------------------
   localparam int C_PHASE_ORDER        = 0;
   localparam int C_CAL_STEPS          = 1;
   localparam int C_AZ_OUTSIDE_CAL     = 2;
@@ -118,27 +62,27 @@ module ctrl_bench_tb;
   int    failures = 0;
 
   initial begin
-    check_name[C_PHASE_ORDER] = "phase_order";
-    check_name[C_CAL_STEPS] = "cal_steps";
-    check_name[C_AZ_OUTSIDE_CAL] = "az_outside_cal";
-    check_name[C_TRIM_HELD] = "trim_held";
-    check_name[C_STEADY_ORDER] = "steady_order";
-    check_name[C_STARTUP_ORDER] = "startup_order";
-    check_name[C_BBM_OVERLAP] = "bbm_overlap";
-    check_name[C_BBM_OPEN] = "bbm_open";
-    check_name[C_BBM_CLOSE] = "bbm_close";
-    check_name[C_PLATE_SHORT] = "plate_short";
-    check_name[C_OTA_WARM] = "ota_warm";
-    check_name[C_OUT_RELEASE] = "out_release";
-    check_name[C_CA_RESET] = "ca_reset";
+    check_name[C_PHASE_ORDER]      = "phase_order";
+    check_name[C_CAL_STEPS]        = "cal_steps";
+    check_name[C_AZ_OUTSIDE_CAL]   = "az_outside_cal";
+    check_name[C_TRIM_HELD]        = "trim_held";
+    check_name[C_STEADY_ORDER]     = "steady_order";
+    check_name[C_STARTUP_ORDER]    = "startup_order";
+    check_name[C_BBM_OVERLAP]      = "bbm_overlap";
+    check_name[C_BBM_OPEN]         = "bbm_open";
+    check_name[C_BBM_CLOSE]        = "bbm_close";
+    check_name[C_PLATE_SHORT]      = "plate_short";
+    check_name[C_OTA_WARM]         = "ota_warm";
+    check_name[C_OUT_RELEASE]      = "out_release";
+    check_name[C_CA_RESET]         = "ca_reset";
     check_name[C_CA_RESET_OTA_OFF] = "ca_reset_ota_off";
-    check_name[C_TRIM_FOUND] = "trim_found";
-    check_name[C_CODE_CHANGE] = "code_change";
-    check_name[C_DISABLE_ORDER] = "disable_order";
-    check_name[C_RESET_OUTPUTS] = "reset_outputs";
-    check_name[C_RESET_RESTART] = "reset_restart";
-    check_name[C_VREF_LEVEL] = "vref_level";
-    check_name[C_WATCHDOG] = "watchdog";
+    check_name[C_TRIM_FOUND]       = "trim_found";
+    check_name[C_CODE_CHANGE]      = "code_change";
+    check_name[C_DISABLE_ORDER]    = "disable_order";
+    check_name[C_RESET_OUTPUTS]    = "reset_outputs";
+    check_name[C_RESET_RESTART]    = "reset_restart";
+    check_name[C_VREF_LEVEL]       = "vref_level";
+    check_name[C_WATCHDOG]         = "watchdog";
     foreach (fails_of[i]) fails_of[i] = 0;
   end
 
@@ -149,7 +93,7 @@ module ctrl_bench_tb;
       $display("FAIL %s: %s (t %.1f us)", check_name[id], detail, $realtime * 1.0e-3);
   endfunction
 
-  // ---- the outputs of one clock, and its phase -------------------------------------------------
+  // ---- Outputs and phase of a clock -------------------------------------------------------------
   localparam int P_IDLE = 0, P_CAL = 1, P_SAMPLE = 2, P_STARTUP = 3, P_STEADY = 4, P_OTHER = 5;
 
   typedef struct packed {
@@ -191,36 +135,36 @@ module ctrl_bench_tb;
     endcase
   endfunction
 
-  // runs of equal phases, oldest first: the history since the bench began
+  // history, runs of equal phases, oldest first
   localparam int MaxRuns = 8192;
   int     run_phase[MaxRuns];
   int     run_len[MaxRuns];
   int     n_runs = 0;
 
-  // ---- the monitor: every clock --------------------------------------------------------------
+  // ---- Monitor at every falling edge ------------------------------------------------------------
   sample_t prev, cur;
   logic    have_prev = 1'b0;
   int      clock_no = 0;
-  int      ota_on_clocks = 0;     // consecutive clocks with the OTA on, up to the previous one
-  int      s5_open_clocks = 0;    // consecutive clocks with s5 open, up to the previous one
-  int      en_high_clocks = 0;    // consecutive clocks with en high, up to the previous one
-  logic    ca_is_reset = 1'b0;    // C_A reset since the last time s6 closed onto a live node
+  int      ota_on_clocks   = 0;     // clocks in a row with the OTA on, to the previous one
+  int      s5_open_clocks  = 0;     // clocks in a row with s5 open, to the previous one
+  int      en_high_clocks  = 0;     // clocks in a row with en high, to the previous one
+  logic    ca_is_reset     = 1'b0;  // C_A reset since s6 last closed onto a live node
   logic    ca_reset_ota_ok = 1'b0;
-  int      ideal_code = -1;       // the code read from s1 while sampling
-  // steady period: clock numbers of its events (-1: not seen)
+  int      ideal_code      = -1;    // code read from s1 while sampling
+  // steady period events, clock numbers (-1 not seen)
   int      w_wake = -1, w_s1 = -1, w_freeze = -1, w_ramp = -1, w_s4 = -1, w_s3c = -1, w_s3o = -1,
            w_sleep = -1;
 
-  // start-up period: clock numbers of its events from its first clock (-1: not seen)
+  // start-up period events, clock numbers (-1 not seen)
   int      u_first = -1, u_s3c = -1, u_boost_on = -1, u_ramp_on = -1, u_ramp_off = -1, u_s4 = -1,
            u_boost_off = -1, u_s3o = -1;
   logic    u_slow_ok = 1'b1;
 
   function automatic void startup_check(input int end_clock);
     string d;
-    d = $sformatf("start-up from clock %0d: s3 %0d-%0d, boost %0d-%0d, ramp %0d-%0d, s4 %0d, end %0d",
-                  u_first, u_s3c, u_s3o, u_boost_on, u_boost_off, u_ramp_on, u_ramp_off, u_s4,
-                  end_clock);
+    d = $sformatf(
+        "start-up from clock %0d: s3 %0d-%0d, boost %0d-%0d, ramp %0d-%0d, s4 %0d, end %0d",
+        u_first, u_s3c, u_s3o, u_boost_on, u_boost_off, u_ramp_on, u_ramp_off, u_s4, end_clock);
     if (!(u_first >= 0 && u_first < u_s3c && u_boost_on >= 0 && u_boost_on <= u_ramp_on &&
           u_s3c < u_ramp_on && u_ramp_on < u_ramp_off && u_ramp_off <= u_s4 &&
           u_s4 < u_boost_off && u_boost_off < u_s3o && u_s3o <= end_clock))
@@ -228,7 +172,8 @@ module ctrl_bench_tb;
     else if (u_ramp_off - u_ramp_on < StartRampClocks)
       fail(C_STARTUP_ORDER, {d, $sformatf(": ramp shorter than %0d clocks", StartRampClocks)});
     else if (u_s3o - u_boost_off < HoldClocks)
-      fail(C_STARTUP_ORDER, {d, $sformatf(": s3 held less than %0d clocks after BOOST", HoldClocks)});
+      fail(C_STARTUP_ORDER,
+           {d, $sformatf(": s3 held less than %0d clocks after BOOST", HoldClocks)});
     if (!u_slow_ok) fail(C_STARTUP_ORDER, {d, ": SLOW not with the ramp"});
   endfunction
 
@@ -237,8 +182,10 @@ module ctrl_bench_tb;
     if (w_wake < 0) return;
     if (!(w_wake < w_s1 && w_s1 < w_freeze && w_freeze < w_ramp && w_ramp < w_s4 &&
           w_s4 < w_s3c && w_s3c < w_s3o && w_s3o < w_sleep && w_sleep < next_wake)) begin
-      d = $sformatf("period from clock %0d: wake %0d s1 %0d freeze %0d ramp %0d s4 %0d s3 %0d-%0d sleep %0d next %0d",
-                    w_wake, w_wake, w_s1, w_freeze, w_ramp, w_s4, w_s3c, w_s3o, w_sleep, next_wake);
+      d = {$sformatf("period from clock %0d: wake %0d s1 %0d freeze %0d ", w_wake, w_wake, w_s1,
+                     w_freeze),
+           $sformatf("ramp %0d s4 %0d s3 %0d-%0d sleep %0d next %0d", w_ramp, w_s4, w_s3c, w_s3o,
+                     w_sleep, next_wake)};
       fail(C_STEADY_ORDER, d);
     end else if (next_wake - w_wake != 50) begin
       fail(C_STEADY_ORDER, $sformatf("period of %0d clocks, not 50", next_wake - w_wake));
@@ -270,15 +217,16 @@ module ctrl_bench_tb;
       if (prev.s3 && !cur.s3 && ((cur.s5 && !prev.s5) || (cur.s2 && !prev.s2)))
         fail(C_BBM_OPEN, "s5 or s2 closed on the clock s3 opened");
       if (!prev.s3 && cur.s3 && (prev.s5 || prev.s2))
-        fail(C_BBM_CLOSE, $sformatf("s3 closed with s5 %b s2 %b on the clock before", prev.s5, prev.s2));
+        fail(C_BBM_CLOSE, $sformatf("s3 closed with s5 %b s2 %b on the clock before", prev.s5,
+                                    prev.s2));
 
-      // bottom plates: never to V_B and VSS at once
+      // bottom plates, never to V_B and VSS at once
       if ((cur.s1 & cur.s4) != 5'd0)
         fail(C_PLATE_SHORT, $sformatf("s1 %b and s4 %b closed together", cur.s1, cur.s4));
       if ((cur.s1 & ~prev.s1 & prev.s4) != 5'd0)
         fail(C_PLATE_SHORT, $sformatf("s1 %b closed on the clock s4 %b opened", cur.s1, prev.s4));
 
-      // the freeze: s2 opens
+      // freeze, s2 opens
       if (prev.s2 && !cur.s2) begin
         if (!(cur.en_ota && ota_on_clocks >= WarmClocks))
           fail(C_OTA_WARM, $sformatf("X frozen after %0d clocks of the OTA on", ota_on_clocks));
@@ -292,26 +240,28 @@ module ctrl_bench_tb;
 
       // az and trim
       if (cur.az && p != P_CAL) fail(C_AZ_OUTSIDE_CAL, $sformatf("az high in %s", phase_name(p)));
-      // (the last decision lands on the first clock after calibration)
+      // last decision on the first clock after calibration
       if (cur.trim != prev.trim && p != P_CAL && pp != P_CAL)
         fail(C_TRIM_HELD, $sformatf("trim %0d to %0d in %s", prev.trim, cur.trim, phase_name(p)));
 
-      // calibration steps: clock c of the run of calibration clocks
+      // calibration steps, clock c of calibration
       if (p == P_CAL) begin
         int c, j;
         c = run_len[n_runs - 1] - 1;
         if (cur.az !== ((c <= 2) || (c >= 11 && (c - 2) % 9 == 0)))
           fail(C_CAL_STEPS, $sformatf("az %b at calibration clock %0d", cur.az, c));
         if (c == 0 || c == 1) begin
-          if (cur.trim != 5'd0) fail(C_CAL_STEPS, $sformatf("trim %0d at calibration clock %0d", cur.trim, c));
+          if (cur.trim != 5'd0)
+            fail(C_CAL_STEPS, $sformatf("trim %0d at calibration clock %0d", cur.trim, c));
         end else if (c >= 2 && (c - 2) % 9 == 0 && c <= 38) begin
           j = 4 - (c - 2) / 9;
           if (((cur.trim >> j) & 5'd1) == 5'd0 || (cur.trim & ((5'd1 << j) - 5'd1)) != 5'd0)
-            fail(C_CAL_STEPS, $sformatf("trim %b at clock %0d: bit %0d not the trial", cur.trim, c, j));
+            fail(C_CAL_STEPS, $sformatf("trim %b at clock %0d: bit %0d not the trial", cur.trim, c,
+                                        j));
         end
       end
 
-      // a code change: steady to sample, from a sleep clock
+      // code change, steady to sample from a sleep clock
       if (pp == P_STEADY && p == P_SAMPLE &&
           !(prev.s2 && prev.s5 && !prev.s3 && !prev.en_ota && !prev.en_bg))
         fail(C_CODE_CHANGE, "sample began from a steady clock that was not sleep");
@@ -335,7 +285,7 @@ module ctrl_bench_tb;
       end
       if (p == P_STEADY && cur.slow) fail(C_STARTUP_ORDER, "SLOW on in a steady period");
 
-      // the start-up period
+      // start-up period
       if (p == P_STARTUP && pp != P_STARTUP) begin
         u_first = clock_no; u_s3c = -1; u_boost_on = -1; u_ramp_on = -1; u_ramp_off = -1;
         u_s4 = -1; u_boost_off = -1; u_s3o = -1; u_slow_ok = 1'b1;
@@ -353,8 +303,9 @@ module ctrl_bench_tb;
       if (pp == P_STARTUP && p == P_STEADY && u_first >= 0) startup_check(clock_no);
       if (p != P_STARTUP && p != P_STEADY) u_first = -1;
 
-      // V_REF at each steady refresh (s3 opens with ready high)
-      // (not where a disable opens s3: en has been high for longer than its synchroniser)
+      // V_REF as each refresh ends
+      // Skip an s3 opening unless en has been high past its synchroniser, because a disable
+      // opens s3 too.
       if (prev.s3 && !cur.s3 && (cur.ready || p == P_STARTUP) && ideal_code >= 0 &&
           en_high_clocks > 3) begin
         real ideal;
@@ -365,7 +316,7 @@ module ctrl_bench_tb;
       end
     end
 
-    // running counts for the next clock
+    // counts for the next clock
     if (p == P_SAMPLE && cur.s1 != 5'd0) ideal_code = int'(cur.s1[4:1]);
     ota_on_clocks  = cur.en_ota ? ota_on_clocks + 1 : 0;
     en_high_clocks = en ? en_high_clocks + 1 : 0;
@@ -385,8 +336,8 @@ module ctrl_bench_tb;
     have_prev = 1'b1;
   end
 
-  // ---- scenario helpers ------------------------------------------------------------------------
-  // points of the sequence where a scenario acts
+  // ---- Scenario helpers -------------------------------------------------------------------------
+  // points where a scenario acts
   localparam int AT_IDLE         = 0;
   localparam int AT_CAL          = 1;
   localparam int AT_SAMPLE       = 2;
@@ -418,7 +369,7 @@ module ctrl_bench_tb;
     endcase
   endfunction
 
-  // one clock: to the next falling edge, after the monitor has read it
+  // one clock, to just after the monitor's read
   task automatic tick(input int n = 1);
     repeat (n) begin
       @(negedge clk);
@@ -426,7 +377,7 @@ module ctrl_bench_tb;
     end
   endtask
 
-  // wait, clock by clock, until cond holds (at most max_clocks); false if it never did
+  // wait for phase p, at most max_clocks
   task automatic wait_phase(input int p, input int max_clocks, output logic ok);
     ok = 1'b0;
     for (int i = 0; i < max_clocks && !ok; i++) begin
@@ -435,7 +386,7 @@ module ctrl_bench_tb;
     end
   endtask
 
-  // the history since the last idle run: calibration 47, sample 16, start-up 93, then steady
+  // phase order since the last idle run, calibration 47, sample 16, start-up 93, steady
   function automatic string order_error(input logic need_cal);
     int want[3], want_len[3];
     int n, k;
@@ -449,7 +400,7 @@ module ctrl_bench_tb;
       want[0] = P_SAMPLE; want_len[0] = 16;
       want[1] = P_STARTUP; want_len[1] = 93;
     end
-    // the last run must be steady, the n before it those expected
+    // steady last, the n runs before it as expected
     if (n_runs < n + 1) return "too few phases seen";
     if (run_phase[n_runs - 1] != P_STEADY)
       return $sformatf("ends in %s, not steady", phase_name(run_phase[n_runs - 1]));
@@ -468,7 +419,7 @@ module ctrl_bench_tb;
     return "";
   endfunction
 
-  // from enable (en rising now): the whole order up to two steady periods; false on a failure
+  // from enable to two steady periods
   task automatic run_to_steady(input int check, input string what, output logic ok);
     string e;
     wait_phase(P_STEADY, 300, ok);
@@ -489,7 +440,7 @@ module ctrl_bench_tb;
     #250 en = v;
   endtask
 
-  // a fresh start: reset with en low, parameters of the model at their ideal values
+  // fresh start, reset with en low, code c and an offset vos_v
   task automatic fresh(input int c, input real vos_v);
     @(posedge clk);
     #250 rst_n = 1'b0;
@@ -507,8 +458,8 @@ module ctrl_bench_tb;
            s2 && s5 && s6 && !s3 && trim == 5'd0 && !ready;
   endfunction
 
-  // ---- scenarios -------------------------------------------------------------------------------
-  // the trim found against the null of the offset planted in the model: within one step
+  // ---- Scenarios --------------------------------------------------------------------------------
+  // trim within one step of the planted offset's null
   task automatic check_trim(input int check, input string what);
     real t_null;
     t_null = 16.0 - dut.vos / dut.vtrim;
@@ -517,7 +468,7 @@ module ctrl_bench_tb;
                             trim, t_null));
   endtask
 
-  // trim found for an offset planted in the model
+  // trim for a planted offset
   task automatic trim_case(input real vos_v, input int c);
     logic ok;
     fresh(c, vos_v);
@@ -526,14 +477,13 @@ module ctrl_bench_tb;
     check_trim(C_TRIM_FOUND, "planted offset");
   endtask
 
-  // code change: from steady at code c0 to c1, the new code arriving while the circuit is in the
-  // clock named by at (AT_AMPLIFY or AT_SLEEP)
+  // code change from steady to c1, arriving in amplify or sleep (at)
   task automatic code_change_case(input int c1, input int at);
     logic ok, found;
     logic [4:0] trim_before;
     string e;
     trim_before = trim;
-    // go to the named clock of a steady period
+    // to the named clock of a steady period
     found = 1'b0;
     for (int guard = 0; guard < 60 && !found; guard++) begin
       tick();
@@ -560,7 +510,7 @@ module ctrl_bench_tb;
       fail(C_CODE_CHANGE, $sformatf("sampled code %0d, new code %0d", ideal_code, c1));
   endtask
 
-  // disable: from the point named by at; en falls just after the clock where the point is seen
+  // disable at the point named by at, en falling just after it is seen
   task automatic disable_case(input int at);
     logic ok, found;
     int guard, k_s3, k_close, k_idle;
@@ -571,15 +521,15 @@ module ctrl_bench_tb;
     for (guard = 0; guard < 400 && !found; guard++) begin
       tick();
       case (at)
-        AT_CAL: found = classify(cur) == P_CAL && run_len[n_runs - 1] == 20;
-        AT_SAMPLE:      found = classify(cur) == P_SAMPLE && run_len[n_runs - 1] == 8;
-        AT_STARTUP:    found = classify(cur) == P_STARTUP && cur.boost && cur.ramp;
+        AT_CAL:          found = classify(cur) == P_CAL && run_len[n_runs - 1] == 20;
+        AT_SAMPLE:       found = classify(cur) == P_SAMPLE && run_len[n_runs - 1] == 8;
+        AT_STARTUP:      found = classify(cur) == P_STARTUP && cur.boost && cur.ramp;
         AT_STARTUP_HOLD: found = classify(cur) == P_STARTUP && cur.s3 && !cur.boost;
-        // the clock where s4 closes all plates, two before the refresh: s3 closed when en_s falls
-        AT_REFRESH:     found = cur.ready && cur.s4 == 5'h1f && !cur.s2 && !cur.s3;
-        AT_AMPLIFY:     found = cur.ready && cur.ramp;
-        AT_SLEEP:       found = cur.ready && cur.s2 && cur.s5 && !cur.en_bg && !cur.s3;
-        default:       found = 1'b0;
+        // s4 closing all plates, two clocks before the refresh, so s3 is closed as en_s falls
+        AT_REFRESH:      found = cur.ready && cur.s4 == 5'h1f && !cur.s2 && !cur.s3;
+        AT_AMPLIFY:      found = cur.ready && cur.ramp;
+        AT_SLEEP:        found = cur.ready && cur.s2 && cur.s5 && !cur.en_bg && !cur.s3;
+        default:         found = 1'b0;
       endcase
     end
     if (!found) begin
@@ -587,7 +537,7 @@ module ctrl_bench_tb;
       return;
     end
     en = 1'b0;
-    // the controller reacts after its two-flop synchroniser
+    // reaction after the two-flop synchroniser
     k_s3 = -1; k_close = -1; k_idle = -1;
     for (int k = 1; k <= 8; k++) begin
       last_s = cur;
@@ -601,17 +551,19 @@ module ctrl_bench_tb;
       if (k_close < 0 && cur.s5 && cur.s2 && (!last_s.s5 || !last_s.s2)) k_close = k;
       if (k_idle < 0 && classify(cur) == P_IDLE) k_idle = k;
     end
-    if (k_idle < 0) fail(C_DISABLE_ORDER, $sformatf("%s: not idle 8 clocks after en fell", at_name(at)));
-    // where s3 is closed as the controller sees en fall, s3 must open first
+    if (k_idle < 0)
+      fail(C_DISABLE_ORDER, $sformatf("%s: not idle 8 clocks after en fell", at_name(at)));
+    // s3 first where it was closed
     if ((at == AT_STARTUP || at == AT_STARTUP_HOLD || at == AT_REFRESH) && k_s3 < 0)
       fail(C_DISABLE_ORDER, $sformatf("%s: s3 was closed and did not open first", at_name(at)));
     if (k_s3 > 0 && k_close != k_s3 + 1)
-      fail(C_DISABLE_ORDER, $sformatf("%s: s3 opened at clock %0d, s5 and s2 closed at %0d", at_name(at),
-                                      k_s3, k_close));
+      fail(C_DISABLE_ORDER, $sformatf("%s: s3 opened at clock %0d, s5 and s2 closed at %0d",
+                                      at_name(at), k_s3, k_close));
     for (int k = 0; k < 10; k++) begin
       tick();
       if (classify(cur) != P_IDLE) begin
-        fail(C_DISABLE_ORDER, $sformatf("%s: %s while disabled", at_name(at), phase_name(classify(cur))));
+        fail(C_DISABLE_ORDER, $sformatf("%s: %s while disabled", at_name(at),
+                                        phase_name(classify(cur))));
         break;
       end
     end
@@ -619,7 +571,7 @@ module ctrl_bench_tb;
     run_to_steady(C_DISABLE_ORDER, $sformatf("re-enable after a disable in %s", at_name(at)), ok);
   endtask
 
-  // reset from the point named by at
+  // reset at the point named by at
   task automatic reset_case(input int at);
     logic ok, found;
     int guard;
@@ -630,21 +582,21 @@ module ctrl_bench_tb;
       @(posedge clk);
       #100;
       case (at)
-        AT_IDLE:        found = 1'b1;
-        AT_CAL: found = ctrl.state_q == 3'd1 && ctrl.cnt_q == 7'd15;
-        AT_SAMPLE:      found = ctrl.state_q == 3'd2 && ctrl.cnt_q == 7'd13;
-        AT_STARTUP:    found = ctrl.state_q == 3'd3 && ctrl.cnt_q == 7'd30;
+        AT_IDLE:         found = 1'b1;
+        AT_CAL:          found = ctrl.state_q == 3'd1 && ctrl.cnt_q == 7'd15;
+        AT_SAMPLE:       found = ctrl.state_q == 3'd2 && ctrl.cnt_q == 7'd13;
+        AT_STARTUP:      found = ctrl.state_q == 3'd3 && ctrl.cnt_q == 7'd30;
         AT_STARTUP_HOLD: found = ctrl.state_q == 3'd3 && ctrl.cnt_q == 7'd85;
-        AT_WAKE:        found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd5;
-        AT_FREEZE:      found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd15;
-        AT_AMPLIFY:     found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd25;
-        AT_REFRESH:     found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd39;
-        AT_SLEEP:       found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd45;
-        AT_DOPEN:  found = ctrl.state_q == 3'd5;
-        AT_DCLOSE: found = ctrl.state_q == 3'd6;
-        default:       found = 1'b0;
+        AT_WAKE:         found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd5;
+        AT_FREEZE:       found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd15;
+        AT_AMPLIFY:      found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd25;
+        AT_REFRESH:      found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd39;
+        AT_SLEEP:        found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd45;
+        AT_DOPEN:        found = ctrl.state_q == 3'd5;
+        AT_DCLOSE:       found = ctrl.state_q == 3'd6;
+        default:         found = 1'b0;
       endcase
-      // the two disable states: take en away in a refresh, two clocks before it
+      // disable states, en taken away two clocks before a refresh
       if ((at == AT_DOPEN || at == AT_DCLOSE) &&
           ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd37)
         en = 1'b0;
@@ -668,7 +620,7 @@ module ctrl_bench_tb;
     if (ok) check_trim(C_RESET_RESTART, $sformatf("after a reset in %s", at_name(at)));
   endtask
 
-  // ---- the run -------------------------------------------------------------------------------
+  // ---- Run --------------------------------------------------------------------------------------
   initial begin : watchdog
     #(WatchdogUs * 1000.0);
     fail(C_WATCHDOG, "the bench did not finish in time");
@@ -681,13 +633,13 @@ module ctrl_bench_tb;
     rst_n = 1'b0;
     en    = 1'b0;
     code  = 4'd15;
-    // power-up as bench/top.inc: reset released at 3 us, enable at 5 us
+    // power-up as bench/top.inc
     #3000 rst_n = 1'b1;
     #2000 en = 1'b1;
     run_to_steady(C_PHASE_ORDER, "enable at 5 us, code 15", ok);
     check_trim(C_TRIM_FOUND, "no offset");
 
-    // trims for planted offsets: both signs, fractions of a step, near the ends of the range
+    // planted offsets, both signs, fractions of a step, ends of the range
     trim_case( 3.1e-3, 15);
     trim_case(-4.3e-3, 0);
     trim_case( 0.2e-3, 15);
@@ -697,7 +649,7 @@ module ctrl_bench_tb;
     trim_case( 6.9e-3, 15);
     trim_case(-7.2e-3, 0);
 
-    // code changes in sleep: the new code arriving in amplify, then in sleep
+    // code changes arriving in amplify and in sleep
     fresh(5, 0.8e-3);
     set_en(1'b1);
     run_to_steady(C_PHASE_ORDER, "enable at code 5", ok);

@@ -1,9 +1,13 @@
-# Routing tracks of the controller's run (MAKE_TRACKS): 0.48 um in x and 0.42 um in y on Metal1 to
-# Metal5, the standard cells' site width and the technology LEF's Metal1 pitch. The platform's own
-# tracks (0.48 by 0.48 on Metal1, 0.42 by 0.42 on Metal2 and so on) miss the cells' pin grid.
-# TopMetal1 and TopMetal2 carry only the supply grid and keep the platform's pitches.
+# ==================================================================================================
+# flow/make_tracks.tcl
+# Routing tracks on the standard cells' grid
+# ==================================================================================================
+# Put Metal1 to Metal5 on the cells' site width (0.48 um) and the LEF's Metal1 pitch (0.42 um),
+# because the platform's own tracks miss the cells' pin grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
+
+# supply grid only, platform pitches
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0

@@ -1,11 +1,7 @@
-// pavsc_model_tb: the controller (rtl/pavsc_ctrl.sv) driving the real-number model of the analog
-// part, as the whole-circuit benches drive the transistors (bench/top.inc): a 1 MHz clock whose
-// first rising edge is at 0.5 us, reset released at 3 us, enable at 5 us, one code throughout.
-//
-// Plusargs: +code=N (0..15, default 15), +tstop_us=T (run length, default 266), and any of the
-// model's parameters (+vbg=1.19 +vos=-2e-3 ...; see model/pavsc_model.sv).
-// Prints at every opening of s3 'refresh t_us=<t> vref=<V>', then 'trim = N' (the trim the search
-// found) and 'vref_settled = <V>', the last refresh read (0 if s3 never opened).
+// =================================================================================================
+// model/pavsc_model_tb.sv
+// Controller driving the model from power-up
+// =================================================================================================
 
 `timescale 1ns / 1ps
 
@@ -21,7 +17,7 @@ module pavsc_model_tb;
   pavsc_model dut (.en_bg, .en_ota, .boost, .ramp, .slow, .s1, .s4, .s2, .s5, .s6, .s3,
                    .t(trim), .az, .cmp, .vref, .out, .x, .vb);
 
-  // 1 MHz: rising edges at 0.5 us, 1.5 us, ...
+  // 1 MHz, first rising edge at 0.5 us
   initial begin
     #500;
     forever begin
@@ -31,12 +27,11 @@ module pavsc_model_tb;
     end
   end
 
-  int  code_arg = 15;
-  real tstop_us = 266.0;
+  int  code_arg  = 15;
+  real tstop_us  = 266.0;
   real last_read = 0.0;
 
-  // a refresh read: V_REF as s3 opens from closed (the model advances it at that event; read
-  // 1 ns later)
+  // Read V_REF 1 ns after s3 opens, because the model advances it at that event.
   logic s3_was = 1'b0;
   always @(s3) begin
     if (s3_was === 1'b1 && s3 === 1'b0) begin
@@ -47,6 +42,7 @@ module pavsc_model_tb;
     s3_was = s3;
   end
 
+  // power-up as bench/top.inc, one code
   initial begin
     void'($value$plusargs("code=%d", code_arg));
     void'($value$plusargs("tstop_us=%f", tstop_us));

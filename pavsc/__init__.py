@@ -1,8 +1,7 @@
-"""pavsc measurement code: the figures that the benches print are computed here.
-
-Each module reads what an ngspice deck wrote, and raises MeasureError where the input is missing,
-garbled or does not hold what the figure needs; a figure is never guessed.
-"""
+# ==================================================================================================
+# pavsc/__init__.py
+# Measurement code of the benches
+# ==================================================================================================
 
 
 class MeasureError(RuntimeError):
@@ -16,7 +15,7 @@ def print_figures(figures):
 
 
 def run_post(tag, main, argv):
-    """Run a post script's main(argv); a MeasureError ends it with exit status 1 and its reason."""
+    """Run a post script's main(argv); a MeasureError exits with status 1 and its reason."""
     import sys
     try:
         main(argv)

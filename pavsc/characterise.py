@@ -1,32 +1,7 @@
-"""The model bench: the real-number model's parameters from block benches, the model against the
-transistors at code 15, and the model's V_REF at every code.
-
-A command bench (signoff runs it once for each corner). Every quantity of model/pavsc_model.sv is
-taken here from a block bench run at this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), none is typed
-in:
-
-  bench                   figures                         model quantities
-  bench/model_array.sp    cs0_f .. cs4_f, ca_f, cpx_f     cs0 .. cs4, ca, cpx (the simulated array)
-  bench/model_sample.sp   vbg_v, vosb_v                   vbg, vosb (V_B = vbg + vosb at the freeze)
-  bench/model_ota.sp      a0, vos_v, vtrim_v, vcal_v,     a0, vos, vtrim, vcal,
-                          vm_v                            vtrip (the comparator's trip point)
-  bench/model_freeze.sp   vx_v                            qfix (below)
-  bench/ota_loop.sp       loop 15r and 15b crossovers     tau_r, tau_b = 1/(2 pi f_c)
-  bench/switches_droop.sp droop_uv over 50 us             droop (V/s, taken as a fall)
-  the corner's header     .param vdd                      vdd (OUT's and V_REF's upper limit)
-
-The freeze bench holds the plates at exactly VB_FREEZE when X freezes and OUT at VOUT afterwards,
-so the charge that X keeps gives
-
-  qfix = (C_S,total + C_A + C_PX) V(X) - C_A VOUT + C_S(15) VB_FREEZE
-
-The transistors' figure comes from one whole-circuit run at code 15 (bench/top.inc, to 266 us, read
-as the top benches read it: pavsc.top.measure). The model runs in Icarus with the controller's RTL
-(model/pavsc_model_tb.sv) for all 16 codes. Prints the block figures, the model's quantities,
-vref_codeN (the model, V), vref_tr_v and trim_tr (the transistors), trim_model, and
-err_mv = |model - transistors| at code 15 in mV. Any block bench, run or read that fails fails the
-bench (exit 1).
-"""
+# ==================================================================================================
+# pavsc/characterise.py
+# Model bench from block benches and one whole-circuit run
+# ==================================================================================================
 import math
 import re
 import subprocess
@@ -39,21 +14,24 @@ from .ngrun import ROOT, corner, expand, run
 from .spiceout import read_table
 from .top import COLUMNS, measure
 
-VB_FREEZE = 1.2          # V, the freeze bench's ideal VB (bench/model_freeze.sp)
-DROOP_WINDOW_S = 50e-6   # the hold that switches_droop measures
-CODES = range(16)
+VB_FREEZE      = 1.2     # V, ideal VB of bench/model_freeze.sp
+DROOP_WINDOW_S = 50e-6   # hold of bench/switches_droop.sp
+CODES          = range(16)
 
-ARRAY = ["cs0_f", "cs1_f", "cs2_f", "cs3_f", "cs4_f", "ca_f", "cpx_f"]
+# block figures by bench
+ARRAY  = ["cs0_f", "cs1_f", "cs2_f", "cs3_f", "cs4_f", "ca_f", "cpx_f"]
 SAMPLE = ["vbg_v", "vosb_v"]
-OTA = ["a0", "vos_v", "vtrim_v", "vcal_v", "vm_v"]
+OTA    = ["a0", "vos_v", "vtrim_v", "vcal_v", "vm_v"]
 FREEZE = ["vx_v"]
-DROOP = ["droop_uv"]
+DROOP  = ["droop_uv"]
 _FC = re.compile(r"^loop (\w+): fc (\S+) Hz\s*$")
 
 
+# ---- Block benches -------------------------------------------------------------------------------
 def deck(header, netlist, bench, params=""):
     """A block bench's deck: the corner's header, extra .params, the cells and the bench."""
-    return f"* pavsc model: {bench}\n{header}\n{params}\n.include {netlist}\n{expand(ROOT / 'bench' / bench)}\n.end\n"
+    return (f"* pavsc model: {bench}\n{header}\n{params}\n.include {netlist}\n"
+            f"{expand(ROOT / 'bench' / bench)}\n.end\n")
 
 
 def crossovers(log, loops):
@@ -96,16 +74,14 @@ def cs15(fig):
 
 
 def vout_for_freeze(fig):
-    """OUT that the freeze bench holds: C_S(15)/C_A x VB_FREEZE, so X stays near 0 V."""
+    """OUT that the freeze bench holds, C_S(15)/C_A x VB_FREEZE, which keeps X near 0 V."""
     return cs15(fig) / fig["ca_f"] * VB_FREEZE
 
 
+# ---- Model quantities ----------------------------------------------------------------------------
 def parameters(fig):
-    """The model's quantities (SI units) from the block benches' figures (a dict by name).
-
-    A missing figure, or one outside what the circuit can give (a capacitance or gain that is not
-    positive, a V_BG outside 1.0-1.4 V), is refused.
-    """
+    """The model's quantities (SI units) from the block benches' figures (a dict by name)."""
+    # every figure present, finite and within what the circuit can give
     need = ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b", "vdd"]
     missing = [n for n in need if n not in fig]
     if missing:
@@ -118,21 +94,35 @@ def parameters(fig):
             raise MeasureError(f"block figure {name} = {fig[name]} is not positive")
     if not 1.0 <= fig["vbg_v"] <= 1.4:
         raise MeasureError(f"V_BG = {fig['vbg_v']} V: the bandgap did not start")
+
+    # qfix = (C_S,total + C_A + C_PX) V(X) - C_A VOUT + C_S(15) VB_FREEZE
     cs_total = cs15(fig)
     qfix = ((cs_total + fig["ca_f"] + fig["cpx_f"]) * fig["vx_v"]
             - fig["ca_f"] * vout_for_freeze(fig) + cs_total * VB_FREEZE)
     return {
-        "vbg": fig["vbg_v"], "vosb": fig["vosb_v"],
-        "a0": fig["a0"], "vos": fig["vos_v"], "vtrim": fig["vtrim_v"], "vcal": fig["vcal_v"],
-        "cs0": fig["cs0_f"], "cs1": fig["cs1_f"], "cs2": fig["cs2_f"], "cs3": fig["cs3_f"],
-        "cs4": fig["cs4_f"], "ca": fig["ca_f"], "cpx": max(fig["cpx_f"], 0.0),
-        "qfix": qfix,
-        "tau_r": 1 / (2 * math.pi * fig["fc_15r"]), "tau_b": 1 / (2 * math.pi * fig["fc_15b"]),
+        "vbg":   fig["vbg_v"],
+        "vosb":  fig["vosb_v"],
+        "a0":    fig["a0"],
+        "vos":   fig["vos_v"],
+        "vtrim": fig["vtrim_v"],
+        "vcal":  fig["vcal_v"],
+        "cs0":   fig["cs0_f"],
+        "cs1":   fig["cs1_f"],
+        "cs2":   fig["cs2_f"],
+        "cs3":   fig["cs3_f"],
+        "cs4":   fig["cs4_f"],
+        "ca":    fig["ca_f"],
+        "cpx":   max(fig["cpx_f"], 0.0),
+        "qfix":  qfix,
+        "tau_r": 1 / (2 * math.pi * fig["fc_15r"]),
+        "tau_b": 1 / (2 * math.pi * fig["fc_15b"]),
         "droop": fig["droop_uv"] * 1e-6 / DROOP_WINDOW_S,
-        "vtrip": fig["vm_v"], "vdd": fig["vdd"],
+        "vtrip": fig["vm_v"],
+        "vdd":   fig["vdd"],
     }
 
 
+# ---- Model and transistor runs -------------------------------------------------------------------
 def plusargs(params):
     """The model's plusargs for vvp, one +name=value each, full precision."""
     return [f"+{name}={value:.10g}" for name, value in params.items()]
@@ -175,13 +165,15 @@ def run_model(image, params, code, timeout_s=300):
     done = subprocess.run(["vvp", "-n", str(image), f"+code={code}"] + plusargs(params),
                           capture_output=True, text=True, timeout=timeout_s, check=False)
     if done.returncode != 0:
-        raise MeasureError(f"model run at code {code} exited with {done.returncode}: {done.stderr[-300:]}")
+        raise MeasureError(f"model run at code {code} exited with {done.returncode}: "
+                           f"{done.stderr[-300:]}")
     return read_model(done.stdout)
 
 
 def transistor_run(folder, header, netlist):
-    """The whole circuit at code 15, to 266 us: (settled V_REF, trim) as the top benches read them."""
-    text = (f"* pavsc model: the transistors at code 15\n{header}\n.param code=15 code_to=15 tstep=1\n"
+    """The whole circuit at code 15 to 266 us: (settled V_REF, trim) read as in the top benches."""
+    text = (f"* pavsc model: the transistors at code 15\n{header}\n"
+            f".param code=15 code_to=15 tstep=1\n"
             f".include {netlist}\n{expand(ROOT / 'bench' / 'top.inc')}\n"
             f"{expand(ROOT / 'bench' / 'top_run.inc')}\n.end\n")
     vddl = run(folder, text, ["vddl"])["vddl"]
@@ -189,12 +181,14 @@ def transistor_run(folder, header, netlist):
     return result["vref_v"], result["trim"]
 
 
+# ---- Bench ---------------------------------------------------------------------------------------
 def main():
     workdir, header, netlist = corner()
 
     def block(name, bench, figures, params=""):
         return run(workdir / name, deck(header, netlist, bench, params), figures)
 
+    # whole circuit beside the block benches
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(transistor_run, workdir / "transistors", header, netlist)
         fig = {"vdd": supply(header)}
@@ -207,10 +201,14 @@ def main():
         fc = crossovers(workdir / "loop" / "run.log", ["15r", "15b"])
         fig["fc_15r"], fig["fc_15b"] = fc["15r"], fc["15b"]
         fig.update(block("droop", "switches_droop.sp", DROOP))
+
+        # model at every code
         params = parameters(fig)
         image = build_model(workdir / "model")
         model = dict(zip(CODES, pool.map(lambda c: run_model(image, params, c), CODES)))
         vref_tr, trim_tr = whole.result()
+
+    # figures
     for name in ARRAY + SAMPLE + OTA + FREEZE + DROOP + ["fc_15r", "fc_15b", "vdd"]:
         print(f"* block {name} = {fig[name]:.8g}")
     for name, value in params.items():

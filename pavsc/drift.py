@@ -1,9 +1,7 @@
-"""Box-method temperature coefficient.
-
-  TC = (V_max - V_min) / (V_nom * (T_max - T_min)) * 1e6   [ppm/C]
-
-over the temperatures run, with V_nom the value at 27 C (the typical temperature).
-"""
+# ==================================================================================================
+# pavsc/drift.py
+# Box-method temperature coefficient
+# ==================================================================================================
 from . import MeasureError
 
 TEMPS_C = (-40, 0, 27, 65, 105)
@@ -11,7 +9,7 @@ T_NOM_C = 27
 
 
 def box_ppm(temps_c, volts, t_nom_c=T_NOM_C):
-    """Box-method drift in ppm/C of volts over temps_c; t_nom_c must be among the temperatures."""
+    """(V_max - V_min) / (V_nom (T_max - T_min)) in ppm/C, V_nom the value at t_nom_c."""
     if len(temps_c) != len(volts) or len(temps_c) < 2:
         raise MeasureError("box method needs two or more (temperature, voltage) pairs")
     if t_nom_c not in temps_c:
@@ -24,5 +22,5 @@ def box_ppm(temps_c, volts, t_nom_c=T_NOM_C):
 
 
 def figure_name(temp_c):
-    """Name under which the tc bench prints V_REF at temp_c: vref_m40, vref_27, ..."""
+    """Name of V_REF at temp_c in the tc bench: vref_m40, vref_27, ..."""
     return f"vref_{'m' if temp_c < 0 else ''}{abs(temp_c)}"

@@ -1,23 +1,7 @@
-"""Figures of the controller's run through the kit's stock OpenROAD flow (the bench 'flow').
-
-    python3 -m pavsc.flowreport STA_SLOW STA_FAST ROUTE_JSON ROUTE_RPT DRC_LYRDB [DRC_LYRDB ...]
-
-reads
-  STA_SLOW, STA_FAST  what flow/sta.tcl printed in OpenSTA, one corner each: its closing block
-                      between 'pavsc_sta begin CORNER' and 'pavsc_sta end', and the count of
-                      drivers that the SPEF left without parasitics, which must be zero
-  ROUTE_JSON          the detailed router's metrics (detailedroute__route__drc_errors)
-  ROUTE_RPT           the router's list of the violations it left ('violation type:' entries),
-                      which must hold as many as the metrics say
-  DRC_LYRDB           the kit's KLayout DRC results on the final GDS, one file a deck
-
-and prints
-  setup_slack_ns    = the worst setup slack of the slow and fast corners (ns)
-  hold_slack_ns     = the worst hold slack of the two (ns)
-  route_violations  = the router's violations plus every marker of the DRC decks
-
-Anything missing, garbled or out of place fails (exit 1) before a figure is printed.
-"""
+# ==================================================================================================
+# pavsc/flowreport.py
+# Figures of the controller's stock OpenROAD flow run
+# ==================================================================================================
 import json
 import math
 import re
@@ -28,17 +12,16 @@ from pathlib import Path
 from . import MeasureError, print_figures, run_post
 from .worst import worst
 
-CORNERS = ("slow", "fast")
-# OpenSTA's worst slack with no constrained path is its infinity (1e30)
-SLACK_LIMIT_NS = 1e6
-ROUTER_KEY = "detailedroute__route__drc_errors"
+CORNERS        = ("slow", "fast")
+SLACK_LIMIT_NS = 1e6   # below OpenSTA's infinity (1e30), its slack where no path is timed
+ROUTER_KEY     = "detailedroute__route__drc_errors"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _STA_LINES = {
-    "setup_slack_ns": re.compile(rf"^setup_slack_ns ({_NUMBER})$"),
-    "hold_slack_ns": re.compile(rf"^hold_slack_ns ({_NUMBER})$"),
+    "setup_slack_ns":  re.compile(rf"^setup_slack_ns ({_NUMBER})$"),
+    "hold_slack_ns":   re.compile(rf"^hold_slack_ns ({_NUMBER})$"),
     "timed_endpoints": re.compile(r"^timed_endpoints (\d+)$"),
-    "open_outputs": re.compile(r"^open_outputs (\d+)$"),
+    "open_outputs":    re.compile(r"^open_outputs (\d+)$"),
 }
 _COUNTS = ("timed_endpoints", "open_outputs")
 _ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
@@ -51,6 +34,7 @@ def _read_text(path, what):
     return p.read_text(errors="replace")
 
 
+# ---- Timing --------------------------------------------------------------------------------------
 def read_sta(path):
     """{'corner', 'setup_slack_ns', 'hold_slack_ns', 'timed_endpoints'} of one corner's report."""
     lines = [line.strip() for line in _read_text(path, "timing report").splitlines()]
@@ -58,6 +42,8 @@ def read_sta(path):
     ends = [i for i, line in enumerate(lines) if line == "pavsc_sta end"]
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
         raise MeasureError(f"{path}: not one complete 'pavsc_sta begin ... pavsc_sta end' block")
+
+    # closing block
     head = lines[begins[0]].split()
     if len(head) != 3:
         raise MeasureError(f"{path}: the block names no corner: {lines[begins[0]]!r}")
@@ -81,6 +67,8 @@ def read_sta(path):
             raise MeasureError(f"{path}: {key} {value} is no slack of a timed path")
     if result["timed_endpoints"] < 1:
         raise MeasureError(f"{path}: no timed endpoint")
+
+    # parasitic annotation and open outputs above the block
     annotation, listed, section = {}, {"unannotated": [], "partially unannotated": []}, None
     open_pins = []
     for line in lines[:begins[0]]:
@@ -98,10 +86,12 @@ def read_sta(path):
     if set(annotation) != {"unannotated", "partially unannotated"}:
         raise MeasureError(f"{path}: no parasitic annotation count (report_parasitic_annotation)")
     if any(len(listed[k]) != annotation[k] for k in annotation):
-        raise MeasureError(f"{path}: the annotation report lists {listed}, not its counts {annotation}")
+        raise MeasureError(f"{path}: the annotation report lists {listed}, "
+                           f"not its counts {annotation}")
     if len(open_pins) != result["open_outputs"]:
-        raise MeasureError(f"{path}: {len(open_pins)} open outputs listed, {result['open_outputs']} counted")
-    # an output that drives no net has no wire to annotate; any other driver must have its wire
+        raise MeasureError(f"{path}: {len(open_pins)} open outputs listed, "
+                           f"{result['open_outputs']} counted")
+    # Accept an unannotated driver only where it drives no net, because it then has no wire.
     missing = [pin for pin in listed["unannotated"] if pin not in open_pins]
     if missing or annotation["partially unannotated"]:
         raise MeasureError(f"{path}: drivers without extracted parasitics: "
@@ -119,6 +109,7 @@ def slacks(reports):
     return setup, hold
 
 
+# ---- Routing and DRC -----------------------------------------------------------------------------
 def read_router(json_path, rpt_path):
     """Violations that the detailed router left: its metrics, held to its own list of them."""
     try:
@@ -128,6 +119,8 @@ def read_router(json_path, rpt_path):
     count = metrics.get(ROUTER_KEY) if isinstance(metrics, dict) else None
     if not isinstance(count, int) or isinstance(count, bool) or count < 0:
         raise MeasureError(f"{json_path}: no count {ROUTER_KEY}")
+
+    # each violation as type, srcs and bbox lines
     listed = 0
     expect = "type"
     for line in _read_text(rpt_path, "router violations").splitlines():
@@ -139,7 +132,8 @@ def read_router(json_path, rpt_path):
         elif expect == "srcs" and line.startswith("\tsrcs:"):
             expect = "bbox"
         elif expect == "bbox" and re.match(
-                rf"^\tbbox = \(\s*{_NUMBER},\s*{_NUMBER}\) - \(\s*{_NUMBER},\s*{_NUMBER}\) on Layer \S+$",
+                rf"^\tbbox = \(\s*{_NUMBER},\s*{_NUMBER}\) - "
+                rf"\(\s*{_NUMBER},\s*{_NUMBER}\) on Layer \S+$",
                 line):
             expect = "type"
         else:
@@ -177,6 +171,7 @@ def read_lyrdb(path, top="pavsc_ctrl"):
     return markers
 
 
+# ---- Figures -------------------------------------------------------------------------------------
 def figures(sta_paths, json_path, rpt_path, lyrdb_paths):
     """The bench's three figures, and a comment on where each came from."""
     reports = [read_sta(p) for p in sta_paths]

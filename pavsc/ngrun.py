@@ -1,10 +1,7 @@
-"""Running ngspice from a command bench: a deck from this corner's header, the leaf cells and a
-project stimulus, in a folder of its own, one thread, with the kit's start-up file.
-
-signoff gives a command bench its corner as $SIGNOFF_HEADER (models, .temp, .params) and the
-leaf cells as $SIGNOFF_NETLIST; the stimulus files are the project's, whose `.include $ROOT/...`
-lines are inlined here as signoff inlines them in the decks it runs itself.
-"""
+# ==================================================================================================
+# pavsc/ngrun.py
+# ngspice runs of the command benches
+# ==================================================================================================
 import os
 import re
 import shutil
@@ -38,10 +35,14 @@ def run(folder, deck, figures, timeout_s=1500):
     """Write deck into folder, run ngspice there, return the named figures from its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # kit start-up file, one thread
     kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit_init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a", encoding="utf-8") as init:
         init.write("\nset num_threads=1\n")
+
+    # run
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(folder / "run.log", "w", encoding="utf-8") as log:

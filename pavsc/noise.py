@@ -1,18 +1,7 @@
-"""Output noise of pavsc at code 15, estimated from .noise plus kT/C.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
-the clocked circuit is a sum of uncorrelated terms (architecture, Budgets):
-
-  v_n^2 = (G * v_bgbuf)^2 + kT*C_X / C_A^2 + v_ota^2 + kT / C_L
-
-  v_bgbuf  bandgap and buffer, .noise at VB with C_S, 1 Hz - 100 MHz, sampled onto C_S
-  kT*C_X   charge frozen on X when s2 opens (design review F9), C_X = C_S + C_A + parasitics
-  v_ota    the OTA in refresh, .noise at VREF with C_L
-  kT/C_L   the hold switch opening on C_L
-
-The bench (a command bench, main below) runs the two .noise analyses as two decks, each with its
-own operating point, refuses a block that sits in a wrong one, and prints each term and the sum.
-"""
+# ==================================================================================================
+# pavsc/noise.py
+# Output noise at code 15 from .noise plus kT/C
+# ==================================================================================================
 import math
 import subprocess
 import sys
@@ -24,6 +13,7 @@ from .ngrun import ROOT, corner, expand, run
 K_BOLTZMANN = 1.380649e-23
 
 
+# ---- Terms ---------------------------------------------------------------------------------------
 def ktc_v(capacitance_f, temp_c):
     """rms voltage of kT/C noise on capacitance_f farads at temp_c Celsius."""
     if capacitance_f <= 0:
@@ -44,27 +34,28 @@ def rss(*terms):
 
 
 def output_noise_uv(gain, v_bgbuf_uv, v_ota_uv, c_x_f, c_a_f, c_l_f, temp_c):
-    """Terms and total of the output noise, all in uV rms."""
+    """v_n^2 = (G v_bgbuf)^2 + kT C_X / C_A^2 + v_ota^2 + kT / C_L, each term in uV rms."""
     terms = {
-        "vn_bg_uv": gain * v_bgbuf_uv,
-        "vn_x_uv": frozen_charge_v(c_x_f, c_a_f, temp_c) * 1e6,
+        "vn_bg_uv":  gain * v_bgbuf_uv,
+        "vn_x_uv":   frozen_charge_v(c_x_f, c_a_f, temp_c) * 1e6,
         "vn_ota_uv": v_ota_uv,
-        "vn_cl_uv": ktc_v(c_l_f, temp_c) * 1e6,
+        "vn_cl_uv":  ktc_v(c_l_f, temp_c) * 1e6,
     }
     terms["vn_uv"] = rss(*terms.values())
     return terms
 
 
 def check_operating_points(vbg_v, ota_out_v, out_target_v):
-    """.noise of a block that sits in a wrong operating point (a self-biased circuit in its
-    zero-current state) is no noise figure: the bandgap must be at 1.0-1.4 V, and the OTA's OUT
-    within 0.1 V of the level it holds in refresh."""
+    """Refuse a block of the .noise runs that sits in a wrong operating point."""
+    # Refuse a bandgap outside 1.0-1.4 V or an OUT more than 0.1 V off its refresh level, because
+    # .noise of a self-biased circuit in its zero-current state is no noise figure.
     if not 1.0 <= vbg_v <= 1.4:
         raise MeasureError(f"the bandgap's operating point is {vbg_v:.4g} V, not a working level")
     if abs(ota_out_v - out_target_v) > 0.1:
         raise MeasureError(f"the OTA's OUT sits at {ota_out_v:.4g} V, not at {out_target_v} V")
 
 
+# ---- Analyses ------------------------------------------------------------------------------------
 BG_CONTROL = """
 vdd vdd 0 {vdd}
 .control
@@ -95,16 +86,24 @@ echo "vn_ota_uv = $&vn_ota_uv"
 .end
 """
 
-# Code 15: G = 2; C_X = C_S (20 units) + C_A (10 units) + about 0.2 pF of plates, route and gates
-GAIN, C_X_F, C_A_F, C_L_F, OUT_V = 2.0, 12.2e-12, 4.01e-12, 50.5e-12, 2.4
+# code 15
+GAIN, C_X_F, C_A_F, C_L_F, OUT_V = (
+    2.0,        # G
+    12.2e-12,   # C_X: C_S 20 units, C_A 10 units, about 0.2 pF of plates, route and gates
+    4.01e-12,   # C_A
+    50.5e-12,   # C_L
+    2.4,        # OUT in refresh
+)
 
 
+# ---- Bench ---------------------------------------------------------------------------------------
 def main():
-    """The noise bench (a command bench): the two .noise runs, each a deck and an ngspice run of
-    its own so that each finds its own operating point, then the sum with the kT/C terms."""
     workdir, header, netlist = corner()
+
+    # Run the two .noise analyses as two decks, because each needs its own operating point.
     decks = {
-        "bg": (bench_deck(header, netlist, "noise_bg.inc", BG_CONTROL), ["vbg_op_v", "vn_bgbuf_uv"]),
+        "bg":  (bench_deck(header, netlist, "noise_bg.inc", BG_CONTROL),
+                ["vbg_op_v", "vn_bgbuf_uv"]),
         "ota": (bench_deck(header, netlist, "noise_ota.inc", OTA_CONTROL),
                 ["ota_out_v", "temp_c", "vn_ota_uv"]),
     }
@@ -113,8 +112,11 @@ def main():
     fig = {**done["bg"], **done["ota"]}
     for name in ("vbg_op_v", "ota_out_v", "vn_bgbuf_uv"):
         print(f"{name} = {fig[name]:.5g}")
+
+    # terms and sum
     check_operating_points(fig["vbg_op_v"], fig["ota_out_v"], OUT_V)
-    terms = output_noise_uv(GAIN, fig["vn_bgbuf_uv"], fig["vn_ota_uv"], C_X_F, C_A_F, C_L_F, fig["temp_c"])
+    terms = output_noise_uv(GAIN, fig["vn_bgbuf_uv"], fig["vn_ota_uv"], C_X_F, C_A_F, C_L_F,
+                            fig["temp_c"])
     print("* estimate from .noise plus kT/C (no periodic noise analysis in ngspice)")
     for name, value in terms.items():
         print(f"{name} = {value:.4g}")

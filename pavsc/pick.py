@@ -1,10 +1,7 @@
-"""Post script that picks the worst of several figures a bench printed, through pavsc.worst.
-
-    python3 -m pavsc.pick RUN_LOG NAME max|min FIGURE [FIGURE ...]
-
-reads each FIGURE (its last 'FIGURE = number' line) from RUN_LOG and prints 'NAME = worst' and a
-comment naming the figure it came from. A figure that is missing or not a number fails (exit 1).
-"""
+# ==================================================================================================
+# pavsc/pick.py
+# Post script printing the worst of named figures
+# ==================================================================================================
 import sys
 
 from . import MeasureError, run_post

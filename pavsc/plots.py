@@ -1,18 +1,7 @@
-"""The datasheet's plots, from what a sign-off run left (tables and command benches' logs).
-
-  python3 -m pavsc.plots TABLE TITLE OUT.png
-      V_REF, V(OUT) and V_BG, and below them V(X), over the whole run of a top bench
-  python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png
-      V_REF through the code-step benches' runs (code 0 to 15 and 15 to 0 in sleep)
-  python3 -m pavsc.plots codes RUNS TITLE OUT.png
-      the model's settled V_REF at each code, at each corner (RUNS/model/CORNER/command.log)
-  python3 -m pavsc.plots temp RUNS TITLE OUT.png
-      settled V_REF at code 15 against temperature at each corner (RUNS/tc/CORNER/command.log)
-  python3 -m pavsc.plots current TABLE TITLE OUT.png
-      the supply current of a top bench's last steady period, averaged over each phase
-  python3 -m pavsc.plots noise RUNS TITLE OUT.png
-      the noise estimate's terms at each corner (RUNS/noise/CORNER/command.log)
-"""
+# ==================================================================================================
+# pavsc/plots.py
+# Curves of the datasheet from a sign-off run
+# ==================================================================================================
 import sys
 from pathlib import Path
 
@@ -30,11 +19,13 @@ from .top import edges, mean_over  # noqa: E402
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
+# ---- Command bench logs --------------------------------------------------------------------------
 def corner_figures(runs, bench, names):
     """{corner: {name: value}} from each corner's command log of a command bench."""
     return {c: read_figures(Path(runs) / bench / c / "command.log", names) for c in CORNERS}
 
 
+# ---- Model, temperature --------------------------------------------------------------------------
 def plot_codes(runs, title, out_png):
     names = [f"vref_code{k}" for k in range(16)]
     figs = corner_figures(runs, "model", names)
@@ -61,7 +52,7 @@ def plot_temp(runs, title, out_png):
     names = [figure_name(t) for t in TEMPS_C]
     figs = corner_figures(runs, "tc", names)
     fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
-    # the tc bench sweeps temperature at each corner's process and supply
+    # process and supply of each corner
     labels = {"typical": "tt, 3.3 V", "slow_cold": "ss, 3.0 V", "fast_hot": "ff, 3.6 V"}
     for corner, color in zip(CORNERS, ("C0", "C1", "C3")):
         ax.plot(TEMPS_C, [figs[corner][n] for n in names], "o-", ms=4, lw=1.0, color=color,
@@ -75,10 +66,9 @@ def plot_temp(runs, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+# ---- Current by phase ----------------------------------------------------------------------------
 def phase_currents(table, vddl):
-    """Mean supply current (A) in each phase of the last whole steady period of a top bench's table,
-    with each phase's length (s): sample (en_bg high), amplify (from en_bg low to s3 closing),
-    refresh (s3 closed), sleep (from s3 opening to the next wake)."""
+    """(phase, mean supply current, length, period) of the last whole steady period."""
     t, half = table["time"], vddl / 2
     wakes = edges(t, table["en_bg"], half, True)
     if len(wakes) < 2:
@@ -89,6 +79,8 @@ def phase_currents(table, vddl):
     s3_off = [e for e in edges(t, table["s3"], half, False) if start < e < stop]
     if not (bg_off and s3_on and s3_off):
         raise SystemExit("the last steady period has no sample, refresh or sleep edge")
+
+    # sample, amplify, refresh, sleep
     bounds = [("sample", start, bg_off[0]), ("amplify", bg_off[0], s3_on[0]),
               ("refresh", s3_on[0], s3_off[0]), ("sleep", s3_off[0], stop)]
     return [(name, mean_over(t, table["idd"], a, b), b - a, stop - start) for name, a, b in bounds]
@@ -117,14 +109,17 @@ def plot_current(table_path, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+# ---- Noise ---------------------------------------------------------------------------------------
 def plot_noise(runs, title, out_png):
     names = ["vn_bg_uv", "vn_x_uv", "vn_ota_uv", "vn_cl_uv", "vn_uv"]
-    labels = ["bandgap and buffer\n(x gain)", "kT/C frozen on X", "OTA", "kT/C on C_L", "total (rss)"]
+    labels = ["bandgap and buffer\n(x gain)", "kT/C frozen on X", "OTA", "kT/C on C_L",
+              "total (rss)"]
     figs = corner_figures(runs, "noise", names)
     fig, ax = plt.subplots(1, 1, figsize=(7, 3.0))
     x = np.arange(len(names))
     for k, (corner, color) in enumerate(zip(CORNERS, ("C0", "C1", "C3"))):
-        ax.bar(x + (k - 1) * 0.27, [figs[corner][n] for n in names], 0.27, color=color, label=corner)
+        ax.bar(x + (k - 1) * 0.27, [figs[corner][n] for n in names], 0.27, color=color,
+               label=corner)
     ax.set_xticks(x, labels, fontsize=8)
     ax.set_ylabel("rms noise at VREF / uV")
     ax.set_title(title, fontsize=9)
@@ -134,6 +129,7 @@ def plot_noise(runs, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+# ---- Transients ----------------------------------------------------------------------------------
 def plot_top(table_path, title, out_png):
     tab = read_table(table_path, ["time", "vref", "out", "x", "vbg"])
     t = tab["time"] * 1e6
@@ -169,7 +165,23 @@ def plot_steps(up_path, down_path, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+# ---- Command line --------------------------------------------------------------------------------
 PLOTS = {"codes": plot_codes, "temp": plot_temp, "current": plot_current, "noise": plot_noise}
+USAGE = """The datasheet's plots, from what a sign-off run left (tables and command benches' logs).
+
+  python3 -m pavsc.plots TABLE TITLE OUT.png
+      V_REF, V(OUT) and V_BG, and below them V(X), over the whole run of a top bench
+  python3 -m pavsc.plots step UP_TABLE DOWN_TABLE TITLE OUT.png
+      V_REF through the code-step benches' runs (code 0 to 15 and 15 to 0 in sleep)
+  python3 -m pavsc.plots codes RUNS TITLE OUT.png
+      the model's settled V_REF at each code, at each corner (RUNS/model/CORNER/command.log)
+  python3 -m pavsc.plots temp RUNS TITLE OUT.png
+      settled V_REF at code 15 against temperature at each corner (RUNS/tc/CORNER/command.log)
+  python3 -m pavsc.plots current TABLE TITLE OUT.png
+      the supply current of a top bench's last steady period, averaged over each phase
+  python3 -m pavsc.plots noise RUNS TITLE OUT.png
+      the noise estimate's terms at each corner (RUNS/noise/CORNER/command.log)
+"""
 
 if __name__ == "__main__":
     if len(sys.argv) == 6 and sys.argv[1] == "step":
@@ -179,4 +191,4 @@ if __name__ == "__main__":
     elif len(sys.argv) == 4:
         plot_top(*sys.argv[1:])
     else:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)

@@ -1,9 +1,7 @@
-"""Readers of ngspice output: figure lines in a log, and tables written by wrdata.
-
-A figure line is 'name = number' alone on a line, as the benches echo them. A table is what
-ngspice's wrdata writes with wr_singlescale and wr_vecnames set: a header of vector names, then one
-row a time point. Anything that does not parse is an error, never a zero.
-"""
+# ==================================================================================================
+# pavsc/spiceout.py
+# Readers of ngspice logs and wrdata tables
+# ==================================================================================================
 import math
 import re
 
@@ -25,15 +23,14 @@ def _number(text, where):
 
 
 def read_figures(path, names):
-    """The last value printed under each of names in the log at path, as floats.
-
-    A name that is missing, or whose line does not hold one finite number, is an error.
-    """
+    """The last value printed as 'name = number' under each of names in the log at path."""
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             lines = handle.readlines()
     except OSError as err:
         raise MeasureError(f"cannot read {path}: {err}") from None
+
+    # a line naming a figure must hold one finite number
     found = {}
     for number, line in enumerate(lines, 1):
         match = _FIGURE.match(line)
@@ -48,23 +45,23 @@ def read_figures(path, names):
 
 
 def read_table(path, columns):
-    """Columns of a wrdata table as a dict of numpy arrays, 'time' among them.
-
-    The header must name every column asked for, and every row must hold as many finite numbers
-    as the header has names.
-    """
+    """Columns of a wrdata table (wr_singlescale, wr_vecnames) as a dict of numpy arrays."""
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             header = handle.readline().split()
             body = handle.read().split("\n")
     except OSError as err:
         raise MeasureError(f"cannot read {path}: {err}") from None
+
+    # header of vector names
     if not header:
         raise MeasureError(f"{path}: empty table")
     header = [h.lower() for h in header]
     missing = [c for c in columns if c.lower() not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
+
+    # one row a time point
     rows = []
     for number, line in enumerate(body, 2):
         if not line.strip():

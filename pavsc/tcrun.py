@@ -1,15 +1,7 @@
-"""The tc bench: V_REF at code 15 from enable, at five temperatures, and its box-method drift.
-
-A command bench (signoff runs it once for each process corner): for each temperature it writes a
-deck from this corner's header ($SIGNOFF_HEADER, with .temp set), the leaf cells
-($SIGNOFF_NETLIST) and the whole-circuit stimulus of the top benches (bench/top.inc), runs ngspice
-on it to 266 us, past two steady refreshes, and reads V_REF 1 us after each refresh's s3 opens,
-as the top benches do (pavsc.top.refresh_reads). Prints vref_m40 .. vref_105 (V, the last read),
-tc_ppm, and tc_step_mv: the largest difference of the last two reads over the five temperatures
-(the drift is taken on a settled V_REF, design review G6). Any run that fails, or holds fewer
-than two refreshes after the start-up period, fails the bench (exit 1). The five runs go in
-parallel, one ngspice thread each.
-"""
+# ==================================================================================================
+# pavsc/tcrun.py
+# Temperature bench at code 15 and its box drift
+# ==================================================================================================
 import sys
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -44,7 +36,8 @@ echo "vddl = $&vddl_v"
 
 def deck_text(header, netlist, temp_c):
     """One temperature's deck: this corner's header at temp_c, the cells, code 15, the stimulus."""
-    return (f"* pavsc tc: code 15 at {temp_c} C\n{header_at(header, temp_c)}\n.param code=15 code_to=15 tstep=1\n"
+    return (f"* pavsc tc: code 15 at {temp_c} C\n{header_at(header, temp_c)}\n"
+            f".param code=15 code_to=15 tstep=1\n"
             f".include {netlist}\n{expand(ROOT / 'bench' / 'top.inc')}\n{CONTROL}")
 
 
@@ -67,8 +60,11 @@ def main():
         vddl = run(folder, deck_text(header, netlist, temp_c), ["vddl"])["vddl"]
         return settled_read(read_table(folder / "tc.txt", ["time", "vref", "s3", "en"]), vddl)
 
+    # five temperatures in parallel, one ngspice thread each
     with ThreadPoolExecutor(max_workers=len(TEMPS_C)) as pool:
         reads = list(pool.map(one, TEMPS_C))
+
+    # figures
     volts = [volt for volt, _ in reads]
     steps = {figure_name(temp_c): step * 1e3 for temp_c, (_, step) in zip(TEMPS_C, reads)}
     for temp_c, volt in zip(TEMPS_C, volts):

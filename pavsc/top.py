@@ -1,26 +1,7 @@
-"""Figures of the whole-circuit benches (top15, top0) from their wrdata table.
-
-The deck writes, one row a time point: time, vref, vbg, x, idd (current out of the VDD source),
-the bottom plates bp0..bp4, and the controller's en, en_bg, s2, s3, s4_0..s4_4 and t0..t4 at logic
-level; its log holds 'code = N' and 'vddl = V'. Definitions (architecture, Budgets, and the
-benches' table):
-
-  vref_v        V(VREF) 1 us after s3 opens, in the last refresh that leaves that 1 us in the run
-  vref_step_mv  |difference of the last two such refresh reads| (the run has settled: G6)
-  startup_err_mv  |V(VREF) 1 us after s3 first opens (the end of the start-up period) - vref_v|
-  err_mv        |vref_v - G*V_BG|, G = (5 + code)/10, V_BG averaged over the last clock (1 us) of the
-                wake before that refresh (en_bg falls at its end)
-  settle_us     from the enable edge to the last time V(VREF) lies more than 12 mV from its value at
-                the end of the run
-  idd_ua        mean VDD current over the last whole steady period (between two wakes 50 us apart)
-  x_min_v       lowest V(X) while s2 is open, from enable on (design review F1: above -0.1 V). While
-                s2 is closed X holds no charge that counts (C_A is being reset through it).
-  residual_mv   |mean V(X)| over the last clock of amplify before the last refresh (the clock before
-                s4_0 closes): the OTA's input offset left by calibration, plus OUT/A0
-  bp_at_s4_mv   the highest V(BP_k) 20 ns before s4_k closes, over every closing of a selected
-                plate's s4 after enable (the ramp must have brought it to VSS first: G2)
-  trim          the trim code that calibration left (t4 the MSB)
-"""
+# ==================================================================================================
+# pavsc/top.py
+# Figures of the whole-circuit benches
+# ==================================================================================================
 import sys
 
 import numpy as np
@@ -28,8 +9,8 @@ import numpy as np
 from . import MeasureError, print_figures, run_post
 from .spiceout import read_figures, read_table
 
-CLOCK_S = 1e-6
-PERIOD_S = 50e-6
+CLOCK_S       = 1e-6
+PERIOD_S      = 50e-6
 SETTLE_BAND_V = 12e-3
 BEFORE_EDGE_S = 20e-9
 COLUMNS = (["time", "vref", "vbg", "x", "idd", "en", "en_bg", "s2", "s3"]
@@ -37,6 +18,7 @@ COLUMNS = (["time", "vref", "vbg", "x", "idd", "en", "en_bg", "s2", "s3"]
            + [f"t{k}" for k in range(5)])
 
 
+# ---- Waveform helpers ----------------------------------------------------------------------------
 def edges(time, logic, threshold, rising):
     """Times at which logic crosses threshold upward (rising) or downward, interpolated."""
     above = logic > threshold
@@ -51,13 +33,16 @@ def edges(time, logic, threshold, rising):
 
 
 def mean_over(time, value, start, stop):
-    """Time average of value over [start, stop]: the integral of the piecewise-linear waveform
-    through every simulated point (supply current is spikes narrower than any fixed grid)."""
+    """Time average of value over [start, stop]."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.3g}..{stop:.3g} s is outside the run")
+
+    # Integrate the piecewise-linear waveform through every simulated point rather than on a
+    # grid, because the supply current is spikes narrower than any grid step.
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
@@ -70,8 +55,7 @@ def refresh_reads(time, vref, s3, half):
 
 
 def reads_after(time, vref, s3, half, t0, what):
-    """The refresh reads after t0, which must be three or more: the end of the start-up period
-    (what names it) and two steady refreshes after it."""
+    """The refresh reads after t0: the one ending the start-up period (what), then two or more."""
     reads, volts = refresh_reads(time, vref, s3, half)
     keep = reads > t0
     reads, volts = reads[keep], volts[keep]
@@ -97,37 +81,49 @@ def settle_time(time, vref, v_final, t0, since):
     return (time[min(outside[-1] + 1, len(time) - 1)] - t0) if len(outside) else 0.0
 
 
+# ---- Figures -------------------------------------------------------------------------------------
 def measure(table, code, vddl):
     """All the top benches' figures from a table (dict of arrays) at a code and logic supply."""
     if not 0 <= code <= 15:
         raise MeasureError(f"code {code} is out of 0..15")
     t = table["time"]
     half = vddl / 2
+
+    # enable and refresh reads
     en_rise = edges(t, table["en"], half, True)
     if len(en_rise) == 0:
         raise MeasureError("no enable edge")
     t_en = en_rise[0]
     reads, volts = reads_after(t, table["vref"], table["s3"], half, t_en, "the start-up period")
     t_read = reads[-1]
+
+    # level, gain and settling
     vbg = vbg_of_last_wake(t, table["vbg"], table["en_bg"], half, t_read)
     vref = float(volts[-1])
     gain = (5 + code) / 10
     settle = settle_time(t, table["vref"], table["vref"][-1], t_en, t[0])
+
+    # supply current of the last steady period
     bg_rise = edges(t, table["en_bg"], half, True)
-    steady = [(a, b) for a, b in zip(bg_rise[:-1], bg_rise[1:]) if abs(b - a - PERIOD_S) < 0.5 * CLOCK_S]
+    steady = [(a, b) for a, b in zip(bg_rise[:-1], bg_rise[1:])
+              if abs(b - a - PERIOD_S) < 0.5 * CLOCK_S]
     if not steady:
         raise MeasureError("no whole steady period (two wakes 50 us apart) in the run")
     idd = mean_over(t, table["idd"], *steady[-1])
+
+    # X while s2 is open
     floating = (t >= t_en) & (table["s2"] < half)
     if not np.any(floating):
         raise MeasureError("s2 never opens after enable")
-    # residual: the last clock of amplify before the last refresh, which ends as s4_0 closes
+
+    # residual at the end of amplify
     s4_rise = edges(t, table["s4_0"], half, True)
     s4_rise = s4_rise[(s4_rise > t_en) & (s4_rise < t_read)]
     if len(s4_rise) == 0:
         raise MeasureError("s4_0 never closes after enable before the last refresh")
     residual = mean_over(t, table["x"], s4_rise[-1] - CLOCK_S, s4_rise[-1] - BEFORE_EDGE_S)
-    # every closing of a selected plate's s4 after enable
+
+    # selected plates before s4 closes
     plates = []
     for k in [0] + [k + 1 for k in range(4) if code >> k & 1]:
         closes = edges(t, table[f"s4_{k}"], half, True)
@@ -135,25 +131,28 @@ def measure(table, code, vddl):
         if len(closes) == 0:
             raise MeasureError(f"s4_{k} of a selected plate never closes after enable")
         plates.extend(np.interp(closes - BEFORE_EDGE_S, t, table[f"bp{k}"]))
+
+    # trim, t4 the MSB
     trim = sum((1 << k) for k in range(5) if table[f"t{k}"][-1] > half)
+
     return {
-        "vref_v": vref,
-        "vbg_v": vbg,
-        "err_mv": abs(vref - gain * vbg) * 1e3,
-        "vref_step_mv": abs(volts[-1] - volts[-2]) * 1e3,
-        "startup_err_mv": abs(volts[0] - vref) * 1e3,
-        "settle_us": settle * 1e6,
-        "idd_ua": idd * 1e6,
-        "x_min_v": float(np.min(table["x"][floating])),
-        "residual_mv": abs(residual) * 1e3,
+        "vref_v":             vref,
+        "vbg_v":              vbg,
+        "err_mv":             abs(vref - gain * vbg) * 1e3,
+        "vref_step_mv":       abs(volts[-1] - volts[-2]) * 1e3,
+        "startup_err_mv":     abs(volts[0] - vref) * 1e3,
+        "settle_us":          settle * 1e6,
+        "idd_ua":             idd * 1e6,
+        "x_min_v":            float(np.min(table["x"][floating])),
+        "residual_mv":        abs(residual) * 1e3,
         "residual_signed_mv": residual * 1e3,
-        "bp_at_s4_mv": float(np.max(plates)) * 1e3,
-        "trim": trim,
+        "bp_at_s4_mv":        float(np.max(plates)) * 1e3,
+        "trim":               trim,
     }
 
 
 def main(argv):
-    """post script of the top benches: python3 -m pavsc.top RUN_LOG TABLE."""
+    """Post script of the top benches: python3 -m pavsc.top RUN_LOG TABLE."""
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m pavsc.top RUN_LOG TABLE")
     fig = read_figures(argv[1], ["code", "vddl"])

@@ -1,8 +1,7 @@
-"""Worst-case picks over corners and mismatch samples.
-
-A figure bounded above is worst at its largest value, one bounded below at its smallest. Ties go to
-the first key in sorted order, so the pick never depends on the order of the input.
-"""
+# ==================================================================================================
+# pavsc/worst.py
+# Worst-case pick over corners and samples
+# ==================================================================================================
 from . import MeasureError
 
 
@@ -12,6 +11,8 @@ def worst(values, bound):
         raise MeasureError(f"bound must be 'max' or 'min', not {bound!r}")
     if not values:
         raise MeasureError("no values to pick from")
+
+    # Sort the keys to make a tie go to the same key whatever the input's order.
     keys = sorted(values, key=str)
     sign = 1 if bound == "max" else -1
     best = keys[0]

@@ -1,62 +1,24 @@
-// pavsc_ctrl: phase controller of the duty-cycled switched-capacitor reference.
-//
-// One module: a phase counter, a small state machine and the 5-bit offset-trim SAR.
-// Clock 1 MHz; rst_n is the only asynchronous input (active low); en, code and cmp are
-// asynchronous to clk. Every output is a flip-flop: the next values are decoded from the
-// next state and counter, so an output changes only on a rising clock edge, without glitches.
-// A switch signal 1 = closed. Bit k of s1/s4 is bottom plate k: k = 0 is C_S0 (always
-// selected), k = 1..4 follow the latched code[k-1].
-//
-// Phases (clock numbers count from the first clock of the phase):
-//   IDLE     reset or disabled: all off, s4 = all 1, s2 = s5 = s6 = 1. trim keeps its value
-//            (it is cleared at the start of the next calibration and by rst_n).
-//   CAL      47 clocks, OTA open loop on grounded inputs, s6 and s5 open: clocks 0-1 az = 1,
-//            trim = 0; then for b = 4..0, 9 clocks each: first clock trim[b] = 1 with az = 1
-//            (the comparator's first inverter holds OUT at its own trip point), then 8 clocks
-//            with az = 0, OUT moving away from the trip point by the sign of the offset; at the
-//            end of the 8th, cmp (through its two-flop synchroniser, so as it was 6 us after
-//            the release) = 0 clears trim[b]. The OTA's calibration cell (on while s6 is open)
-//            holds the search half an LSB off, so that it rounds instead of truncating.
-//   SAMPLE   16 clocks: s4 of selected plates open at 0, their s1 close at 1; the OTA off
-//            to 12 and on from 13; s6 opens at 12 and s5 at 14, as before a steady freeze.
-//   Freeze   C_A is reset (s2, s5, s6 closed) while the OTA is off, so its bottom plate is at
-//            0 V when s6 opens: with the OTA on, its output current through s5 had left OUT,
-//            and C_A's plate, a few mV high, which went 1:1 onto V_REF (design review G3). OUT
-//            is then released two clocks before X freezes (s2 opens), so the OTA leaves its
-//            low rail first; s6 closes on the clock after the freeze, with the ramp.
-//   STARTUP  93 clocks: 0 s2 = 0; 1 s1 = 0, en_bg = 0, s6 = 1, boost = 1, s3 = 1; 2-63 ramp, slow
-//            (62 clocks: the slow ramp takes up to ~60 us at slow_cold, whose sink is PTAT);
-//            64 s4 = all 1 (plates already at VSS); boost stays on to 75 while OUT catches up
-//            with C_L (about 4 us a time constant at BOOST, 12 at normal bias); 76 boost = 0,
-//            then s3 stays closed at normal bias for 16 clocks (the trim was found at normal
-//            bias); 92 s3 = 0; then clock 42 (the first sleep clock) of STEADY, where s5 and s2
-//            close.
-//   STEADY   50 clocks, repeated (see the decode below); a code change is taken in 42-49.
-//            0 wake (en_bg), 1 s1, 12 s6 = 0, 13 en_ota, 14 s5 = 0, 15 s2 = 0 (freeze),
-//            16 s6 = 1, s1 = 0 and the bandgap and buffer off, 17 ramp (20 clocks, a clock
-//            after s6 closes so that the OTA has left its low rail: the plates reach VSS in
-//            ~17 us at slow_cold, then X settles), 37 s4, 38-40 s3 (refresh), 41 s3 open,
-//            42 s5 = s2 = 1 and the OTA off (sleep).
-//   DOPEN    disable with s3 closed: s3 opens first.
-//   DCLOSE   s5 and s2 close (and s1, ramp, slow open), then IDLE.
-// ready = 1 in STEADY only (0 while a code change reruns SAMPLE and STARTUP).
+// =================================================================================================
+// rtl/pavsc_ctrl.sv
+// Phase controller and offset-trim search
+// =================================================================================================
 
 `timescale 1ns / 1ps
 
 module pavsc_ctrl (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic [3:0] code,
-    input  logic       cmp,
+    input  logic       clk,    // 1 MHz
+    input  logic       rst_n,  // asynchronous, active low
+    input  logic       en,     // asynchronous to clk
+    input  logic [3:0] code,   // asynchronous to clk
+    input  logic       cmp,    // asynchronous to clk
     output logic       az,
     output logic       en_bg,
     output logic       en_ota,
     output logic       boost,
     output logic       ramp,
     output logic       slow,
-    output logic [4:0] s1,
-    output logic [4:0] s4,
+    output logic [4:0] s1,     // bit k: plate k, 1 = closed
+    output logic [4:0] s4,     // bit k: plate k, 1 = closed
     output logic       s2,
     output logic       s5,
     output logic       s6,
@@ -65,16 +27,16 @@ module pavsc_ctrl (
     output logic       ready
 );
 
-  // ---- phase lengths (clocks) ------------------------------------------------------------
+  // ---- Phase lengths in clocks ------------------------------------------------------------------
   localparam int unsigned CalLen     = 47;
   localparam int unsigned SampleLen  = 16;
   localparam int unsigned StartupLen = 93;
-  localparam int unsigned RampFirst  = 2;   // start-up: first clock of the slow ramp
-  localparam int unsigned RampLast   = 63;  // start-up: last clock of the slow ramp
-  localparam int unsigned BoostLast  = 75;  // start-up: BOOST released after this clock
-  localparam int unsigned HoldLast   = 91;  // start-up: s3 opens after this clock
+  localparam int unsigned RampFirst  = 2;   // start-up slow ramp from here
+  localparam int unsigned RampLast   = 63;  // 62 clocks, the cold PTAT sink takes up to 60 us
+  localparam int unsigned BoostLast  = 75;  // OUT catches up with C_L at BOOST
+  localparam int unsigned HoldLast   = 91;  // 16 clocks at normal bias, as in calibration
   localparam int unsigned PeriodLen  = 50;
-  localparam int unsigned SleepFirst = 42;  // first sleep clock of a steady period
+  localparam int unsigned SleepFirst = 42;  // steady period's first sleep clock
 
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
@@ -86,9 +48,9 @@ module pavsc_ctrl (
     DCLOSE  = 3'd6
   } state_t;
 
-  // ---- synchronisers for the asynchronous inputs -----------------------------------------
-  // cmp comes from the comparator's shifter, which may sit mid-swing at a decision edge: two
-  // flops, and the decision is taken on the second.
+  // ---- Synchronisers ----------------------------------------------------------------------------
+  // Take cmp through two flops, because the comparator's shifter may sit mid-swing at a decision
+  // edge.
   logic [1:0] en_sync, cmp_sync;
   logic [3:0] code_m, code_s;
   always_ff @(posedge clk or negedge rst_n) begin
@@ -107,24 +69,23 @@ module pavsc_ctrl (
   wire en_s  = en_sync[1];
   wire cmp_s = cmp_sync[1];
 
-  // ---- state ----------------------------------------------------------------------------
-  // Kept in its own binary code through synthesis (no one-hot re-encoding), so that the unused
-  // codes exist in the netlist too and the decode's default branch takes them back to IDLE.
+  // ---- State ------------------------------------------------------------------------------------
+  // Keep the state binary through synthesis (no one-hot recoding), because the unused codes must
+  // exist in the netlist for the default branch to take them back to IDLE.
   (* fsm_encoding = "none" *) state_t state_q;
   state_t     state_d;
   logic [6:0] cnt_q, cnt_d;
   logic [3:0] code_q, code_d;  // latched code
   logic [4:0] trim_d;
 
-  // Output vector (registered): the flops are the outputs themselves.
+  // next outputs
   logic en_bg_d, en_ota_d, boost_d, ramp_d, slow_d, s2_d, s5_d, s6_d, s3_d, az_d, ready_d;
   logic [4:0] s1_d, s4_d;
 
   wire active = (state_q == CAL) || (state_q == SAMPLE) || (state_q == STARTUP) ||
                 (state_q == STEADY);
 
-  // SAR: {valid, b} for the clock of CAL at which bit b is set (the first clock of its
-  // step), and for the clock at whose end it is decided (the 8th clock with az open).
+  // trial bit set, {valid, b}
   function automatic logic [3:0] set_clock(input logic [6:0] c);
     case (c)
       7'd2:    set_clock = {1'b1, 3'd4};
@@ -136,6 +97,7 @@ module pavsc_ctrl (
     endcase
   endfunction
 
+  // trial bit decided at the end of the clock, {valid, b}
   function automatic logic [3:0] decide_clock(input logic [6:0] c);
     case (c)
       7'd10:   decide_clock = {1'b1, 3'd4};
@@ -147,18 +109,18 @@ module pavsc_ctrl (
     endcase
   endfunction
 
-  logic       dec_v, set_v;  // a decision at the coming edge; a bit set in the next clock
+  logic       dec_v, set_v;  // decision at the coming edge, bit set in the next clock
   logic [2:0] dec_b, set_b;
   assign {dec_v, dec_b} = decide_clock(cnt_q);
   assign {set_v, set_b} = set_clock(cnt_d);
 
-  // ---- next state -------------------------------------------------------------------------
+  // ---- Next state -------------------------------------------------------------------------------
   always_comb begin
     state_d = state_q;
     cnt_d   = cnt_q + 7'd1;
     code_d  = code_q;
     if (!en_s && active) begin
-      // Disable: open s3 first if it is closed, then close s5 and s2, then idle.
+      // disable
       if (s3) state_d = DOPEN;
       else state_d = DCLOSE;
       cnt_d   = 7'd0;
@@ -188,7 +150,7 @@ module pavsc_ctrl (
           end
         STEADY:
           if (cnt_q >= 7'(SleepFirst) && code_s != code_q) begin
-            // Code change, taken in sleep: sample with the new code and start up again.
+            // code change, taken in sleep
             state_d = SAMPLE;
             cnt_d   = 7'd0;
             code_d  = code_s;
@@ -207,20 +169,26 @@ module pavsc_ctrl (
     end
   end
 
-  // ---- trim SAR -------------------------------------------------------------------------
+  // ---- Trim search ------------------------------------------------------------------------------
   always_comb begin
     trim_d = trim;
+
+    // decision, the trial bit kept on cmp = 1
     if (state_q == CAL && dec_v && !cmp_s) trim_d[dec_b] = 1'b0;
+
+    // cleared at clocks 0-1, then a trial bit a step
     if (state_d == CAL) begin
       if (cnt_d < 7'd2) trim_d = 5'd0;
       else if (set_v) trim_d[set_b] = 1'b1;
     end
   end
 
-  // ---- output decode from the next state ------------------------------------------------
+  // ---- Output decode ----------------------------------------------------------------------------
+  // Decode the outputs from the next state and count, because every output is a flop and must
+  // change only on a clock edge, without glitches.
   always_comb begin
     logic [4:0] sel;
-    sel = {code_d, 1'b1};  // plates selected by the (next) latched code; C_S0 always
+    sel = {code_d, 1'b1};  // next latched code, C_S0 always
 
     // idle values
     en_bg_d  = 1'b0;
@@ -238,51 +206,51 @@ module pavsc_ctrl (
     ready_d  = 1'b0;
 
     case (state_d)
-      CAL: begin
+      CAL: begin  // OTA open loop on grounded inputs
         en_bg_d  = 1'b1;
         en_ota_d = 1'b1;
         s6_d     = 1'b0;
         s5_d     = 1'b0;
-        // the comparator's auto-zero holds OUT at its trip point in clocks 0-1 and in the
-        // first clock of each step
-        az_d     = (cnt_d < 7'd2) || set_v;
+        az_d     = (cnt_d < 7'd2) || set_v;  // clocks 0-1, first clock of each step
       end
       SAMPLE: begin
         en_bg_d  = 1'b1;
-        en_ota_d = (cnt_d >= 7'd13);              // off while C_A is reset, warm from 13 (F7)
-        s4_d     = ~sel;                          // clock 0: selected s4 open
-        s1_d     = (cnt_d >= 7'd1) ? sel : 5'd0;  // clock 1: their s1 close
-        // the freeze (start-up clock 0) as in a steady period: s6 opens at 12, C_A reset with
-        // the OTA still off; OUT released at 14 so that the OTA sits near its working state
-        s6_d     = (cnt_d < 7'd12);
-        s5_d     = (cnt_d < 7'd14);
+        en_ota_d = (cnt_d >= 7'd13);              // on from 13
+        s4_d     = ~sel;                          // selected open at 0
+        s1_d     = (cnt_d >= 7'd1) ? sel : 5'd0;  // selected close at 1
+        // Reset C_A with the OTA off, because a live OTA's current through s5 leaves C_A's plate
+        // a few mV high, which goes 1:1 onto V_REF. Release OUT before X freezes, so that the
+        // OTA has left its low rail.
+        s6_d     = (cnt_d < 7'd12);               // opens at 12
+        s5_d     = (cnt_d < 7'd14);               // opens at 14
       end
       STARTUP: begin
         en_ota_d = 1'b1;
-        en_bg_d  = (cnt_d == 7'd0);
-        s2_d     = 1'b0;
+        en_bg_d  = (cnt_d == 7'd0);                                      // off at 1
+        s2_d     = 1'b0;                                                 // freeze at 0
         s5_d     = 1'b0;
-        s6_d     = (cnt_d >= 7'd1);
-        s1_d     = (cnt_d == 7'd0) ? sel : 5'd0;
-        s4_d     = (cnt_d > 7'(RampLast)) ? 5'b11111 : ~sel;
-        boost_d  = (cnt_d >= 7'd1) && (cnt_d <= 7'(BoostLast));
-        s3_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'(HoldLast));
-        ramp_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));
-        slow_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));
+        s6_d     = (cnt_d >= 7'd1);                                      // closes at 1
+        s1_d     = (cnt_d == 7'd0) ? sel : 5'd0;                         // opens at 1
+        s4_d     = (cnt_d > 7'(RampLast)) ? 5'b11111 : ~sel;             // closes at 64
+        boost_d  = (cnt_d >= 7'd1) && (cnt_d <= 7'(BoostLast));          // 1-75
+        s3_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'(HoldLast));           // 1-91
+        ramp_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));  // 2-63
+        slow_d   = (cnt_d >= 7'(RampFirst)) && (cnt_d <= 7'(RampLast));  // 2-63
       end
       STEADY: begin
         ready_d  = 1'b1;
-        en_bg_d  = (cnt_d <= 7'd15);
-        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);
-        s4_d     = (cnt_d <= 7'd36) ? ~sel : 5'b11111;
-        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd15) ? sel : 5'd0;
-        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd15));
-        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd41));
-        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));
-        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd36);
-        s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd40);
+        en_bg_d  = (cnt_d <= 7'd15);                                  // wake 0-15
+        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);              // 13-41
+        s4_d     = (cnt_d <= 7'd36) ? ~sel : 5'b11111;                // closes at 37
+        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd15) ? sel : 5'd0;  // 1-15
+        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd15));           // open 12-15
+        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd41));           // open 14-41
+        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));           // freeze at 15, sleep at 42
+        // Start the ramp a clock after s6 closes, because the OTA must leave its low rail first.
+        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd36);              // 17-36
+        s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd40);              // refresh 38-40
       end
-      DOPEN: begin  // hold everything, open s3
+      DOPEN: begin  // hold all, open s3
         en_bg_d  = en_bg;
         en_ota_d = en_ota;
         boost_d  = boost;
@@ -295,7 +263,7 @@ module pavsc_ctrl (
         s6_d     = s6;
         ready_d  = 1'b0;
       end
-      DCLOSE: begin  // s3 stays open; s5 and s2 close; s1 and the ramp stop; s4 held
+      DCLOSE: begin  // close s5 and s2, stop s1 and the ramp, hold s4
         en_bg_d  = en_bg;
         en_ota_d = en_ota;
         boost_d  = boost;
@@ -306,7 +274,7 @@ module pavsc_ctrl (
     endcase
   end
 
-  // ---- registers ------------------------------------------------------------------------
+  // ---- Registers --------------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q <= IDLE;

@@ -1,11 +1,7 @@
-"""The model bench's characteriser (pavsc.characterise): block figures to the model's quantities.
-
-A known answer through the whole chain: the figures an ideal circuit would give (exact unit
-capacitances, no offsets, huge gain) make the model settle at exactly 0.6 V + 0.12 V x code. A
-factor of 2 in a capacitance or a swapped sign of the trim step, as a characteriser slip would
-pass them on, moves V_REF by far more than the 2 mV of the model row. A missing or garbled block
-result is refused, never read as zero.
-"""
+# ==================================================================================================
+# tests/test_characterise.py
+# Tests of the model bench characteriser
+# ==================================================================================================
 from pathlib import Path
 
 import pytest
@@ -14,8 +10,9 @@ from pavsc import MeasureError
 from pavsc import characterise as ch
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-UNIT = 0.4e-12
+UNIT  = 0.4e-12
 
+# ideal circuit: exact units, no offsets, huge gain
 IDEAL = {
     "cs0_f": 5 * UNIT, "cs1_f": 1 * UNIT, "cs2_f": 2 * UNIT, "cs3_f": 4 * UNIT, "cs4_f": 8 * UNIT,
     "ca_f": 10 * UNIT, "cpx_f": 0.0,
@@ -34,6 +31,7 @@ def settled(image, fig, code):
     return ch.run_model(image, ch.parameters(fig), code)[0]
 
 
+# ---- Known answers -------------------------------------------------------------------------------
 @pytest.mark.parametrize("code", [0, 5, 15])
 def test_ideal_figures_give_the_transfer_law(image, code):
     assert settled(image, IDEAL, code) == pytest.approx(0.6 + 0.12 * code, abs=1e-6)
@@ -49,6 +47,8 @@ def test_fixed_charge_follows_the_freeze_bench():
     assert ch.parameters(fig)["qfix"] == pytest.approx(30 * UNIT * 1e-3, rel=1e-9)
 
 
+# ---- Slips and refused input ---------------------------------------------------------------------
+# A factor of 2 in a capacitance or a swapped trim sign must move V_REF beyond the 2 mV row.
 @pytest.mark.parametrize("name, factor", [("ca_f", 2.0), ("cs4_f", 2.0), ("vtrim_v", -1.0)])
 def test_a_slip_in_one_figure_is_caught(image, name, factor):
     fig = dict(IDEAL, **{name: IDEAL[name] * factor})
@@ -73,8 +73,10 @@ def test_a_dead_bandgap_is_refused():
         ch.parameters(dict(IDEAL, vbg_v=0.02))
 
 
+# ---- Logs and header -----------------------------------------------------------------------------
 def test_crossovers_are_read_from_the_loop_log():
-    assert ch.crossovers(CASES / "ota_loop_good.log", ["15r", "15b"]) == {"15r": 18150.9, "15b": 52279.4}
+    assert ch.crossovers(CASES / "ota_loop_good.log", ["15r", "15b"]) == {"15r": 18150.9,
+                                                                           "15b": 52279.4}
 
 
 @pytest.mark.parametrize("case", ["ota_loop_garbled.log", "ota_loop_missing.log"])

@@ -1,5 +1,7 @@
-"""Short tests of the stock flow's report reading (pavsc.flowreport): good reports, worst-case
-picks in both orders, and missing, cut or garbled reports, which must be refused."""
+# ==================================================================================================
+# tests/test_flow_report.py
+# Tests of the flow report reader
+# ==================================================================================================
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ from pavsc import flowreport
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
+# ---- Timing --------------------------------------------------------------------------------------
 def test_one_corner_report():
     r = flowreport.read_sta(CASES / "sta_slow.rpt")
     assert r == {"corner": "slow", "setup_slack_ns": 498.6865, "hold_slack_ns": 0.2651,
@@ -17,12 +20,13 @@ def test_one_corner_report():
 
 
 def test_open_dummy_loads_need_no_parasitics():
-    # the clock tree's dummy loads drive no net: listed as open outputs, they are no missing wire
+    # clock tree dummy loads listed as open outputs
     r = flowreport.read_sta(CASES / "sta_open_loads.rpt")
     assert (r["open_outputs"], r["hold_slack_ns"]) == (2, 0.2651)
 
 
-@pytest.mark.parametrize("order", [("sta_slow.rpt", "sta_fast.rpt"), ("sta_fast.rpt", "sta_slow.rpt")])
+@pytest.mark.parametrize("order", [("sta_slow.rpt", "sta_fast.rpt"),
+                                   ("sta_fast.rpt", "sta_slow.rpt")])
 def test_worst_slack_of_both_corners_in_either_order(order):
     # setup is worst at slow (498.6865 < 499.3799), hold at fast (-0.042 < 0.2651)
     reports = [flowreport.read_sta(CASES / name) for name in order]
@@ -44,6 +48,7 @@ def test_bad_timing_report_is_refused(name):
         flowreport.read_sta(CASES / name)
 
 
+# ---- Routing and DRC -----------------------------------------------------------------------------
 def test_router_counts():
     assert flowreport.read_router(CASES / "route_clean.json", CASES / "route_clean.rpt") == 0
     assert flowreport.read_router(CASES / "route_two.json", CASES / "route_two.rpt") == 2
@@ -72,6 +77,7 @@ def test_bad_drc_results_are_refused():
         flowreport.read_lyrdb(CASES / "drc_clean.xml", top="another_cell")
 
 
+# ---- Figures -------------------------------------------------------------------------------------
 def test_figures_add_router_and_drc():
     values, _ = flowreport.figures(
         [CASES / "sta_slow.rpt", CASES / "sta_fast.rpt"], CASES / "route_two.json",

@@ -1,4 +1,7 @@
-"""Short tests of the measurement code: known answers, both orders, bad input that must fail."""
+# ==================================================================================================
+# tests/test_measure.py
+# Tests of the measurement code
+# ==================================================================================================
 import math
 from pathlib import Path
 
@@ -11,6 +14,7 @@ from pavsc import codestep, drift, noise, pick, spiceout, top, worst
 CASES = Path(__file__).parent / "cases"
 
 
+# ---- Noise ---------------------------------------------------------------------------------------
 def test_ktc_of_1pf_at_300k():
     # sqrt(k * 300 K / 1 pF) = 64.3 uV
     assert noise.ktc_v(1e-12, 300 - 273.15) * 1e6 == pytest.approx(64.3, abs=0.1)
@@ -34,12 +38,13 @@ def test_noise_sum_doubles_the_bandgap_term_and_adds_in_quadrature():
     assert t["vn_uv"] < 300 + 40 + t["vn_x_uv"] + t["vn_cl_uv"]
 
 
+# ---- Box drift -----------------------------------------------------------------------------------
 def test_box_method_on_exact_ramp():
-    # 1.2 V rising 60 uV/C: 60 / 1.2 = 50 ppm/C about the mean; the nominal is the 27 C value
+    # 1.2 V rising 60 uV/C is 50 ppm/C, the nominal at 27 C
     temps = drift.TEMPS_C
     volts = [1.2 + 60e-6 * (t - 27) for t in temps]
     assert drift.box_ppm(temps, volts) == pytest.approx(50.0, rel=1e-9)
-    # a falling ramp has the same (positive) box figure
+    # falling ramp, same figure
     falling = [1.2 - 60e-6 * (t - 27) for t in temps]
     assert drift.box_ppm(temps, falling) == pytest.approx(50.0, rel=1e-9)
 
@@ -56,6 +61,7 @@ def test_box_method_needs_the_nominal_temperature():
         drift.box_ppm([-40, 105], [1.2, 1.21])
 
 
+# ---- Worst pick ----------------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_pick_in_both_orders(order):
     values = {"typical": 3.0, "slow_cold": 7.5, "fast_hot": -2.0, "typical/s3": 5.0}
@@ -71,6 +77,7 @@ def test_worst_pick_rejects_nothing_and_bad_bound():
         worst.worst({"a": 1.0}, "abs")
 
 
+# ---- ngspice output ------------------------------------------------------------------------------
 def test_read_figures_good():
     fig = spiceout.read_figures(CASES / "spiceout/good.log", ["vn_bgbuf_uv", "c_l_pf"])
     assert fig == {"vn_bgbuf_uv": 150.5, "c_l_pf": 50.5}
@@ -105,20 +112,19 @@ def test_read_table_good_and_bad(tmp_path):
         spiceout.read_table(empty, ["time"])
 
 
+# ---- Noise operating points ----------------------------------------------------------------------
 @pytest.mark.parametrize("vbg, out", [(0.02, 2.4), (1.2, 0.03), (1.6, 2.4), (1.2, 2.6)])
 def test_noise_refuses_a_dead_operating_point(vbg, out):
     with pytest.raises(MeasureError, match="operating point|OUT sits"):
         noise.check_operating_points(vbg, out, 2.4)
 
 
+# ---- Whole-circuit figures (pavsc.top) -----------------------------------------------------------
 def synthetic_top(code=15, vbg=1.2, offset=0.003, trim=21, residual=0.0003):
-    """A made-up top-bench table with a known answer: enable at 5 us, steady wakes every 50 us.
-
-    Steady periods start at clock 100: s4 of the selected plates opens at phase 0 and closes at
-    phase 30 (0.1 us in), when plate k stands at 2 mV x (k + 1); X holds `residual` over the
-    clock before; s3 is
-    closed in phases 31-36, so it opens at clocks 137, 187 and 237.
-    """
+    """A made-up top-bench table with a known answer: enable at 5 us, wakes every 50 us."""
+    # Steady periods start at clock 100. s4 of the selected plates opens at phase 0 and closes
+    # 0.1 us into phase 30, with plate k at 2 mV x (k + 1) and X at `residual` over the clock
+    # before. s3 is closed in phases 31-36 and opens at clocks 137, 187 and 237.
     t = np.arange(0, 250e-6, 0.01e-6)  # the benches' 10 ns step
     vddl = 1.2
     clock = np.floor(t / 1e-6)
@@ -133,10 +139,10 @@ def synthetic_top(code=15, vbg=1.2, offset=0.003, trim=21, residual=0.0003):
     idd = np.where(steady & (phase < 38), 6e-6, 1e-6)
     s2 = np.where(steady & (phase >= 16) & (phase < 38), 0.0, vddl)
     x = np.where(steady & (phase >= 17) & (phase < 28), -0.05, 0.0)
-    # s4 closes 0.1 us into phase 30, the plates and X holding their levels until then
+    # plates and X held until s4 closes
     held = steady & ((phase < 30) | (phase == 30) & (t - clock * 1e-6 < 0.1e-6))
     x = np.where(held & (phase >= 29), residual, x)
-    x = np.where(steady & (phase == 38), -0.4, x)  # a dip while s2 holds X: not counted
+    x = np.where(steady & (phase == 38), -0.4, x)  # dip while s2 holds X, not counted
     selected = [0] + [k + 1 for k in range(4) if code >> k & 1]
     table = dict(time=t, vref=vref, vbg=np.full_like(t, vbg), x=x, idd=idd, en=en, en_bg=en_bg,
                  s2=s2, s3=s3)
@@ -162,7 +168,7 @@ def test_top_measure_known_answer():
     assert r["err_mv"] == pytest.approx(abs(v(238e-6) - 2.4) * 1e3, abs=0.1)
     assert r["vref_step_mv"] == pytest.approx((v(238e-6) - v(188e-6)) * 1e3, abs=0.01)
     assert r["startup_err_mv"] == pytest.approx((v(238e-6) - v(138e-6)) * 1e3, abs=0.01)
-    # v_end - v(t) = 2.403 * (exp(-(t - 5u)/20u) - exp(-(t_end - 5u)/20u)) falls to 12 mV at t_settle
+    # v_end - v(t) = 2.403 (exp(-(t - 5u)/20u) - exp(-(t_end - 5u)/20u)) is 12 mV at t_settle
     v_end = tab["vref"][-1]
     t_settle = 5e-6 - 20e-6 * math.log(12e-3 / 2.403 + (2.403 - v_end) / 2.403)
     assert r["settle_us"] == pytest.approx((t_settle - 5e-6) * 1e6, abs=0.1)
@@ -208,7 +214,7 @@ def test_top_without_refresh_fails():
         top.measure(tab, 15, 1.2)
 
 
-# ---- pavsc.pick: the worst of a bench's figures ------------------------------------------------
+# ---- Worst of a bench's figures (pavsc.pick) -----------------------------------------------------
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_from_a_log_in_both_orders(tmp_path, order):
     lines = ["pm_0a = 81.6", "pm_15a = 87.5", "pm_0b = 79.25", "noise line", "pm_15b = 114.4"]
@@ -230,12 +236,10 @@ def test_pick_refuses_a_missing_or_garbled_figure(tmp_path):
         pick.pick(log, "max", [])
 
 
-# ---- pavsc.codestep: a code change in sleep -----------------------------------------------------
+# ---- Code change in sleep (pavsc.codestep) -------------------------------------------------------
 def synthetic_step(code_to=15, vbg=1.2, dip=0.5, tstep=150e-6):
-    """A code change at tstep: V_REF dips to `dip` V, then settles with tau 10 us to G*V_BG.
-
-    Wakes (en_bg) in phases 0-16 of 50 us periods from clock 0; s3 closed in phases 31-36.
-    """
+    """A code change at tstep: V_REF dips to `dip` V, then settles with tau 10 us to G*V_BG."""
+    # wakes in phases 0-16 of 50 us periods from clock 0, s3 closed in phases 31-36
     t = np.arange(0, 400e-6, 0.01e-6)
     vddl = 1.2
     clock = np.floor(t / 1e-6)
@@ -245,7 +249,8 @@ def synthetic_step(code_to=15, vbg=1.2, dip=0.5, tstep=150e-6):
     s3 = np.where((phase >= 31) & (phase < 37), vddl, 0.0)
     target = (5 + code_to) / 10 * vbg
     t0 = tstep + 20e-6  # the dip, 20 us after the step
-    vref = np.where(t < tstep, 0.6, np.where(t < t0, dip, target + (dip - target) * np.exp(-(t - t0) / 10e-6)))
+    vref = np.where(t < tstep, 0.6,
+                    np.where(t < t0, dip, target + (dip - target) * np.exp(-(t - t0) / 10e-6)))
     return dict(time=t, vref=vref, vbg=np.full_like(t, vbg), en=en, en_bg=en_bg, s3=s3)
 
 

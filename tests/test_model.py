@@ -1,9 +1,7 @@
-"""The real-number model (model/pavsc_model.sv) driven by the controller, through Icarus.
-
-Known answers: with ideal parameters the settled V_REF is 0.6 V + 0.12 V x code and the search
-lands on mid-code 16; a factor of 2 in one capacitance or a swapped sign of the trim step moves
-the result visibly.
-"""
+# ==================================================================================================
+# tests/test_model.py
+# Tests of the real-number model with the controller
+# ==================================================================================================
 import re
 import subprocess
 from pathlib import Path
@@ -33,15 +31,17 @@ def run(image, code, *args):
     return int(trim.group(1)), float(settled.group(1)), reads
 
 
+# ---- Known answers -------------------------------------------------------------------------------
 @pytest.mark.parametrize("code", [0, 1, 7, 8, 15])
 def test_ideal_parameters_give_the_transfer_law(image, code):
     trim, vref, reads = run(image, code)
     assert trim == 16
     assert vref == pytest.approx(0.6 + 0.12 * code, abs=1e-6)
-    # one read at the end of the start-up period and two steady ones
+    # start-up read and two steady ones
     assert len(reads) == 3
 
 
+# ---- Slips ---------------------------------------------------------------------------------------
 def test_double_c_a_halves_the_output(image):
     # C_A = 8 pF instead of 4 pF: G = 20/20, V_REF = 1.2 V at code 15
     _, vref, _ = run(image, 15, "+ca=8e-12")
@@ -54,6 +54,7 @@ def test_double_msb_moves_code_8(image):
     assert vref == pytest.approx(2.52, abs=1e-6)
 
 
+# ---- Trim search ---------------------------------------------------------------------------------
 @pytest.mark.parametrize("vos, want", [(2.2e-3, 20), (-3.3e-3, 9)])
 def test_planted_offset_is_trimmed_to_the_nearest_code(image, vos, want):
     # the null at 16 + vos/0.5 mV: 20.4 and 9.4

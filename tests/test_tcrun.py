@@ -1,4 +1,7 @@
-"""The tc bench's deck: includes inlined, $ROOT replaced, the corner's temperature set."""
+# ==================================================================================================
+# tests/test_tcrun.py
+# Tests of the tc bench deck
+# ==================================================================================================
 import pytest
 
 from pavsc import MeasureError, tcrun
