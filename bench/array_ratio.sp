@@ -1,17 +1,17 @@
-* pavsc array_ratio: C_S(code 15)/C_A of pavsc_caparray alone, as drawn and extracted.
-* Small signal: 1 V AC on X (the top plates); every bottom plate (BP0..BP4) and OUTA is held at
-* 0 V by its own 0 V source, so each source's current is jwC of that plate's coupling to X only
-* (X's coupling to VSS, the dummies and the substrate goes to ground and is not counted).
-* C_S(15) = C(X,BP0) + ... + C(X,BP4) = 20 units; C_A = C(X,OUTA) = 10 units; the nominal ratio is 2.
-* Figures: cs_pf, ca_pf; ratio_err_pct = |C_S/C_A/2 - 1| * 100 (row: at most 0.05 %).
-vx x 0 dc 0 ac 1
-vb0 bp0 0 0
-vb1 bp1 0 0
-vb2 bp2 0 0
-vb3 bp3 0 0
-vb4 bp4 0 0
-voa outa 0 0
-xarr bp0 bp1 bp2 bp3 bp4 x outa 0 pavsc_caparray
+* ==================================================================================================
+* bench/array_ratio.sp
+* C_S(15)/C_A of the drawn array
+* ==================================================================================================
+* Hold every bottom plate at 0 V with its own source, so that each source's current counts only
+* that plate's coupling to X.
+vx   x    0   dc  0 ac 1
+vb0  bp0  0   0
+vb1  bp1  0   0
+vb2  bp2  0   0
+vb3  bp3  0   0
+vb4  bp4  0   0
+voa  outa 0   0
+xarr bp0  bp1 bp2 bp3 bp4 x outa 0 pavsc_caparray
 
 .control
 ac lin 1 100k 100k

@@ -1,29 +1,28 @@
-* bg_start: bandgap and buffer woken from the off state, twice, as in the refresh period
-* The bandgap and buffer are enabled at 2 us (after the off state's operating point) and again
-* at 52 us, after 33 us off (clock 17 to 50 of a 1 MHz period), with C_S = 8 pF behind a
-* transmission-gate s1. EN/ENB come from a level-shifter-like source: 20 ns edges, 2 kOhm.
-* wake_us: from the EN edge to V(VBG) within 0.5 mV of its final value (taken at 90 us, 38 us into
-* the second wake), worst of the two wakes. vb_settle_us: the same for V(VB), within 0.3 mV.
-* vb_err_mv: V(VB) - V(VBG) 16 us after the second enable (end of the sample window).
-* A final V(VBG) outside 1.0-1.4 V means the bandgap did not start: each wake is then 38 us, the
-* whole window. wake_us, the worse of the two wakes, is picked by the post script (pavsc.pick).
-* vce_q1_v, vce_q2_v: the largest collector-emitter voltage of each HBT over the run, with VDD at
-* the corner (the specification holds every V_CE below 1.5 V at 3.6 V); vce_max_v is the larger.
+* ==================================================================================================
+* bench/bg_start.sp
+* Bandgap and buffer woken twice
+* ==================================================================================================
+* Read wake_us from the EN edge to V(VBG) within 0.5 mV of its value at 90 us, the worse of the
+* two wakes.
+
+* ---- Stimulus, the wakes of two periods ----------------------------------------------------------
 VDD vdd 0 {vdd}
-* enables: on 2-19 us and 52-92 us
-VEN en0 0 PWL(0 0 2u 0 2.02u {vdd} 19u {vdd} 19.02u 0 52u 0 52.02u {vdd})
-VENB enb0 0 PWL(0 {vdd} 2u {vdd} 2.02u 0 19u 0 19.02u {vdd} 52u {vdd} 52.02u 0)
-REN en0 en 2k
+* enables on 2-19 us and 52-92 us
+VEN  en0  0   PWL(0 0 2u 0 2.02u {vdd} 19u {vdd} 19.02u 0 52u 0 52.02u {vdd})
+VENB enb0 0   PWL(0 {vdd} 2u {vdd} 2.02u 0 19u 0 19.02u {vdd} 52u {vdd} 52.02u 0)
+REN  en0  en  2k
 RENB enb0 enb 2k
-XBG vdd 0 en enb vbg ibp pavsc_bandgap
-XBUF vdd 0 en vbg vb ibp pavsc_buffer
-* s1 (transmission gate, closed while enabled) and s4 (bottom plate to VSS while off)
-XS1N vb en bp 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XBG  vdd  0   en enb vbg ibp pavsc_bandgap
+XBUF vdd  0   en vbg vb ibp pavsc_buffer
+* s1 and s4
+XS1N vb en  bp 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XS1P vb enb bp vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XS4 bp enb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* C_S = 8 pF (code 15): cap_cmim 73 x 73 um
+XS4  bp enb 0  0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* C_S = 8 pF, code 15
 XCS bp 0 cap_cmim w=73u l=73u m=1
 .option method=gear reltol=1e-4
+
+* ---- Measures ------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(vbg) v(vb) v(en) i(vdd) v(xbg.c1) v(xbg.ec) v(xbg.c2) v(xbg.e2)
@@ -31,13 +30,13 @@ tran 10n 92u 0 20n
 let t = time
 meas tran vbg2 find v(vbg) at=90u
 meas tran vb2 find v(vb) at=90u
-* last time outside the band, during each on-window
+* last time outside the band in each window
 let w1 = (t gt 2u) * (t lt 19u) * (abs(v(vbg)-vbg2) gt 0.5m) * t
 let w2 = (t gt 52u) * (abs(v(vbg)-vbg2) gt 0.5m) * t
 let wake1 = (vecmax(w1) - 2.01u) * 1e6
 let wake2 = (vecmax(w2) - 52.01u) * 1e6
-* A bandgap that settles anywhere but near its working voltage (1.0-1.4 V) did not start: its
-* wake time is then the whole 38 us window it was given, never a short time to a dead level.
+* Give a bandgap that settles outside 1.0-1.4 V the whole 38 us window, because it did not start
+* and its time to a dead level means nothing.
 if (vbg2 lt 1.0) | (vbg2 gt 1.4)
   let wake1 = 38
   let wake2 = 38

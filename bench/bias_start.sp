@@ -1,23 +1,23 @@
-* bias_start: pavsc_ibias wake-up from EN, loaded by pavsc_ota and pavsc_rampsink
-*
-* All nodes start discharged (supplies up, EN low for 1 us). EN and ENB switch at 1 us with 10 ns
-* edges through 1 kOhm. ibias has its own supply source, so its current (core and every output) is
-* i(VDDB). wake_us = time from EN's edge until i(VDDB) last leaves the band of +-1 % about its final
-* value (mean over 18-20 us); ioff_na is its current with EN low; ibias_ua the final value;
-* iota_ua and iota_off_na are the OTA's own supply current, on (normal bias) and off.
+* ==================================================================================================
+* bench/bias_start.sp
+* Bias wake-up from EN, with its loads
+* ==================================================================================================
+* Give the bias a supply of its own, so that i(VDDB) is its whole current.
 .param vddl=1.2
-VDDB vddb 0 {vdd}
-VDDO vddo 0 {vdd}
-VEN ens 0 pulse(0 {vdd} 1u 10n 10n 1 2)
-VENB enbs 0 pulse({vdd} 0 1u 10n 10n 1 2)
-REN ens en 1k
+VDDB vddb 0   {vdd}
+VDDO vddo 0   {vdd}
+VEN  ens  0   pulse(0 {vdd} 1u 10n 10n 1 2)
+VENB enbs 0   pulse({vdd} 0 1u 10n 10n 1 2)
+REN  ens  en  1k
 RENB enbs enb 1k
-VLO lo 0 0
-VHI hi 0 {vdd}
-XB vddb 0 en enb ibota ibcn ibcp ibrmp pavsc_ibias
-XR 0 0 0 0 0 lo hi lo hi 0 ibrmp pavsc_rampsink
-XO vddo 0 en enb lo hi 0 out out lo hi lo hi lo hi lo hi hi lo 0 ibota ibcn ibcp pavsc_ota
-XCO out 0 cparasitic C=0.3p
+VLO  lo   0   0
+VHI  hi   0   {vdd}
+XB   vddb 0   en enb ibota ibcn ibcp ibrmp pavsc_ibias
+XR   0    0   0 0 0 lo hi lo hi 0 ibrmp pavsc_rampsink
+XO   vddo 0   en enb lo hi 0 out out lo hi lo hi lo hi lo hi hi lo 0 ibota ibcn ibcp pavsc_ota
+XCO  out  0   cparasitic C=0.3p
+
+* ---- Wake time and currents ----------------------------------------------------------------------
 .control
 set num_threads=1
 option method=gear reltol=1e-4

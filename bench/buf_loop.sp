@@ -1,32 +1,37 @@
-* buf_loop: loop gain of the unity-gain buffer driving C_S, at 2 pF (code 0) and 8 pF (code 15)
-* Two buffers on one bandgap, each with C_S (cap_cmim) behind s1 (transmission gate, on) and
-* 50 fF of wiring. The loop is broken at the buffer's 0.7 kOhm feedback resistor RT (OUT to the
-* gate INM): an AC current across RT is the Norton form of a series voltage injection, and INM is
-* a gate, so T = -V(OUT)/V(INM). One buffer is injected at a time. pm_deg, the worse of the
-* two, is picked by the post script (pavsc.pick).
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VENB enb 0 0
-XBG vdd 0 en enb vbg ibp pavsc_bandgap
-XBA vdd 0 en vbg vba ibp pavsc_buffer
-XSAN vba en bpa 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* ==================================================================================================
+* bench/buf_loop.sp
+* Loop gain of the buffer at 2 and 8 pF
+* ==================================================================================================
+* Inject one buffer at a time. INM is a gate, so the Norton current across RT gives
+* T = -V(OUT)/V(INM).
+
+* ---- Bandgap and two buffers ---------------------------------------------------------------------
+VDD  vdd 0   {vdd}
+VEN  en  0   {vdd}
+VENB enb 0   0
+XBG  vdd 0   en enb vbg ibp pavsc_bandgap
+XBA  vdd 0   en vbg vba ibp pavsc_buffer
+XSAN vba en  bpa 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XSAP vba enb bpa vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XCWA vba 0 cparasitic C=50f
-* 2 pF: 36.5 x 36.5 um
-XCSA bpa 0 cap_cmim w=36.5u l=36.5u m=1
-XBB vdd 0 en vbg vbb ibp pavsc_buffer
-XSBN vbb en bpb 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XSBP vbb enb bpb vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XCWB vbb 0 cparasitic C=50f
-* 8 pF: 73 x 73 um
+XCWA vba 0   cparasitic C=50f
+* 2 pF, code 0
+XCSA bpa 0   cap_cmim   w=36.5u l=36.5u m=1
+XBB  vdd 0   en         vbg vbb ibp pavsc_buffer
+XSBN vbb en  bpb        0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XSBP vbb enb bpb        vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XCWB vbb 0   cparasitic C=50f
+* 8 pF, code 15
 XCSB bpb 0 cap_cmim w=73u l=73u m=1
+
+* ---- Injection -----------------------------------------------------------------------------------
 IINJA vba xba.inm DC 0 AC 1u
 IINJB vbb xbb.inm DC 0 AC 0
-* The operating point has a zero-current solution too (the start-up node SU is set high only
-* while off, which an operating point never sees): 10 nA into SU removes it. Running, SU is held
-* at ~0 V by MSN (0.08 uA), so the 10 nA moves nothing else.
+* Feed 10 nA into SU to remove the zero-current operating point. Running, MSN holds SU near 0 V
+* with 0.08 uA, so nothing else moves.
 IHELP vdd xbg.su DC 10n
 .option reltol=1e-4
+
+* ---- Analysis ------------------------------------------------------------------------------------
 .control
 set num_threads=1
 op

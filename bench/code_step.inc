@@ -1,10 +1,9 @@
-* The code-step benches' run: the code pins step at tstep (165 us, in the first steady sleep after
-* the enable's start-up period, which ends near 163 us); the controller samples with the new code
-* and runs the start-up period again (about 111 clocks), then two steady refreshes follow (near
-* 326 and 376 us). The nodes that pavsc.codestep reads are written to step.txt.
-* The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
-* while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time of the whole-circuit runs").
+* ==================================================================================================
+* bench/code_step.inc
+* Run and records of the code-step benches
+* ==================================================================================================
+* Print at 100 ns, which is also ngspice's largest step, so that the sleeps go in long steps while
+* every clock and switch edge keeps its own breakpoints.
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
 tran 100n 380u

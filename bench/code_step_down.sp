@@ -1,5 +1,7 @@
-* pavsc code_step_down: enabled at code 15, the code changed to 0 in sleep (design review R2, H5)
-* Figures (pavsc.codestep, post script): settle_us vref_min_v vref_v vref_step_mv err_mv
+* ==================================================================================================
+* bench/code_step_down.sp
+* Code 15 to 0 in sleep
+* ==================================================================================================
 .param code=15 code_to=0 tstep=165u
 .include $ROOT/bench/top.inc
 .include $ROOT/bench/code_step.inc

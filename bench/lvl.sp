@@ -1,41 +1,38 @@
-lvl: both level shifters, driven and loaded as in the design
-* pavsc_lvlup: IN from a 0..VDDL logic output with 3 ns edges behind 2 kOhm (the controller's
-* output model); OUT drives an NMOS switch gate and OUTB a PMOS switch gate, each ~0.5 pF of
-* thick-oxide gate (20u x 5u). Prints the worst of the four edges, IN at VDDL/2 to the output
-* at VDD/2, and the static current from VDD in both states.
-* pavsc_lvldn: IN from the OTA's output (modelled by a source behind 20 kOhm, 100 ns ramps)
-* stepping 0, 0.4 V, 2.0 V, VDD, 0.4 V, 0; OUT drives the logic input (a 5 fF wire load).
-* lvldn_ok = 1 when OUT < 0.1*VDDL at 0 and 0.4 V, OUT > 0.9*VDDL at 2.0 V and VDD, and the
-* current from VDDL stays below 100 nA on every plateau.
+* ==================================================================================================
+* bench/lvl.sp
+* Both level shifters, driven and loaded as in the macro
+* ==================================================================================================
+* lvldn_ok is 1 when the down-shifter's OUT is below 0.1 VDDL at 0 and 0.4 V, above 0.9 VDDL at
+* 2.0 V and VDD, and its VDDL current stays below 100 nA on every plateau.
 
 vdd   vdd   0 {vdd}
 vddlu vddlu 0 {vddl}
 vddld vddld 0 {vddl}
 
-* ---- pavsc_lvlup --------------------------------------------------------------------------
-vin  ina 0 pulse(0 {vddl} 1u 3n 3n 2u 4u)
-rin  ina in 2k
-xup  vdd vddlu 0 in out outb pavsc_lvlup
-* next stage: hold and sampling switch gates
-xln  0 out 0 0 sg13_hv_nmos w=20u l=5u ng=4 m=1
-xlp  vdd outb vdd vdd sg13_hv_pmos w=20u l=5u ng=4 m=1
+* ---- pavsc_lvlup, from a logic output with 3 ns edges behind 2 kOhm ------------------------------
+vin ina 0     pulse(0 {vddl} 1u 3n 3n 2u 4u)
+rin ina in    2k
+xup vdd vddlu 0 in out outb pavsc_lvlup
+* next stage, 0.5 pF switch gates
+xln 0   out  0   0 sg13_hv_nmos w=20u l=5u ng=4 m=1
+xlp vdd outb vdd vdd sg13_hv_pmos w=20u l=5u ng=4 m=1
 
-* ---- pavsc_lvldn --------------------------------------------------------------------------
+* ---- pavsc_lvldn, from the OTA output behind 20 kOhm ---------------------------------------------
 vota ota 0 pwl(0 0 2u 0 2.1u 0.4 4u 0.4 4.1u 2.0 6u 2.0 6.1u {vdd} 8u {vdd} 8.1u 0.4 10u 0.4
 + 10.1u 0 12u 0)
-rota ota dn_in 20k
-xdn  vddld 0 dn_in dn_out 0 pavsc_lvldn
-xcw  dn_out 0 cparasitic C=5f
+rota ota    dn_in 20k
+xdn  vddld  0     dn_in      dn_out 0 pavsc_lvldn
+xcw  dn_out 0     cparasitic C=5f
 
 .control
 set num_threads=1
 tran 1n 12u
-* supplies as read from their nodes (the .params are not vectors)
+* supplies read from their nodes, because .params are not vectors
 let vddv = v(vdd)[0]
 let vddlv = v(vddlu)[0]
 let vh = vddv/2
 let vl = vddlv/2
-* sentinels: a measure that fails leaves these, which read as a failure
+* Preset every measure to a failing value, because a failed measure keeps its old value.
 let tin_r = 0
 let tin_f = 0
 let tout_r = 1

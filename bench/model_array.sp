@@ -1,18 +1,17 @@
-* model_array: the capacitances of pavsc_caparray that the real-number model takes (design review
-* H3), on the netlist that is simulated (the drawn array, extracted), at the corner's temperature.
-* Small signal: 1 V AC on X (the top plates); each bottom plate (BP0..BP4) and OUTA is held at 0 V
-* by its own 0 V source, so each source's current is jwC of that plate's coupling to X alone.
-* cs0_f .. cs4_f: C(X, BPk), the C_S bits (5, 1, 2, 4 and 8 units); ca_f: C(X, OUTA), C_A
-* (10 units); cpx_f: the rest of X's capacitance (to VSS, the dummies and the substrate), the
-* source's whole current less the six plates'.
-vx x 0 dc 0 ac 1
-vb0 bp0 0 0
-vb1 bp1 0 0
-vb2 bp2 0 0
-vb3 bp3 0 0
-vb4 bp4 0 0
-voa outa 0 0
-xarr bp0 bp1 bp2 bp3 bp4 x outa 0 pavsc_caparray
+* ==================================================================================================
+* bench/model_array.sp
+* Array capacitances for the model
+* ==================================================================================================
+* Hold every bottom plate at 0 V with its own source, so that each source's current counts only
+* that plate's coupling to X. cpx_f is the rest of X's capacitance.
+vx   x    0   dc  0 ac 1
+vb0  bp0  0   0
+vb1  bp1  0   0
+vb2  bp2  0   0
+vb3  bp3  0   0
+vb4  bp4  0   0
+voa  outa 0   0
+xarr bp0  bp1 bp2 bp3 bp4 x outa 0 pavsc_caparray
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
-* The top benches' run: 266 us from reset, the nodes that pavsc.top reads written to top.txt. The
-* start-up period ends near 163 us; the run then holds two steady refreshes (near 212 and 262 us),
-* whose reads must agree (vref_step_mv) for the figures to be taken on a settled V_REF.
-* The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
-* while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time of the whole-circuit runs").
+* ==================================================================================================
+* bench/top_run.inc
+* Run and records of the top benches
+* ==================================================================================================
+* Print at 100 ns, which is also ngspice's largest step, so that the sleeps go in long steps while
+* every clock and switch edge keeps its own breakpoints.
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(xdut.xpga.x) i(vdd) v(en) v(en_bg) v(s2) v(s3) v(t0) v(t1) v(t2) v(t3) v(t4) v(xdut.out) v(xdut.vb) v(s4_0) v(s4_1) v(s4_2) v(s4_3) v(s4_4) v(xdut.xpga.bp0) v(xdut.xpga.bp1) v(xdut.xpga.bp2) v(xdut.xpga.bp3) v(xdut.xpga.bp4)
 tran 100n 266u
