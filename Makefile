@@ -14,6 +14,7 @@ CONFIG       := signoff/pavsc.toml
 CONFIGS      := signoff/pavsc_core.toml signoff/pavsc.toml
 CROSSINGS    := crossings/pavsc_crossings.toml
 RUNS         := build/signoff/pavsc/spec
+CORE_RUNS    := build/signoff/pavsc_core/spec
 PYTHON_EXE   ?= python3
 
 .PHONY: all netlists layout layout-png plots sheet pytest signoff test vref crossings clean
@@ -35,13 +36,17 @@ layout:
 	rm -f $(LAYOUT_GDS)
 	@for c in $(LAYOUT_CELLS); do \
 	  echo "magic layout/$$c.tcl"; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout/$$c.log 2>&1; \
-	  test -s build/layout/$$c.gds || { echo "layout: build/layout/$$c.gds was not written (build/layout/$$c.log)"; exit 1; }; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null \
+	    >build/layout/$$c.log 2>&1; \
+	  test -s build/layout/$$c.gds \
+	    || { echo "layout: build/layout/$$c.gds was not written (build/layout/$$c.log)"; exit 1; }; \
 	done
 
 layout-png: layout
 	@mkdir -p doc/img
-	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
+	for c in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; \
+	done
 
 # ---- Logic, model and flow -----------------------------------------------------------------------
 include rtl/rtl.mk
@@ -76,7 +81,7 @@ clean:
 
 # ---- Datasheet tables and curves from the last sign-off ------------------------------------------
 sheet:
-	python3 -m pavsc.sheet signoff/pavsc_core.toml build/signoff/pavsc_core/spec/table.md doc/datasheet.md
+	python3 -m pavsc.sheet signoff/pavsc_core.toml $(CORE_RUNS)/table.md doc/datasheet.md
 	python3 -m pavsc.sheet signoff/pavsc.toml $(RUNS)/table.md doc/datasheet.md
 	python3 -m pavsc.sheet --specification signoff/pavsc.toml $(RUNS)/table.md README.md
 
@@ -84,7 +89,8 @@ plots:
 	@mkdir -p doc/img
 	python3 -m pavsc.plots $(RUNS)/top15/typical/top.txt \
 	  "top15, typical: from enable (whole circuit; OTA, array and switches extracted)" doc/img/top15_typical.png
-	python3 -m pavsc.plots step $(RUNS)/code_step_up/typical/step.txt $(RUNS)/code_step_down/typical/step.txt \
+	python3 -m pavsc.plots step \
+	  $(RUNS)/code_step_up/typical/step.txt $(RUNS)/code_step_down/typical/step.txt \
 	  "code_step_up and code_step_down, typical: a code change in sleep" doc/img/code_step_typical.png
 	python3 -m pavsc.plots codes $(RUNS) \
 	  "model: settled VREF at each code (quantities from block benches at each corner)" doc/img/model_codes.png

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+FROM  = "from the sign-off run's spec/table.md"
 USAGE = "usage: python3 -m pavsc.sheet [--specification] CONFIG TABLE_MD PAGE_MD"
 
 # ---- What each bench simulates -------------------------------------------------------------------
@@ -103,7 +104,7 @@ def specification_lines(config, table_md):
 # ---- Page ----------------------------------------------------------------------------------------
 def write(config, table_md, page, specification=False):
     kind = "specification rows" if specification else "rows"
-    begin = f"<!-- {kind} of {config}: written by pavsc.sheet from the sign-off run's spec/table.md -->"
+    begin = f"<!-- {kind} of {config}: written by pavsc.sheet {FROM} -->"
     end = f"<!-- end of {kind} of {config} -->"
     text = Path(page).read_text()
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):

@@ -14,7 +14,8 @@ IP    = "signoff/pavsc.toml"
 
 
 def markers(kind, config):
-    return (f"<!-- {kind} of {config}: written by pavsc.sheet from the sign-off run's spec/table.md -->",
+    return (f"<!-- {kind} of {config}: written by pavsc.sheet"
+            " from the sign-off run's spec/table.md -->",
             f"<!-- end of {kind} of {config} -->")
 
 
@@ -22,7 +23,8 @@ def markers(kind, config):
 def test_each_row_gets_its_name_and_source():
     lines = sheet.table_lines(CORE, CASES / "core_table.md")
     assert lines[0].startswith("| Row | Name |") and lines[0].endswith("| Simulated |")
-    assert [line.split(" | ")[1] for line in lines[2:]] == ["array_ratio", "switches_droop", "ota_pm"]
+    names = [line.split(" | ")[1] for line in lines[2:]]
+    assert names == ["array_ratio", "switches_droop", "ota_pm"]
     assert lines[2].endswith("| the drawn array alone, extracted |")
 
 
