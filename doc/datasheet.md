@@ -16,9 +16,8 @@ which reran every bench of signoff/pavsc.toml with the same figures (SIGNOFF PAS
 
 Each enable first trims the OTA's input offset by a binary search, then samples V_BG onto the
 selected C_S bits, moves that charge onto C_A through the OTA, and holds the OTA's output on C_L
-through the hold switch s3; a steady period of 50 clocks (1 MHz) wakes the bandgap for 16 clocks
-and refreshes C_L for 3. The blocks, one leaf cell each (xschem/), with the levels above them in
-spice/:
+through the hold switch s3. A steady period of 50 clocks (1 MHz) wakes the bandgap for 16 clocks
+and refreshes C_L for 3. The block diagram is shown below.
 
 ```
  [pavsc_bandgap]--VBG-->[pavsc_buffer]--VB--s1_k--+ BP_k          s6 (all but calibration)
@@ -30,6 +29,9 @@ spice/:
                                                       [pavsc_ibias]-> OTA, ramp sink    +->[pavsc_lvldn]-> cmp (auto-zeroed, az)
  [pavsc_ctrl] SystemVerilog, VDDL, 1 MHz --> [pavsc_lvlup] x 25 (1.2 V -> VDD) --> enables, s*, ramp, trim, az
 ```
+
+The blocks are one leaf cell each (xschem/), with the levels above them in spice/, as listed
+below.
 
 | block | cell | what sets it |
 |---|---|---|
@@ -43,9 +45,9 @@ spice/:
 | level shifters | pavsc_lvlup, pavsc_lvldn | 1.2 V controller to VDD, and OUT back to 1.2 V with an auto-zero |
 | controller | rtl/pavsc_ctrl.sv | phases, the trim search, code changes; synthesisable, routed by the stock flow |
 
-## 2. Pins (pavsc_top)
+## 2. Pins
 
-The macro's pins, with their levels:
+The macro, pavsc_top, has the pins listed below, with their levels.
 
 | pin | level | function |
 |---|---|---|
@@ -56,27 +58,51 @@ The macro's pins, with their levels:
 | EN_BG, EN_OTA, BOOST, RAMP, SLOW, S1_0..4, S4_0..4, S2, S5, S6, S3, T0..T4, AZ | VDDL | from pavsc_ctrl: enables, switch controls (1 = closed), trim code, the comparator's auto-zero |
 | CMP | VDDL | OTA output high, read back by the controller during calibration |
 
-pavsc_ctrl (rtl/pavsc_ctrl.sv): clk (1 MHz), rst_n, en, code[3:0], cmp in; the controls above and
-ready out. cmp passes two flops before the search uses it.
+The controller, pavsc_ctrl (rtl/pavsc_ctrl.sv), has the pins listed below. Every output is a
+flip-flop whose next value is decoded from the next state and counter, so an output changes only on
+a rising clock edge and without glitches. A switch signal of 1 means closed.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| en | in | 1 | enable, asynchronous, through a two-flop synchroniser |
+| code | in | 4 | output code, through a two-flop stage, latched at enable and in sleep |
+| cmp | in | 1 | OUT above the comparator's trip point, through a two-flop synchroniser |
+| az | out | 1 | auto-zero of the comparator, which holds OUT at its trip point |
+| en_bg, en_ota | out | 1 each | bandgap and buffer on, OTA on |
+| boost, ramp, slow | out | 1 each | OTA at BOOST bias, ramp sink on, ramp sink at its slow rate |
+| s1, s4 | out | 5 each | bottom plate k to VB, and to the ramp sink and VSS (bit k is plate k) |
+| s2, s5, s6, s3 | out | 1 each | X to VSS, OUT to VSS, C_A's plate to OUT, and the hold switch OUT to VREF |
+| trim | out | 5 | the OTA's trim code, t4 the MSB |
+| ready | out | 1 | high in steady periods only |
+
+Plate 0 is C_S0, which is always selected, and plates 1 to 4 follow the latched code[k-1]. Reset
+opens every switch but s4, s2, s5 and s6, which close, and clears every enable, the trim and ready.
 
 ## 3. Sequence and timing (1 MHz clock)
 
-The controller runs these phases from enable; clock numbers count from each phase's first clock:
+The controller runs the phases below from enable. Clock numbers count from each phase's first
+clock.
 
 | phase | clocks | what happens |
 |---|---|---|
-| calibration | 47 | bandgap, bias and OTA on at normal bias, OTA open loop on grounded inputs (s2 closed, s5 and s6 open, the OTA's calibration cell on); 2 clocks of auto-zero, then 5 steps MSB first of 9 clocks: 1 of auto-zero (OUT held at the comparator's trip point), 8 open; cmp (as it was 6 us after the release) high keeps the bit |
-| sample | 16 | selected plates: s4 opens, then s1 closes onto VB; the OTA off to clock 12 while s2, s5 and s6 reset C_A; s6 opens at 12, the OTA starts at 13, s5 opens at 14 |
-| start-up | 93 | 0 X freezes (s2 opens); 1 s6 and s3 close, s1 opens, bandgap off, BOOST on; 2-63 the ramp at SLOW; 64 s4 closes; BOOST off after 75; s3 held at normal bias to 91, open at 92 |
-| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 12 s6 opens, 13 OTA on, 14 s5 opens, 15 X freezes (s2 opens), 16 s6 closes, s1 opens, bandgap and buffer off, 17-36 ramp, 37 s4 closes, 38-40 refresh (s3), 41 s3 open, 42 s5 and s2 close and the OTA goes off, 42-49 sleep |
-| code change | | taken in sleep: the new code is latched, then sample and start-up run again (ready low) |
-| disable | 3 | s3 opens first, then s5 and s2 close, then all off |
+| calibration | 47 | bandgap, bias and OTA on at normal bias, the OTA open loop on grounded inputs (s2 closed, s5 and s6 open, its calibration cell on). Clocks 0-1 auto-zero with trim 0, then 5 steps of 9 clocks, MSB first. Each step sets its trial bit with az high for one clock, then releases OUT for 8. At the end of the 8th clock cmp, as it was 6 us after the release, clears the bit when low. |
+| sample | 16 | s4 of the selected plates opens at 0 and their s1 closes at 1. s2, s5 and s6 reset C_A with the OTA off to clock 12. s6 opens at 12, the OTA starts at 13 and s5 opens at 14. |
+| start-up | 93 | 0 X freezes (s2 opens). 1 s6 and s3 close, s1 opens, the bandgap goes off and BOOST on. 2-63 the ramp at SLOW. 64 s4 closes. BOOST off after 75, s3 held at normal bias to 91, open at 92. The next clock is clock 42 of a steady period. |
+| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 12 s6 opens, 13 OTA on, 14 s5 opens, 15 X freezes (s2 opens), 16 s6 closes, s1 opens, bandgap and buffer off, 17-36 ramp, 37 s4 closes, 38-40 refresh (s3), 41 s3 opens, 42 s5 and s2 close and the OTA goes off, 42-49 sleep |
+| code change | | taken in sleep only. The new code is latched, then sample and start-up run again without calibration, with the trim kept and ready low. |
+| disable | 2 | s3 opens first if it is closed, then s5 and s2 close and s1, the ramp and SLOW open, then idle |
 
-Why it differs from the first design, each for a finding of the design review (doc/design_review.rst):
-the comparator is auto-zeroed at each decision and the search rounds (G4, H2); C_A is reset with
-the OTA off, and OUT leaves its low rail before X freezes (G3); both ramps are long enough for the
-ramp sink at -40 C, and the steady ramp starts a clock after s6 closes (G2); the start-up period
-holds BOOST until OUT has caught up with C_L, then 16 clocks at normal bias (G1, H1).
+The comparator is auto-zeroed at each decision, and the calibration cell, on while s6 is open,
+moves the search half a step so that it rounds instead of truncating. C_A is reset with the OTA
+off, so that its plate is at 0 V when s6 opens. OUT is released two clocks before X freezes in
+sample and one clock before it in a steady period, so the OTA has left its low rail. The steady
+ramp starts a clock after s6 closes, and the plates reach VSS within about 17 us at slow_cold. The
+start-up ramp is 62 clocks long, because at slow_cold the ramp sink, whose current is PTAT, takes
+up to about 60 us. The OTA's time constant with C_L is about 4 us at BOOST and 12 us at normal
+bias, so BOOST is held until OUT has caught up with C_L, and s3 then stays closed at normal bias
+for 16 clocks, the bias at which the trim was found.
 
 ## 4. Electrical characteristics
 
@@ -223,11 +249,18 @@ closing (note "X dips to -0.45 V when C_A is reset at the start of sleep").
 
 ![noise: the terms of the output noise estimate at code 15 at each corner](img/noise_terms.png)
 
-ngspice has no periodic noise analysis, so the noise bench estimates the output noise at code 15
-from two .noise runs (the bandgap and buffer, times the gain; the OTA in amplify) and the kT/C of
-the charge frozen on X and of C_L, summed as root of squares. The bandgap and buffer dominate: 320 uV of
-the 332 uV total at typical, 376 of 389 uV at fast_hot (row noise, at most 400 uV; the 250 uV
-stretch is missed).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench
+estimates the output noise at code 15 as a sum of uncorrelated terms:
+
+    v_n^2 = (G v_bgbuf)^2 + kT C_X / C_A^2 + v_ota^2 + kT / C_L
+
+v_bgbuf is the bandgap's and buffer's noise at VB with C_S, and v_ota the OTA's in refresh at VREF
+with C_L, each from its own .noise run from 1 Hz to 100 MHz. The second term is the charge frozen on
+X when s2 opens, and the last the hold switch opening on C_L. At code 15, G = 2, C_X = 12.2 pF,
+C_A = 4.01 pF and C_L = 50.5 pF. The bench prints each term (vn_bg_uv, vn_x_uv, vn_ota_uv,
+vn_cl_uv) and vn_uv, and refuses a block at a wrong operating point. The bandgap and buffer
+dominate, with 320 uV of the 332 uV total at typical and 376 of 389 uV at fast_hot (row noise, at
+most 400 uV). The 250 uV stretch is missed.
 
 ### 6.6 A code change
 
@@ -310,12 +343,32 @@ colours, TopMetal1, TopVia1 and Vmim darker for a white background).
 ## 8. The model
 
 model/pavsc_model.sv is a real-number model of the analog part, driven by the controller's RTL
-unchanged; its quantities follow the design's equations (the gain law, the charge on X, the
-refresh and the droop of "Model of Switched-Capacitor Programmable Voltage Reference" by Boni and
-Caselli, section II.A). The model bench (pavsc.characterise) takes every quantity from a block bench
-at the corner, C_S and C_A as capacitances measured on the extracted array (design review H3), runs
-the model at all 16 codes and one whole-circuit run at code 15, and prints err_mv. The quantities
-of the run named at the top:
+unchanged. It works by events. On every change of an input it first advances V_REF over the
+interval just ended, with the switch states that held through it, then applies the new states. Its
+equations are the gain law, the charge on X, the refresh and the droop of "Model of
+Switched-Capacitor Programmable Voltage Reference" by Boni and Caselli, section II.A. The settling
+of the buffer and the OTA and the ramp's duration are not modelled.
+
+The OTA's offset is referred to X, with t the trim code and C_T = C_S0 + .. + C_S4 + C_PX + C_A:
+
+    v_off(t) = vos + vtrim (t - 16),   v_in = v_off(t) (+ vcal while s6 is open)
+    open loop:          OUT = vtrip + a0 (v_in - V_X), within 0 .. vdd
+    closed loop:        V_X = v_in - OUT / a0
+    freeze (s2 opens):  Q_X = sum_k C_Sk (0 - V_BPk) + C_A (0 - V_A) + qfix
+    amplify:            OUT = (C_T v_in - sum_k C_Sk V_BPk - Q_X) / (C_A + C_T / a0)
+    refresh (s3):       V_REF = OUT + (V_REF - OUT) exp(-dt / tau_r), tau_b at BOOST
+    hold:               V_REF falls at the rate droop
+
+With the ideal quantities OUT is exactly 0.6 V + 0.12 V x code and the trim found is 16. A trim
+bit draws its DAC current from the folding node FB, so vtrim is negative, about -0.5 mV a step, and
+the calibration cell shifts the decision by about half a step, so the search ends on the code
+nearest the null. `make model-run CODE=15 ARGS='+vbg=1.19 +vos=-2e-3'` runs the model around the
+controller from power-up and prints each refresh read, the trim and the settled V_REF.
+
+The model bench (pavsc.characterise) takes every quantity from a block bench at the corner, C_S
+and C_A as capacitances measured on the extracted array. It runs the model at all 16 codes and one
+whole-circuit run at code 15, and prints err_mv. The quantities of the run named at the top are
+listed below.
 
 | quantity | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -342,19 +395,43 @@ its start-up and code-change dips are not the circuit's.
 
 ## 9. The controller
 
-rtl/pavsc_ctrl.sv is checked three ways, each a row of section 4.1:
-- ctrl_reset: every output known through reset and a whole enable sequence (Icarus);
-- ctrl_bench: the controller around the model with ideal quantities, every output read at every
-  clock: the phase order, break before make on s3, the OTA warm before X freezes, C_A reset with
-  the OTA off before every amplify, the trim found for planted offsets of both signs and of a
-  fraction of a step (within one step), a code change taken in sleep, disable in order, and reset
-  from every phase (21 named checks; failures = 0);
-- flow: the stock OpenROAD flow for ihp-sg13g2 (flow/), slow and fast corners with a 5% derate,
-  then OpenSTA one corner at a time on the routed netlist with its extracted parasitics, and the
-  kit's KLayout DRC on the routed GDS. Worst setup slack 498.74 ns (the outputs keep half the period for
-the level shifters), worst hold slack 0.1055 ns (fast corner), no violation left by the router or
-the kit's DRC (note "The controller through the kit's stock OpenROAD flow"). The state register is
-kept binary through synthesis, so that its unused codes return to IDLE as the RTL says.
+rtl/pavsc_ctrl.sv is checked three ways, each a row of section 4.1.
+
+ctrl_reset holds rst_n low for 4 clocks with every other input unknown, then enables at code 15
+for 300 clocks, and counts the output bits ever seen unknown at a falling clock edge.
+
+ctrl_bench runs the controller around the model in Icarus and reads every output at each falling
+clock edge. It plants OTA offsets from -7.2 to +6.9 mV (three of them under one trim step), changes
+the code in amplify and in sleep, disables in every phase and resets from every phase, each followed
+by a whole enable. Its 21 checks are the phase order, the calibration steps, az outside
+calibration, the trim held, the steady and start-up order, break before make around s3 (three
+checks), no plate shorted between s1 and s4, the OTA warm and OUT released before X freezes, C_A
+reset with the OTA off, the trim found within one step, the code change, the disable order, the
+outputs and restart after reset, the model's V_REF within 1 mV of its level, and a watchdog. It
+prints each failure by name and `failures = N`.
+
+The flow (`make flow`, flow/) takes the controller through the stock OpenROAD-flow-scripts for
+ihp-sg13g2. OpenSTA then times the routed netlist with its extracted parasitics one corner at a
+time (flow/sta.tcl), and the kit's KLayout DRC runs on the routed GDS. Its settings are listed
+below.
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | timing repaired at both corners |
+| SLOW_LIB_FILES, FAST_LIB_FILES | slow_1p08V_125C, fast_1p32V_m40C | VDDL spans 1.08 to 1.32 V |
+| CORE_UTILIZATION, PLACE_DENSITY | 35, 0.60 | about 70 flops and 300 cells |
+| CTS_CLUSTER_SIZE | 8 | the Liberty's fanout limit binds the clock tree too |
+| HOLD_SLACK_MARGIN | 0.1 ns | the sign-off hold slack stays positive with the derate |
+| tracks, Metal1 to Metal5 | 0.48 um in x, 0.42 um in y | the platform's tracks miss the cells' pin grid |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the kit's decap cells break M1.b beside routed wires |
+| derate | 5 % on late and early paths, clock and data | margin in setup and hold at each corner |
+| outputs | 500 ns max, 0 min, 0.010 pF | each level shifter acts in the same clock as the edge |
+
+en, cmp and code enter two-flop stages and rst_n acts directly on the flops, so no path from these
+inputs is timed. The worst setup slack is 498.74 ns, the worst hold slack 0.1055 ns (fast corner),
+and the router and the kit's DRC leave no violation (note "The controller through the kit's stock
+OpenROAD flow"). The state register is kept binary through synthesis, so that its unused codes
+return to IDLE as the RTL says.
 
 ## 10. Benches
 
