@@ -1,13 +1,13 @@
-* pavsc_top: the pavsc macro. Bandgap, buffer, the programmable-gain core (pavsc_pga), the
-* level shifters that drive it from the 1.2 V controller, the comparator shifter and C_L.
-* Hand-written level above the xschem leaf cells; it needs spice/pavsc_pga.spice.
-*
-* Ports: VDD (3.0-3.6 V analog supply), VDDL (1.2 V logic supply), VSS, VREF (the held output),
-* the controller's outputs at VDDL level (1 = on / closed), and CMP (OTA output high, at VDDL).
+* ==================================================================================================
+* spice/pavsc_top.spice
+* The pavsc macro above the core and shifters
+* ==================================================================================================
+
 .subckt pavsc_top VDD VDDL VSS VREF EN_BG EN_OTA BOOST RAMP SLOW
 + S1_0 S1_1 S1_2 S1_3 S1_4 S4_0 S4_1 S4_2 S4_3 S4_4 S2 S5 S6 S3 T0 T1 T2 T3 T4 CMP AZ
 
-* ---- 1.2 V -> VDD drivers: one shifter a control, each giving both polarities ----------------
+* ---- Level shifters to VDD -----------------------------------------------------------------------
+* one a control, both polarities
 xl_enbg  VDD VDDL VSS EN_BG  h_en_bg  hb_en_bg  pavsc_lvlup
 xl_enota VDD VDDL VSS EN_OTA h_en_ota hb_en_ota pavsc_lvlup
 xl_boost VDD VDDL VSS BOOST  h_boost  hb_boost  pavsc_lvlup
@@ -34,24 +34,24 @@ xl_t3    VDD VDDL VSS T3     h_t3     hb_t3     pavsc_lvlup
 xl_t4    VDD VDDL VSS T4     h_t4     hb_t4     pavsc_lvlup
 xl_az    VDD VDDL VSS AZ     h_az     hb_az     pavsc_lvlup
 
-* ---- reference and sampling buffer (on from wake to the end of sampling) -------------------
+* ---- Bandgap and sampling buffer -----------------------------------------------------------------
 xbg  VDD VSS h_en_bg hb_en_bg VBG IBP pavsc_bandgap
 xbuf VDD VSS h_en_bg VBG VB IBP pavsc_buffer
-* VB route from the buffer to the five s1 switches, estimated
+* VB route to the five s1, estimated
 xcp_vb VB VSS cparasitic c=50f
 
-* ---- programmable-gain core ----------------------------------------------------------------
+* ---- Programmable-gain core ----------------------------------------------------------------------
 xpga VDD VSS VB OUT VREF h_en_ota hb_en_ota h_boost hb_boost h_ramp hb_ramp h_slow hb_slow
 + h_s1_0 h_s1_1 h_s1_2 h_s1_3 h_s1_4 hb_s1_0 hb_s1_1 hb_s1_2 hb_s1_3 hb_s1_4
 + h_s4_0 h_s4_1 h_s4_2 h_s4_3 h_s4_4 h_s2 h_s5 h_s6 hb_s6 h_s3 hb_s3
 + h_t0 hb_t0 h_t1 hb_t1 h_t2 hb_t2 h_t3 hb_t3 h_t4 hb_t4 pavsc_pga
 
-* ---- the OTA's output read back at VDDL for the trim search --------------------------------
-* AZ (calibration only) ties the shifter's first inverter input to its output: OUT rests at the
-* trip point, so each trim decision starts where the comparator reads.
+* ---- Comparator shifter --------------------------------------------------------------------------
+* AZ holds OUT at the trip point
 xcmp VDDL VSS OUT CMP h_az pavsc_lvldn
 
-* ---- C_L = 50 pF: ten cap_cmim of 57.7 x 57.7 um (5.0 pF each), top plate on VREF ----------
+* ---- Load capacitor C_L --------------------------------------------------------------------------
+* 50 pF: ten 5.0 pF cap_cmim, top plate on VREF
 xcl0 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcl1 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcl2 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
@@ -62,6 +62,6 @@ xcl6 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcl7 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcl8 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcl9 VREF VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
-* VREF route across the C_L array to the output pin, estimated
+* VREF route to the pin, estimated
 xcp_vref VREF VSS cparasitic c=100f
 .ends pavsc_top

@@ -4,28 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {pavsc_bandgap: Brokaw bandgap, npn13G2 1:24, hv cascodes, follower output, output divider, start-up inside} -2700 -1120 0 0 0.4 0.4 {}
-T {The bias lines IBP and VCG, the base feed QB, the enables and the supplies join by name; every other net is drawn.} -2700 -1060 0 0 0.25 0.25 {}
+T {============================================================
+xschem/pavsc_bandgap.sch
+Brokaw bandgap with follower output and start-up
+============================================================} -2700 -1120 0 0 0.3 0.3 {}
 C {iopin.sym} -2700 -900 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -2700 0 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -2700 -820 0 0 {name=p2 lab=EN}
 C {ipin.sym} -2700 -780 0 0 {name=p3 lab=ENB}
 C {opin.sym} 2160 -500 0 0 {name=p4 lab=VBG}
 C {opin.sym} 2160 -820 0 0 {name=p5 lab=IBP}
-T {IBP: the mirror gate line, to the buffer tail} 2120 -860 0 1 0.2 0.2 {}
+T {mirror gate, to the buffer tail} 2120 -860 0 1 0.2 0.2 {}
 N -2700 -900 1240 -900 {}
 N -2700 0 1700 0 {}
 C {sg13g2_pr/npn13G2.sym} 380 -360 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 400 -360 0 1 {name=l1 lab=VSS}
-T {Q1: one unit emitter (Nx=1)
-against Q2 1:24; I_C = dVBE/R1
-= 1.1 uA} 470 -400 0 0 0.2 0.2 {}
+T {1 unit: 1.1 uA,
+1:24 against Q2} 470 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 20 -360 0 1 {name=Q2_0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 0 -360 0 0 {name=l2 lab=VSS}
-T {Q2: unit 1 of 24 repeated Nx=1
-emitters (the model holds Nx 1-10);
-1:24 gives dVBE = 82 mV,
-noise gain ~6.6} -90 -430 0 1 0.2 0.2 {}
+T {unit 1 of 24: dVBE 82 mV,
+noise gain 6.6
+Repeat Nx=1 units, because
+the model holds Nx 1 to 10.} -90 -430 0 1 0.2 0.2 {}
 N 40 -360 360 -360 {}
 C {lab_wire.sym} 200 -360 0 0 {name=l3 lab=QB}
 C {sg13g2_pr/npn13G2.sym} -420 -360 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
@@ -147,7 +148,7 @@ N 0 -440 -2600 -440 {}
 N 0 -270 -2600 -270 {}
 N -440 -300 -2680 -300 {}
 C {lab_pin.sym} -2680 -300 0 0 {name=l27 lab=QB}
-T {Q2_1 to Q2_23: units 2 to 24 of Q2, each as Q2_0: collector on C2, base on QB, emitter on E2} -2640 -500 0 0 0.2 0.2 {}
+T {Q2 units 2 to 24} -2640 -500 0 0 0.2 0.2 {}
 C {lab_wire.sym} -200 -440 0 0 {name=l28 lab=C2}
 C {lab_wire.sym} -200 -270 0 0 {name=l29 lab=E2}
 C {sg13g2_pr/rppd.sym} 0 -210 0 0 {name=R1 w=1u l=318u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -158,14 +159,14 @@ N 0 -150 250 -150 {}
 N 250 -150 400 -150 {}
 N 400 -330 400 -150 {}
 C {lab_wire.sym} 330 -150 0 0 {name=l30 lab=EC}
-T {R1 ~82 kOhm: I = VT*ln(24)/R1
-= 1.1 uA per branch at 27 C} -30 -235 0 1 0.2 0.2 {}
+T {82 kOhm: 1.1 uA a branch
+at 27 C} -30 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -90 0 0 {name=R2 w=1u l=715u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 400 -150 400 -120 {}
 N 400 -60 400 0 {}
-T {R2 ~184 kOhm: 2*R2/R1 sets the
-PTAT part for zero TC at
-V(BASE) ~1.04 V} 480 -140 0 0 0.2 0.2 {}
+T {184 kOhm: 2 R2/R1 sets the
+PTAT part, zero TC at
+V(BASE) = 1.04 V} 480 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RA w=0.5u l=622u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1700 -250 0 0 {name=RB w=0.5u l=4040u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1700 -500 1700 -470 {}
@@ -173,20 +174,19 @@ N 1700 -410 1700 -340 {}
 N 1700 -340 1700 -280 {}
 N 1700 -220 1700 0 {}
 C {lab_wire.sym} 1700 -375 0 1 {name=l31 lab=BASE}
-T {RA ~0.32 MOhm: output divider,
-VBG = V(BASE)*(1+RA/RB) = 1.200 V;
-small RA keeps its thermal noise low} 1780 -480 0 0 0.2 0.2 {}
-T {RB ~2.08 MOhm: ~0.5 uA divider
-current, >> base currents (~3 nA)} 1680 -260 0 1 0.2 0.2 {}
+T {0.32 MOhm: VBG = 1.200 V,
+small for low noise} 1780 -480 0 0 0.2 0.2 {}
+T {2.08 MOhm: 0.5 uA, well
+above 3 nA of base current} 1680 -260 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2060 -300 0 0 {name=RT w=0.5u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1700 -340 1860 -340 {}
 N 1860 -340 2060 -340 {}
 N 2060 -340 2060 -330 {}
 C {lab_pin.sym} 2060 -270 0 1 {name=l32 lab=QB}
-T {~0.7 kOhm in the base feed:
-the loop-gain bench injects
-across it; the 3 nA base
-current drops 2 uV} 2160 -320 0 0 0.2 0.2 {}
+T {Keep RT, because the
+loop-gain bench injects
+across it.
+0.7 kOhm: 2 uV at 3 nA} 2160 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -560 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -560 0 1 {name=l33 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 -560 0 1 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -197,16 +197,16 @@ N 400 -530 400 -390 {}
 C {lab_wire.sym} 400 -460 0 1 {name=l36 lab=C1}
 N 0 -530 0 -440 {}
 N 0 -440 0 -390 {}
-T {MN1, cascode of Q1: V(C1) ~ VBG,
-so VCE ~0.8 V at any VDD;
+T {cascode of Q1
+2/1: VCE 0.8 V at any VDD,
 weak inversion} 60 -665 0 0 0.2 0.2 {}
-T {cascode of Q2,
-same as MN1} -100 -575 0 1 0.2 0.2 {}
+T {cascode of Q2
+as MN1} -100 -575 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -620 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -620 0 1 {name=l37 lab=VSS}
-T {cascode bias VCG = VBG + VGS
-at the cascodes current density
-(0.16 uA in 0.3u)} 1255 -575 0 0 0.2 0.2 {}
+T {cascode bias VCG
+0.3/1: the cascodes'
+density at 0.16 uA} 1255 -575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -800 0 1 {name=MP2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -800 0 0 {name=MP1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 40 -800 100 -800 {}
@@ -219,11 +219,10 @@ N 400 -900 400 -830 {}
 N 400 -830 400 -800 {}
 N 0 -770 0 -740 {}
 N 0 -740 0 -590 {}
-T {mirror diode on Q2, 1.1 uA;
-long L for matching, ro and
-low flicker; its gate is IBP} 40 -885 0 0 0.2 0.2 {}
-T {mirror output into D1: D1 falls
-when V(BASE) is above balance} 470 -870 0 0 0.2 0.2 {}
+T {mirror diode
+2/8: 1.1 uA, long L for
+matching, ro and flicker} 40 -885 0 0 0.2 0.2 {}
+T {mirror output into D1} 470 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -800 0 0 {name=MP4 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -800 0 0 {name=l38 lab=IBP}
 N 1240 -900 1240 -830 {}
@@ -234,8 +233,8 @@ N 1200 -620 1180 -620 {}
 N 1180 -620 1180 -720 {}
 N 1180 -720 1240 -720 {}
 C {lab_wire.sym} 1210 -720 0 0 {name=l39 lab=VCG}
-T {0.15 of MP2: 0.16 uA
-for the cascode bias} 1300 -870 0 0 0.2 0.2 {}
+T {0.3/8: 0.16 uA
+for VCG} 1300 -870 0 0 0.2 0.2 {}
 N 400 -770 400 -680 {}
 N 400 -680 400 -590 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CD model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
@@ -246,14 +245,10 @@ N 720 -680 880 -680 {}
 C {lab_wire.sym} 660 -680 0 0 {name=l40 lab=D1}
 N 600 -680 600 -330 {}
 N 600 -270 600 0 {}
-T {1.0 pF: dominant pole at D1; the bandwidth
-trades noise against wake-up: 0.6 pF gave
-409 uV at the output at fast_hot (row 400);
-1.0 pF gives 389 uV and wakes in 4-8 us
-(row 20 us); 0.8 and 1.2 pF woke in up to
-9 and 21 us: see the note "Output noise at
-fast_hot, and a bandgap start-up that
-depends on its compensation"} 640 -255 0 0 0.2 0.2 {}
+T {1.0 pF: dominant pole on D1,
+389 uV at fast_hot, wakes
+in 4-8 us, see the note
+bandgap-noise-against-wakeup} 640 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -680 0 0 {name=MNF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -680 0 1 {name=l41 lab=VSS}
 N 920 -710 920 -900 {}
@@ -265,10 +260,9 @@ N 1240 -500 1400 -500 {}
 N 1400 -500 1700 -500 {}
 N 1700 -500 2160 -500 {}
 C {lab_wire.sym} 1550 -500 0 0 {name=l42 lab=VBG}
-T {output follower: drives
-the divider (0.5 uA less
-MN3 0.16 uA); output
-pole >5 MHz} 935 -630 0 0 0.2 0.2 {}
+T {output follower
+2/1: 0.34 uA, pole
+above 5 MHz} 935 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -820 -800 0 0 {name=MPR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -840 -800 0 0 {name=l43 lab=EN}
 N -800 -900 -800 -830 {}
@@ -277,9 +271,8 @@ T {start-up set
 while off} -760 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 -640 0 0 {name=MS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -600 -640 0 1 {name=l44 lab=VSS}
-T {start-up device: long L
-limits its pull on IBP
-to a few uA} -500 -660 0 0 0.2 0.2 {}
+T {start-up pull
+0.5/20: a few uA on IBP} -500 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 -540 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -640 -540 0 0 {name=l45 lab=EN}
 N -600 -540 -600 -510 {}
@@ -294,15 +287,15 @@ C {lab_pin.sym} -840 -600 0 0 {name=l48 lab=VBG}
 N -800 -600 -800 -570 {}
 N -800 -570 -800 -520 {}
 C {lab_pin.sym} -800 -520 0 1 {name=l49 lab=VSS}
-T {start-up release: on once VBG
-passes ~0.7 V, then holds SU at 0} -860 -490 0 1 0.2 0.2 {}
+T {start-up release
+on above VBG = 0.7 V} -860 -490 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -800 0 0 {name=MP5 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1040 -800 0 0 {name=l50 lab=IBP}
 N -1000 -900 -1000 -830 {}
 N -1000 -830 -1000 -800 {}
-T {keeps SU up while the core
-starts; ~0.08 uA into
-MSN afterwards} -1090 -870 0 1 0.2 0.2 {}
+T {SU pull-up
+0.3/16: 0.08 uA
+into MSN} -1090 -870 0 1 0.2 0.2 {}
 N -1000 -770 -1000 -700 {}
 N -1000 -700 -900 -700 {}
 N -900 -700 -800 -700 {}
@@ -316,8 +309,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -420 -800 0 0 {name=MPD1 l=0.5u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} -440 -800 0 0 {name=l52 lab=EN}
 N -400 -900 -400 -830 {}
 N -400 -830 -400 -800 {}
-T {off: mirror gate to VDD, all PMOS
-currents (and the buffer tail) stop} -300 -800 0 0 0.2 0.2 {}
+T {off: IBP to VDD} -300 -800 0 0 0.2 0.2 {}
 N 0 -740 -200 -740 {}
 N -200 -740 -400 -740 {}
 N -400 -740 -600 -740 {}
@@ -330,22 +322,20 @@ N 720 -680 720 -590 {}
 N 720 -560 720 -530 {}
 C {lab_pin.sym} 720 -530 0 1 {name=l55 lab=VSS}
 T {off: follower
-gate to 0} 745 -515 0 0 0.2 0.2 {}
+gate to VSS} 745 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -400 0 0 {name=MND1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -400 0 0 {name=l56 lab=ENB}
 N 1400 -500 1400 -430 {}
 N 1400 -400 1400 -370 {}
 N 1400 -370 1400 0 {}
-T {off: VBG (and BASE
-through RA, RB) to 0} 1420 -360 0 0 0.2 0.2 {}
+T {off: VBG to VSS} 1420 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -620 0 0 {name=MND2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -620 0 0 {name=l57 lab=ENB}
 N 1240 -720 1440 -720 {}
 N 1440 -720 1440 -650 {}
 N 1440 -620 1440 -590 {}
 C {lab_pin.sym} 1440 -590 0 1 {name=l58 lab=VSS}
-T {off: cascode
-gate to 0} 1470 -575 0 0 0.2 0.2 {}
+T {off: VCG to VSS} 1470 -575 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=CW_VBG model=cparasitic C=20f spiceprefix=X}
 N 1100 -500 1100 -430 {}
 N 1100 -370 1100 0 {}

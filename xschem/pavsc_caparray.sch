@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pavsc_caparray: sampling array C_S and amplifier capacitor C_A, top plates on X.
-Every unit is one cap_cmim of 16.3 x 16.3 um (0.40 pF), so G = C_S/C_A = (5 + code)/10 exactly in units.
-Units of every group are placed about the array's common centre (layout/pavsc_core.tcl).} -80 -330 0 0 0.35 0.35 {}
+T {============================================================
+xschem/pavsc_caparray.sch
+Sampling array C_S and feedback capacitor C_A
+============================================================} -80 -330 0 0 0.3 0.3 {}
 C {iopin.sym} 560 130 0 0 {name=p_BP0 lab=BP0}
 C {iopin.sym} 760 130 0 0 {name=p_BP1 lab=BP1}
 C {iopin.sym} 1090 130 0 0 {name=p_BP2 lab=BP2}
@@ -35,15 +36,14 @@ N 130 130 260 130 {lab=BP0}
 N 260 130 390 130 {lab=BP0}
 N 390 130 520 130 {lab=BP0}
 N 520 130 560 130 {lab=BP0}
-T {C_S0: 5 units, always selected,
-so G = 0.5 at code 0.} -20 170 0 0 0.25 0.25 {}
+T {C_S0: always in, 5 units
+unit 16.3 x 16.3 um, 0.40 pF} -20 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 720 60 0 0 {name=CCS1_1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 N 720 0 720 30 {lab=X}
 N 720 90 720 130 {lab=BP1}
 N 720 130 760 130 {lab=BP1}
-T {C_S1: 1 unit,
-code bit 0;
-the array's centre.} 700 170 0 0 0.25 0.25 {}
+T {C_S1: code bit 0
+1 unit, array centre} 700 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 920 60 0 0 {name=CCS2_1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 N 920 0 920 30 {lab=X}
 N 920 90 920 130 {lab=BP2}
@@ -52,8 +52,8 @@ N 1050 0 1050 30 {lab=X}
 N 1050 90 1050 130 {lab=BP2}
 N 920 130 1050 130 {lab=BP2}
 N 1050 130 1090 130 {lab=BP2}
-T {C_S2: 2 units,
-code bit 1.} 900 170 0 0 0.25 0.25 {}
+T {C_S2: code bit 1
+2 units} 900 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 60 0 0 {name=CCS3_1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 N 1250 0 1250 30 {lab=X}
 N 1250 90 1250 130 {lab=BP3}
@@ -70,7 +70,7 @@ N 1250 130 1380 130 {lab=BP3}
 N 1380 130 1510 130 {lab=BP3}
 N 1510 130 1640 130 {lab=BP3}
 N 1640 130 1680 130 {lab=BP3}
-T {C_S3: 4 units, code bit 2.} 1230 170 0 0 0.25 0.25 {}
+T {C_S3: code bit 2, 4 units} 1230 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 60 0 0 {name=CCS4_1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 N 1840 0 1840 30 {lab=X}
 N 1840 90 1840 130 {lab=BP4}
@@ -103,7 +103,7 @@ N 2360 130 2490 130 {lab=BP4}
 N 2490 130 2620 130 {lab=BP4}
 N 2620 130 2750 130 {lab=BP4}
 N 2750 130 2790 130 {lab=BP4}
-T {C_S4: 8 units, code bit 3.} 1820 170 0 0 0.25 0.25 {}
+T {C_S4: code bit 3, 8 units} 1820 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2950 60 0 0 {name=CCA_1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 N 2950 0 2950 30 {lab=X}
 N 2950 90 2950 130 {lab=OUTA}
@@ -144,8 +144,8 @@ N 3730 130 3860 130 {lab=OUTA}
 N 3860 130 3990 130 {lab=OUTA}
 N 3990 130 4120 130 {lab=OUTA}
 N 4120 130 4160 130 {lab=OUTA}
-T {C_A: 10 units = 4 pF, the feedback capacitor
-from OUTA (to OUT through s6) to X.} 2930 170 0 0 0.25 0.25 {}
+T {C_A: 10 units, 4 pF
+feedback from OUTA to X} 2930 170 0 0 0.25 0.25 {}
 N -80 0 0 0 {lab=X}
 N 0 0 130 0 {lab=X}
 N 130 0 260 0 {lab=X}
@@ -176,5 +176,5 @@ N 3600 0 3730 0 {lab=X}
 N 3730 0 3860 0 {lab=X}
 N 3860 0 3990 0 {lab=X}
 N 3990 0 4120 0 {lab=X}
-T {VSS: both plates of the layout's dummy units (a ring of 28 around the 7 x 5 grid and 5 inside it)
-and the substrate tap; the dummies are shorted devices, which LVS drops, so none is drawn here.} -40 -165 0 0 0.2 0.2 {}
+T {Leave the 33 dummy units out, because LVS drops shorted devices.
+The layout ties both their plates and the substrate tap to VSS.} -40 -165 0 0 0.2 0.2 {}

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pavsc_lvlup: VDDL (1.08-1.32 V) logic to VDD (3.0-3.6 V). Cross-coupled PMOS latch; MN1 is gate-driven and MN2 source-driven by IN,
-so only IN is needed and no device runs on VDDL. OUT follows IN, OUTB is its complement, both 0/VDD.
-No static current: in either state the conducting NMOS faces an off PMOS. IN sinks MN2's current while B falls.} -560 -480 0 0 0.3 0.3 {}
+T {============================================================
+xschem/pavsc_lvlup.sch
+Level shifter from VDDL logic to VDD
+============================================================} -560 -480 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -200 0 1 {name=P_VDD lab=VDD}
 C {iopin.sym} -120 60 0 1 {name=P_VDDL lab=VDDL}
 C {iopin.sym} -560 300 0 1 {name=P_VSS lab=VSS}
@@ -20,24 +21,24 @@ N 280 60 280 90 {}
 N 280 90 280 300 {}
 N 200 60 240 60 {}
 N 200 60 200 240 {}
-T {MN1: pulls A down against MP1;
-1.08 V gate at ss/-40 C gives ~120 uA
-against ~20 uA of MP1
-(still flips at VDDL = 0.9 V)} 300 110 0 0 0.2 0.2 {}
+T {MN1 3/0.45: 120 uA against 20 uA
+of MP1 at 1.08 V and ss/-40 C,
+flips down to VDDL = 0.9 V} 300 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 0 {name=MN2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 60 0 1 {name=l1 lab=VSS}
 N -120 60 0 60 {}
 N -120 240 40 240 {}
 N 40 90 40 240 {}
 N 40 240 200 240 {}
-T {MN2: source-driven by IN: on (Vgs = VDDL)
-when IN = 0, off (Vgs = 0) when IN = VDDL;
-no VDDL inverter needed} -120 320 0 0 0.2 0.2 {}
+T {MN2 3/0.45: source-driven by IN,
+no VDDL inverter
+Drive IN from a logic output, because
+it sinks MN2's current while B falls.} -120 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -100 0 0 {name=MP1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 -200 280 -130 {}
 N 280 -130 280 -100 {}
-T {MP1: weak cross-coupled load:
-L = 2u so MN1/MN2 win at every corner} 340 -150 0 0 0.2 0.2 {}
+T {MP1 0.5/2: weak, so MN1 and MN2
+win at every corner} 340 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 -100 0 1 {name=MP2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 40 -200 40 -130 {}
 N 40 -130 40 -100 {}
@@ -57,14 +58,14 @@ C {lab_wire.sym} -100 -40 0 0 {name=l3 lab=B}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 60 0 0 {name=MN3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 700 60 700 90 {}
 N 700 90 700 300 {}
-T {MN3: OUT driver:
-0.5 pF of switch gates
-in ~3-6 ns} 780 80 0 0 0.2 0.2 {}
+T {MN3: OUT driver
+2/0.45: 0.5 pF of switch
+gates in 3-6 ns} 780 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -100 0 0 {name=MP3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 700 -200 700 -130 {}
 N 700 -130 700 -100 {}
-T {MP3: OUT driver, twice the
-NMOS width for equal edges} 780 -150 0 0 0.2 0.2 {}
+T {MP3: OUT driver
+4/0.45: equal edges} 780 -150 0 0 0.2 0.2 {}
 N 640 -100 660 -100 {}
 N 640 60 660 60 {}
 N 640 -100 640 -40 {}

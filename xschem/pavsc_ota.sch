@@ -4,11 +4,16 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+xschem/pavsc_ota.sch
+PMOS-input folded-cascode OTA with 5-bit trim DAC
+============================================================} -2700 -1180 0 0 0.3 0.3 {}
 C {iopin.sym} -2700 -900 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -2700 600 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -2270 -800 0 0 {name=p2 lab=EN}
 C {ipin.sym} -2270 480 0 0 {name=p3 lab=ENB}
 C {ipin.sym} -1700 220 0 0 {name=p4 lab=BOOST}
+T {BOOST: not used inside} -1680 205 0 0 0.2 0.2 {}
 C {ipin.sym} -1700 380 0 0 {name=p5 lab=BOOSTB}
 C {ipin.sym} -20 -600 0 0 {name=p6 lab=INP}
 C {ipin.sym} 460 -600 0 1 {name=p7 lab=INN}
@@ -27,16 +32,10 @@ C {ipin.sym} 2930 0 0 0 {name=p19 lab=CAL}
 C {iopin.sym} -2050 300 0 1 {name=p20 lab=IBN}
 C {iopin.sym} -2650 390 0 1 {name=p21 lab=IBCN}
 C {iopin.sym} -2650 -700 0 1 {name=p22 lab=IBCP}
-T {pavsc_ota: PMOS-input folded-cascode OTA with 5-bit trim DAC} -2700 -1180 0 0 0.6 0.6 {}
-T {Bias from pavsc_ibias: IBN (200 nA in; NMOS unit 1u/4u at 50 nA), IBCN and IBCP (100 nA each, cascode gates). EN/ENB:
-the off devices MOFF1-6 pull every bias line to its rail. At BOOST, MSB opens (BOOSTB low), so the 200 nA flows in one
-diode unit instead of four and every mirror fed from IBN or VBP carries 4x (review R4, G1); the cascode bias IBCN/IBCP
-is not boosted. BOOST itself is a port only. No wiring load is estimated here: the drawn cell (layout/pavsc_ota.tcl) is
-simulated from its extraction.} -2700 -1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2500 -800 0 1 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long diode in strong
-inversion: leaves ~0.25 V
-across the mirror MP7/MP8} -2560 -760 0 1 0.2 0.2 {}
+T {PMOS cascode bias
+0.5/10, strong inversion:
+0.25 V across MP7, MP8} -2560 -760 0 1 0.2 0.2 {}
 N -2520 -900 -2520 -830 {}
 N -2520 -830 -2520 -800 {}
 N -2520 -770 -2520 -700 {}
@@ -46,10 +45,9 @@ N -2440 -800 -2480 -800 {}
 N -2650 -700 -2520 -700 {}
 N -2440 -700 -2230 -700 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -2500 480 0 1 {name=MCN l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long diode in strong
-inversion: VCN - Vgs(MN5)
-sets the folding nodes
-~0.3 V} -2560 520 0 1 0.2 0.2 {}
+T {NMOS cascode bias
+0.5/20, strong inversion:
+folding nodes at 0.3 V} -2560 520 0 1 0.2 0.2 {}
 N -2520 510 -2520 600 {}
 N -2520 510 -2520 480 {}
 N -2520 450 -2520 390 {}
@@ -69,25 +67,24 @@ N -2230 450 -2230 390 {}
 N -2230 510 -2230 600 {}
 N -2230 510 -2230 480 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1900 480 0 1 {name=MB0 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias diode, 1 of 4
-units: 200 nA in from
-ibias, 50 nA/unit normal} -1960 520 0 1 0.2 0.2 {}
+T {bias diode, 1 of 4 units
+1/4: 200 nA from IBN,
+50 nA a unit} -1960 520 0 1 0.2 0.2 {}
 N -1920 510 -1920 600 {}
 N -1920 510 -1920 480 {}
 N -1920 450 -1920 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1680 480 0 0 {name=MB1 l=4u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {other 3 diode units: cut
-off by BOOST so each
-unit carries 4x} -1620 520 0 0 0.2 0.2 {}
+T {other 3 diode units
+cut at BOOST, so
+each unit carries 4x} -1620 520 0 0 0.2 0.2 {}
 N -1880 480 -1820 480 {}
 N -1820 480 -1700 480 {}
 N -1820 300 -1820 480 {}
 N -1660 510 -1660 600 {}
 N -1660 510 -1660 480 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1680 380 0 0 {name=MSB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {BOOST switch: joins 3
-units to the diode at
-normal bias} -1620 330 0 0 0.2 0.2 {}
+T {BOOST switch
+open at BOOST} -1620 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1660 380 0 1 {name=l1 sig_type=std_logic lab=VSS}
 N -1660 410 -1660 430 {}
 N -1660 430 -1660 450 {}
@@ -113,9 +110,9 @@ N -1130 510 -1130 600 {}
 N -1130 510 -1130 480 {}
 N -1130 450 -1130 -700 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1150 -800 0 0 {name=MPB l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS diode, 2 units
-of 1u/4u (50 nA each
-at normal bias)} -1090 -660 0 0 0.2 0.2 {}
+T {PMOS diode
+2 units of 1u/4u,
+50 nA each} -1090 -660 0 0 0.2 0.2 {}
 N -1130 -900 -1130 -830 {}
 N -1130 -830 -1130 -800 {}
 N -1130 -770 -1130 -700 {}
@@ -133,17 +130,16 @@ N -880 -900 -880 -830 {}
 N -880 -830 -880 -800 {}
 N -880 -770 -880 -700 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -620 -800 0 0 {name=MPDR l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {DAC reference: 1
-PMOS unit, 50 nA
-normal} -560 -760 0 0 0.2 0.2 {}
+T {DAC reference
+1 unit: 50 nA} -560 -760 0 0 0.2 0.2 {}
 C {lab_pin.sym} -640 -800 0 0 {name=l7 sig_type=std_logic lab=VBP}
 N -600 -900 -600 -830 {}
 N -600 -830 -600 -800 {}
 N -600 -770 -600 390 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 480 0 0 {name=MND l=8u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {DAC diode 12
-units: sets the
-unit current} -560 520 0 0 0.2 0.2 {}
+T {DAC diode
+12 units: sets
+the unit current} -560 520 0 0 0.2 0.2 {}
 N -600 390 -600 450 {}
 N -600 390 -680 390 {}
 N -680 390 -680 480 {}
@@ -161,10 +157,10 @@ C {lab_pin.sym} -280 390 0 1 {name=l9 sig_type=std_logic lab=VBD}
 N -360 510 -360 600 {}
 N -360 510 -360 480 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -800 0 0 {name=MPT l=4u w=30u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail 30 units: 1.5 uA drawn (1.77
-simulated: VDS), x4 at BOOST; slew
-current above the code-15 ramp (1.1
-uA) with X > -0.1 V} 260 -760 0 0 0.2 0.2 {}
+T {tail 30 units: 1.5 uA,
+4x at BOOST, above the
+1.1 uA code-15 ramp, so
+X stays above -0.1 V} 260 -760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -800 0 0 {name=l10 sig_type=std_logic lab=VBP}
 N 220 -900 220 -830 {}
 N 220 -830 220 -800 {}
@@ -175,16 +171,14 @@ C {lab_wire.sym} 220 -700 0 0 {name=l11 sig_type=std_logic lab=TS}
 N 20 -700 20 -630 {}
 N 420 -700 420 -630 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP1 l=2u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {input pair: weak
-inversion for gm/I,
-well on VDD (review
-F6)} -60 -560 0 1 0.2 0.2 {}
+T {input pair
+48/2: weak inversion,
+well on VDD} -60 -560 0 1 0.2 0.2 {}
 C {lab_pin.sym} 20 -600 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -600 0 1 {name=MP2 l=2u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {input pair: weak
-inversion for gm/I,
-well on VDD (review
-F6)} 500 -560 0 0 0.2 0.2 {}
+T {input pair
+48/2: weak inversion,
+well on VDD} 500 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -600 0 0 {name=l13 sig_type=std_logic lab=VDD}
 N 20 -570 20 -160 {}
 N 420 -570 420 -240 {}
@@ -219,12 +213,12 @@ C {lab_pin.sym} 840 200 0 0 {name=l19 sig_type=std_logic lab=VBD}
 N 880 100 880 170 {}
 N 880 230 880 600 {}
 N 880 230 880 200 {}
-T {MD0: trim bit 0, 1 unit of
-1u/8u
-MSA0: bit 0 low: current
-from FA (OUT up)
-MSC0: bit 0 high: current
-from FB (OUT down)} 900 270 0 0 0.18 0.18 {}
+T {MD0: trim bit 0
+1 unit of 1u/8u
+MSA0: T0 low, from FA,
+OUT up
+MSC0: T0 high, from FB,
+OUT down} 900 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1190 0 0 0 {name=MSA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1210 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 1210 -30 1210 -160 {}
@@ -241,12 +235,12 @@ C {lab_pin.sym} 1280 200 0 0 {name=l23 sig_type=std_logic lab=VBD}
 N 1320 100 1320 170 {}
 N 1320 230 1320 600 {}
 N 1320 230 1320 200 {}
-T {MD1: trim bit 1, 2 units
-of 1u/8u
-MSA1: bit 1 low: current
-from FA (OUT up)
-MSC1: bit 1 high: current
-from FB (OUT down)} 1340 270 0 0 0.18 0.18 {}
+T {MD1: trim bit 1
+2 units of 1u/8u
+MSA1: T1 low, from FA,
+OUT up
+MSC1: T1 high, from FB,
+OUT down} 1340 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1630 0 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1650 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 1650 -30 1650 -160 {}
@@ -263,12 +257,12 @@ C {lab_pin.sym} 1720 200 0 0 {name=l27 sig_type=std_logic lab=VBD}
 N 1760 100 1760 170 {}
 N 1760 230 1760 600 {}
 N 1760 230 1760 200 {}
-T {MD2: trim bit 2, 4 units
-of 1u/8u
-MSA2: bit 2 low: current
-from FA (OUT up)
-MSC2: bit 2 high: current
-from FB (OUT down)} 1780 270 0 0 0.18 0.18 {}
+T {MD2: trim bit 2
+4 units of 1u/8u
+MSA2: T2 low, from FA,
+OUT up
+MSC2: T2 high, from FB,
+OUT down} 1780 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2070 0 0 0 {name=MSA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2090 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 N 2090 -30 2090 -160 {}
@@ -285,12 +279,12 @@ C {lab_pin.sym} 2160 200 0 0 {name=l31 sig_type=std_logic lab=VBD}
 N 2200 100 2200 170 {}
 N 2200 230 2200 600 {}
 N 2200 230 2200 200 {}
-T {MD3: trim bit 3, 8 units
-of 1u/8u
-MSA3: bit 3 low: current
-from FA (OUT up)
-MSC3: bit 3 high: current
-from FB (OUT down)} 2220 270 0 0 0.18 0.18 {}
+T {MD3: trim bit 3
+8 units of 1u/8u
+MSA3: T3 low, from FA,
+OUT up
+MSC3: T3 high, from FB,
+OUT down} 2220 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2510 0 0 0 {name=MSA4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2530 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 2530 -30 2530 -160 {}
@@ -307,12 +301,12 @@ C {lab_pin.sym} 2600 200 0 0 {name=l35 sig_type=std_logic lab=VBD}
 N 2640 100 2640 170 {}
 N 2640 230 2640 600 {}
 N 2640 230 2640 200 {}
-T {MD4: trim bit 4, 16 units
-of 1u/8u
-MSA4: bit 4 low: current
-from FA (OUT up)
-MSC4: bit 4 high: current
-from FB (OUT down)} 2660 270 0 0 0.18 0.18 {}
+T {MD4: trim bit 4
+16 units of 1u/8u
+MSA4: T4 low, from FA,
+OUT up
+MSC4: T4 high, from FB,
+OUT down} 2660 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2950 0 0 0 {name=MSCAL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2970 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 2970 -30 2970 -160 {}
@@ -323,18 +317,17 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2950 200 0 0 {name=MDC l=8u w=0.8u ng=1 m=1 model
 C {lab_pin.sym} 2930 200 0 0 {name=l38 sig_type=std_logic lab=VBD}
 N 2970 230 2970 600 {}
 N 2970 230 2970 200 {}
-T {MDC: calibration cell: 0.8 of
-a DAC unit, on only while CAL
+T {MDC: calibration cell
+0.8/8, on while CAL
 (s6 open)
-MSCAL: CAL: 0.8 unit from FA
-alone lifts OUT ~0.36 step in
-the search (a trim step moves
-a whole unit from FA to FB),
-so the search rounds, a little
-low for the OTA gain term at
-2.4 V (review H2)} 2990 270 0 0 0.18 0.18 {}
+MSCAL: 0.8 unit from FA
+alone, 0.36 of a trim step,
+so the search rounds
+Keep it under half a step,
+because of the OTA gain
+term at 2.4 V.} 2990 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3550 -800 0 1 {name=MP7 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {wide-swing mirror:
+T {wide-swing mirror
 gate on the
 cascode drain OA} 3490 -760 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -800 0 0 {name=MP8 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -355,16 +348,15 @@ N 3970 -770 3970 -720 {}
 N 3970 -720 3970 -670 {}
 C {lab_wire.sym} 3970 -720 0 0 {name=l40 sig_type=std_logic lab=MB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3550 -640 0 1 {name=MP9 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode of the
-mirror input; wide to
-keep its VSG low at
-BOOST} 3490 -600 0 1 0.2 0.2 {}
+T {mirror input cascode
+32/2: low VSG
+at BOOST} 3490 -600 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3570 -640 0 1 {name=l41 sig_type=std_logic lab=IBCP}
 C {lab_pin.sym} 3530 -640 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -640 0 0 {name=MP10 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode of the
-output; wide to keep
-its VSG low at BOOST} 4010 -600 0 0 0.2 0.2 {}
+T {output cascode
+32/2: low VSG
+at BOOST} 4010 -600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3930 -640 0 0 {name=l43 sig_type=std_logic lab=IBCP}
 C {lab_pin.sym} 3970 -640 0 1 {name=l44 sig_type=std_logic lab=VDD}
 N 3270 -520 3530 -520 {}
@@ -382,18 +374,18 @@ N 3970 -610 3970 -520 {}
 N 3970 -520 3970 -430 {}
 N 3970 -520 4350 -520 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3550 -400 0 1 {name=MN5 l=4u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, ~1 uA,
-weak inversion; L=4u:
-less DIBL and impact
-ionisation at OUT =
-2.4 V} 3490 -360 0 1 0.2 0.2 {}
+T {NMOS cascode, 1 uA
+32/4: weak inversion,
+long L against DIBL
+and impact ionisation
+at OUT = 2.4 V} 3490 -360 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3530 -400 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3950 -400 0 0 {name=MN6 l=4u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, ~1 uA,
-weak inversion; L=4u:
-less DIBL and impact
-ionisation at OUT =
-2.4 V} 4010 -360 0 0 0.2 0.2 {}
+T {NMOS cascode, 1 uA
+32/4: weak inversion,
+long L against DIBL
+and impact ionisation
+at OUT = 2.4 V} 4010 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3970 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 N 3570 -400 3850 -400 {}
 N 3850 -400 3930 -400 {}
@@ -404,16 +396,16 @@ N 3530 -160 3530 450 {}
 N 3970 -370 3970 -240 {}
 N 3970 -240 3970 450 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3550 480 0 1 {name=MN3 l=4u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink 32 units:
-1.6 uA drawn (1.7
-simulated), with the
-DAC above the tail;
+T {folding sink
+32 units: 1.6 uA,
+room for the DAC
+above the tail,
 long L for ro} 3490 520 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3950 480 0 0 {name=MN4 l=4u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink 32 units:
-1.6 uA drawn (1.7
-simulated), with the
-DAC above the tail;
+T {folding sink
+32 units: 1.6 uA,
+room for the DAC
+above the tail,
 long L for ro} 4010 520 0 0 0.2 0.2 {}
 N 3530 510 3530 600 {}
 N 3530 510 3530 480 {}

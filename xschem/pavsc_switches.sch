@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pavsc_switches: the sampling, reset and hold switches of the core (architecture, Blocks).
-s1_k bottom plate k to VB; s4_k bottom plate k to VSS; s2 X to VSS; s5 OUT to VSS;
-s6 C_A (OUTA) to OUT, open only in calibration; s3 OUT to VREF. Gates are VDD-level
-controls from the shifters (1 = closed; *B the complement).} -440 -700 0 0 0.35 0.35 {}
+T {============================================================
+xschem/pavsc_switches.sch
+Sampling, reset and hold switches of the core
+============================================================} -440 -700 0 0 0.3 0.3 {}
 C {iopin.sym} 110 -220 3 0 {name=p_BP0 lab=BP0}
 C {iopin.sym} 560 -220 3 0 {name=p_BP1 lab=BP1}
 C {iopin.sym} 1010 -220 3 0 {name=p_BP2 lab=BP2}
@@ -161,25 +161,24 @@ C {lab_pin.sym} 2000 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 N 1760 0 1780 0 {lab=S1_4}
 N 2040 0 2060 0 {lab=S1B_4}
 N -60 120 110 120 {lab=VB}
-T {s1_k: VB onto bottom plate k (5 transmission gates, s1n0..4 and s1p0..4).
-NMOS 1u/0.45u and PMOS 2u/0.45u: a few kOhm at 1.2 V even at slow_cold
-(NMOS VGS = 1.8 V, PMOS VSG = 1.2 V), so 3.2 pF settles in tens of ns.
-Bottom-plate sampling: s1 opens after s2, so its charge injection lands
-on a plate that the ramp discharges anyway.} -100 170 0 0 0.2 0.2 {}
-T {s4_k: bottom plate k to VSS once the ramp has brought it near 0 V (s4_0..4).
-1u/0.45u: closes on a plate already within ~0.15 V of VSS,
-so size only sets its final hold.} 140 -380 0 0 0.2 0.2 {}
+T {s1_k: VB to bottom plate k
+1u/0.45u and 2u/0.45u: a few kOhm at 1.2 V at slow_cold,
+so 3.2 pF settles in tens of ns
+Open s1 after s2, because its charge then lands on a plate
+that the ramp discharges anyway.} -100 170 0 0 0.2 0.2 {}
+T {s4_k: bottom plate k to VSS
+1u/0.45u: closes within 0.15 V of VSS,
+so the size sets only the hold} 140 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=s2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2420 -30 2420 -220 {lab=X}
 N 2420 30 2420 60 {lab=VSS}
 C {lab_pin.sym} 2420 60 1 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
 N 2360 0 2380 0 {lab=S2}
-T {s2: X to VSS. Minimum size (0.3u/0.45u):
-its channel charge (~1 fC) lands on X when it
-opens and is moved onto C_A (0.25 mV at OUT);
-one that is larger adds error, not speed
-(X sits at 0 V).} 2250 200 0 0 0.2 0.2 {}
+T {s2: X to VSS
+0.3u/0.45u: 1 fC onto C_A, 0.25 mV at OUT
+Keep s2 minimum, because at X = 0 V
+a larger one adds error, not speed.} 2250 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=s6n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 0 2 0 {name=s6p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2720 -30 2720 -60 {lab=OUTA}
@@ -221,13 +220,14 @@ N 3060 210 3060 240 {lab=VSS}
 C {lab_pin.sym} 3060 240 1 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3060 180 0 1 {name=l28 sig_type=std_logic lab=VSS}
 N 3000 180 3020 180 {lab=S5}
-T {s6: C_A's bottom plate (OUTA) to OUT, open only in calibration;
-in the feedback loop up to 2.4 V: transmission gate, 1u/0.45u and 2u/0.45u,
-a few kOhm against 4 pF: its zero lies far above the loop's crossover.} 2600 -380 0 0 0.2 0.2 {}
-T {s5: OUT to VSS, resets C_A with s6
-and parks OUT in sleep. 0.6u/0.45u} 3150 250 0 0 0.2 0.2 {}
-T {s3: hold switch, OUT to VREF (C_L). Long L against leakage
-into C_L at fast_hot (droop row: 0.5 nA allowed) and against
-charge injection (a few fC on 50 pF is well under 0.1 mV);
-0.5u/1u and 1u/1u give tens of kOhm at 2.4 V,
-enough to top up C_L in the 6 us refresh.} 3150 -400 0 0 0.2 0.2 {}
+T {s6: OUTA to OUT, in the loop up to 2.4 V
+1u/0.45u and 2u/0.45u: a few kOhm on 4 pF,
+zero far above the crossover} 2600 -380 0 0 0.2 0.2 {}
+T {s5: OUT to VSS
+0.6u/0.45u: resets C_A with s6,
+parks OUT in sleep} 3150 250 0 0 0.2 0.2 {}
+T {s3: hold, OUT to VREF
+0.5u/1u and 1u/1u: long L against leakage
+(0.5 nA at fast_hot) and injection (under
+0.1 mV on 50 pF), tens of kOhm top up C_L
+in the 6 us refresh} 3150 -400 0 0 0.2 0.2 {}
