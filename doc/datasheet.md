@@ -55,8 +55,23 @@ The macro, pavsc_top, has the pins listed below, with their levels.
 | VDDL | 1.08-1.32 V | logic supply of the controller and of the shifters' low side |
 | VSS | 0 V | ground and substrate |
 | VREF | 0.6-2.4 V | the held reference, on C_L (50 pF) |
-| EN_BG, EN_OTA, BOOST, RAMP, SLOW, S1_0..4, S4_0..4, S2, S5, S6, S3, T0..T4, AZ | VDDL | from pavsc_ctrl: enables, switch controls (1 = closed), trim code, the comparator's auto-zero |
-| CMP | VDDL | OTA output high, read back by the controller during calibration |
+| EN_BG | VDDL | bandgap and buffer on |
+| EN_OTA | VDDL | OTA and its bias on |
+| BOOST | VDDL | OTA mirrors at 4x current (start-up period) |
+| RAMP, SLOW | VDDL | ramp sink on, and at a quarter of its unit current |
+| S1_0..S1_4 | VDDL | s1_k closed, VB onto bottom plate k |
+| S4_0..S4_4 | VDDL | s4_k closed, bottom plate k to VSS |
+| S2, S5 | VDDL | s2 closed (X to VSS), s5 closed (OUT to VSS) |
+| S6 | VDDL | s6 closed, C_A's plate OUTA to OUT, open only in calibration |
+| S3 | VDDL | s3 closed, OUT to VREF (hold switch) |
+| T0..T4 | VDDL | the OTA's trim code, T0 the LSB |
+| AZ | VDDL | auto-zero of the comparator shifter |
+| CMP | VDDL | output, OUT above the comparator's trip point, read back in calibration |
+
+Every control is active high and has its own pavsc_lvlup, which gives both polarities at VDD
+level to the core, pavsc_pga (spice/pavsc_pga.spice). The core's ports are VDD, VSS, VB, OUT and
+VREF, then each control at VDD level with its complement (a name ending in B) where its switches
+need one.
 
 The controller, pavsc_ctrl (rtl/pavsc_ctrl.sv), has the pins listed below. Every output is a
 flip-flop whose next value is decoded from the next state and counter, so an output changes only on
