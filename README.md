@@ -21,11 +21,12 @@ runs.
 
 ## Results
 
-The table gives the specification's rows as the clean-clone sign-off of commit cc7433a printed
-them (`bash .ci/run`, 24.7 minutes on 8 cores), with the worst figure over the corners typical,
-slow_cold and fast_hot and over the fixed-seed mismatch samples. Both configurations ended SIGNOFF
-PASS. The two stretch rows are goals beyond the limits and gate nothing. Every other row, and the
-drawn cells' own rows, are in the datasheet (doc/datasheet.md, section 4).
+The table gives the specification's rows as the clean-clone sign-off of commit fdd0ccb printed
+them (`bash .ci/run` with an empty HOME, 22.9 minutes on 8 cores), with the worst figure over the
+corners typical, slow_cold and fast_hot and over the fixed-seed mismatch samples. Both
+configurations ended SIGNOFF PASS. The two stretch rows are goals beyond the limits and gate
+nothing. Every other row, and the drawn cells' own rows, are in the datasheet (doc/datasheet.md,
+section 4).
 
 <!-- specification rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Limit | Worst | Where | Simulated |

@@ -6,11 +6,11 @@ a duty-cycled bandgap, buffer and switched-capacitor gain stage, from a 3.0-3.6 
 105 C at under 5 uA average. Every figure here names where it comes from: ngspice 45 on transistors,
 with the controller's RTL in Icarus through d_cosim (whole circuit), the five drawn cells of the
 core from their extracted layouts (capacitance only) and the other blocks as schematics; the real-
-number model; or the controller's RTL and its routed netlist. The figures of sections 4 to 8 are
-those of the clean-clone sign-off of commit cc7433a (`bash .ci/run`, which runs `make test`,
-2026-12-23: 24.7 minutes on 8 cores, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc); the tables and
-logs that the plots read come from `signoff run signoff/pavsc.toml --release` on the same clone,
-which reran every bench of signoff/pavsc.toml with the same figures (SIGNOFF PASS pavsc).
+number model; or the controller's RTL and its routed netlist. The tables of section 4 are those of
+the clean-clone sign-off of commit fdd0ccb (`bash .ci/run`, which runs `make test`, 22.9 minutes on
+8 cores, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc). Every worst figure in them equals that of
+the earlier sign-off of commit cc7433a, whose tables and logs the plots and the figures of sections
+5 to 8 were taken from (`signoff run signoff/pavsc.toml --release` on that clone).
 
 ## 1. Description
 
@@ -159,27 +159,27 @@ beyond the limit: they are printed as missed and do not fail the sign-off.
 | worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.74 | ns | typical | 498.74 | 498.74 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1055 | ns | typical | 0.1055 | 0.1055 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | violations left by the router and the kit's DRC on the routed controller | flow_route | at most 0 | 0 | count | typical | 0 | 0 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| V_REF when the start-up period ends against its settled value, code 15 (G1, H1) | startup_err_code15 | at most 2 | 0.6251 | mV | fast_hot | 0.0142 | 0.6251 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF when the start-up period ends against its settled value, code 0 (G1, H1) | startup_err_code0 | at most 2 | 0.33912 | mV | slow_cold | 0.14547 | 0.33912 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15 (G2) | bp_at_s4_code15 | at most 10 | 9.5704 | mV | slow_cold | 0.077646 | 9.5704 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 0 (G2) | bp_at_s4_code0 | at most 10 | 3.4279 | mV | slow_cold | 0.011098 | 3.4279 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 15 (F1, G2) | x_min_code15 | at least -0.1 | -0.097833 | V | fast_hot | -0.097833 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 0 (F1, G2) | x_min_code0 | at least -0.1 | -0.022943 | V | slow_cold | -0.022943 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 15 (G4, H2) | residual_code15 | at most 0.5 | 0.35341 | mV | slow_cold | 0.17591 | 0.35341 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 0 (G4, H2) | residual_code0 | at most 0.5 | 0.31784 | mV | typical | 0.13526 | 0.31784 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.6251 | mV | fast_hot | 0.0142 | 0.6251 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.33912 | mV | slow_cold | 0.14547 | 0.33912 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 9.5704 | mV | slow_cold | 0.077646 | 9.5704 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 3.4279 | mV | slow_cold | 0.011098 | 3.4279 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.097833 | V | fast_hot | -0.097833 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.022943 | V | slow_cold | -0.022943 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.35341 | mV | slow_cold | 0.17591 | 0.35341 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31784 | mV | typical | 0.13526 | 0.31784 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29719 | mV | typical sample 6 | 0.0037503 | 0.29719 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.031679 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the last two refresh reads of V_REF agree: the code-15 figures are taken settled (G6) | vref_step_code15 | at most 1 | 0.25656 | mV | fast_hot | 0.01582 | 0.25656 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the last two refresh reads of V_REF agree: the code-0 figures are taken settled (G6) | vref_step_code0 | at most 1 | 0.1438 | mV | slow_cold | 0.061143 | 0.1438 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range (G7) | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
+| the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
 | the same, every sample of a fixed-seed mismatch run | ota_offset_in_range_mismatch | at most 7.5 | 2.9143 | mV | typical sample 8 | 0.35921 | 2.9143 | met | OTA, bias and ramp sink, extracted |
-| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner (G8) | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
-| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run (G9) | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
+| a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
+| a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
+| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.25656 | mV | fast_hot | 0.01582 | 0.25656 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.1438 | mV | slow_cold | 0.061143 | 0.1438 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | code_step_up | at most 150 | 93.307 | us | slow_cold | 58.907 | 93.307 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value (R2) | code_step_down | at most 150 | 85.707 | us | slow_cold | 51.707 | 85.707 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero (G4) | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
-| a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero (G4) | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
+| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
+| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
+| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 93.307 | us | slow_cold | 58.907 | 93.307 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 85.707 | us | slow_cold | 51.707 | 85.707 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 <!-- end of rows of signoff/pavsc.toml -->
 
 ### 4.2 The drawn cells alone
@@ -190,7 +190,7 @@ the array, the switches and the OTA, in the same run:
 <!-- rows of signoff/pavsc_core.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| C_S(code 15)/C_A of the drawn array against 2, top-to-bottom-plate coupling only (architecture, Budgets: cap ratio) | array_ratio | at most 0.05 | 0.0017897 | % | fast_hot | 0.0014683 | 0.0017897 | met | the drawn array alone, extracted |
+| C_S(code 15)/C_A of the drawn array against 2, top-to-bottom-plate coupling only | array_ratio | at most 0.05 | 0.0017897 | % | fast_hot | 0.0014683 | 0.0017897 | met | the drawn array alone, extracted |
 | V_REF droop on C_L = 50 pF held by the drawn switches alone over one 50 us sleep, s3 open | switches_droop | at most 500 | 3 | uV | fast_hot | 0 | 3 | met | the drawn switches alone, extracted |
 | worst phase margin of the OTA's six loops (amplify, refresh, start-up at BOOST; codes 0 and 15) on the extracted cell | ota_pm | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
 <!-- end of rows of signoff/pavsc_core.toml -->
