@@ -66,7 +66,8 @@ def read_table(table_md):
         yield cells
 
 
-def lookup(rows, about, config, table_md):
+def lookup(rows, cell, config, table_md):
+    about = cell.replace("\\|", "|")
     if about not in rows:
         raise SystemExit(f"{table_md}: row '{about}' is not in {config}")
     return rows[about]
@@ -79,7 +80,7 @@ def table_lines(config, table_md):
     out = ["| Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for cells in read_table(table_md):
-        name, bench, _, _ = lookup(rows, cells[0].replace("\\|", "|"), config, table_md)
+        name, bench, _, _ = lookup(rows, cells[0], config, table_md)
         out.append("| " + " | ".join([cells[0], name] + cells[1:] + [SOURCES[bench]]) + " |")
     return out
 
@@ -89,7 +90,7 @@ def specification_lines(config, table_md):
     rows = rows_of(config)
     out = ["| Row | Limit | Worst | Where | Simulated |", "|---|---|---|---|---|"]
     for about, limit, worst, unit, where, _, _, status in read_table(table_md):
-        _, bench, stretch, locked = lookup(rows, about.replace("\\|", "|"), config, table_md)
+        _, bench, stretch, locked = lookup(rows, about, config, table_md)
         if not locked:
             continue
         unit = "" if unit == "count" else f" {unit}"
