@@ -36,7 +36,7 @@ module pavsc_ctrl (
   localparam int unsigned BoostLast  = 75;  // OUT catches up with C_L at BOOST
   localparam int unsigned HoldLast   = 91;  // 16 clocks at normal bias, as in calibration
   localparam int unsigned PeriodLen  = 50;
-  localparam int unsigned SleepFirst = 42;  // steady period's first sleep clock
+  localparam int unsigned SleepFirst = 41;  // steady period's first sleep clock
 
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
@@ -240,15 +240,17 @@ module pavsc_ctrl (
       STEADY: begin
         ready_d  = 1'b1;
         en_bg_d  = (cnt_d <= 7'd15);                                  // wake 0-15
-        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd41);              // 13-41
+        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd40);              // 13-40
         s4_d     = (cnt_d <= 7'd36) ? ~sel : 5'b11111;                // closes at 37
         s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd15) ? sel : 5'd0;  // 1-15
         s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd15));           // open 12-15
-        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd41));           // open 14-41
-        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd41));           // freeze at 15, sleep at 42
+        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd40));           // open 14-40
+        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd40));           // freeze at 15, sleep at 41
         // Start the ramp a clock after s6 closes, because the OTA must leave its low rail first.
         ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd36);              // 17-36
-        s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd40);              // refresh 38-40
+        // Refresh for two clocks only, because the hold then moves C_L a fifth of the way to OUT
+        // a period, which averages the sampled noise; the OTA keeps the calibration's bias.
+        s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd39);              // refresh 38-39
       end
       DOPEN: begin  // hold all, open s3
         en_bg_d  = en_bg;
