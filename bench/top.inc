@@ -11,14 +11,16 @@
 
 * ---- Supplies, clock, reset and enable -----------------------------------------------------------
 * Ramp both supplies from 0 V, because the off bandgap's HBTs have no operating point of their own
-* at slow_cold.
+* at slow_cold. Start the clock and release reset once the supplies have settled, so that no
+* digital event meets a step that ngspice rejects on the ramp; reset and enable change a quarter
+* clock from the edges, and enable is sampled at 5.5 us as before.
 vdd  vdd   0     pwl(0 0 2u {vdd})
 vddl vddl  0     pwl(0 0 2u {vddl})
-vclk clk_s 0     pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+vclk clk_s 0     pulse(0 {vddl} 3.5u 5n 5n 495n 1u)
 rclk clk_s clk   50
-vrst rst_s 0     pwl(0 0 3u 0 3.005u {vddl})
+vrst rst_s 0     pwl(0 0 4.25u 0 4.255u {vddl})
 rrst rst_s rst_n 1k
-ven  en_s  0     pwl(0 0 5u 0 5.005u {vddl})
+ven  en_s  0     pwl(0 0 5.25u 0 5.255u {vddl})
 ren  en_s  en    1k
 
 * ---- Code pins -----------------------------------------------------------------------------------

@@ -17,9 +17,9 @@ module pavsc_model_tb;
   pavsc_model dut (.en_bg, .en_ota, .boost, .ramp, .slow, .s1, .s4, .s2, .s5, .s6, .s3,
                    .t(trim), .az, .cmp, .vref, .out, .x, .vb);
 
-  // 1 MHz, first rising edge at 0.5 us
+  // 1 MHz, first rising edge at 3.5 us
   initial begin
-    #500;
+    #3500;
     forever begin
       clk = 1'b1;
       #500 clk = 1'b0;
@@ -28,7 +28,7 @@ module pavsc_model_tb;
   end
 
   int  code_arg  = 15;
-  real tstop_us  = 266.0;
+  real tstop_us  = 264.0;
   real last_read = 0.0;
 
   // Read V_REF 1 ns after s3 opens, because the model advances it at that event.
@@ -49,9 +49,9 @@ module pavsc_model_tb;
     rst_n = 1'b0;
     en    = 1'b0;
     code  = 4'(code_arg);
-    #3000 rst_n = 1'b1;
-    #2000 en = 1'b1;
-    #(tstop_us * 1000.0 - 5000.0);
+    #4250 rst_n = 1'b1;
+    #1000 en = 1'b1;
+    #(tstop_us * 1000.0 - 5250.0);
     $display("trim = %0d", trim);
     $display("vref_settled = %.9f", last_read);
     $finish;
