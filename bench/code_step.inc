@@ -3,10 +3,11 @@
 * Run and records of the code-step benches
 * ==================================================================================================
 * Print at 100 ns, which is also ngspice's largest step, so that the sleeps go in long steps while
-* every clock and switch edge keeps its own breakpoints.
+* every clock and switch edge keeps its own breakpoints. Stop at 377 us, 0.5 us past the read
+* after the second steady refresh that follows the step's start-up period (s3 opens at 375.5 us).
 .control
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
-tran 100n 380u
+tran 100n 377u
 let vref = v(vref)
 let vbg = v(xdut.vbg)
 let en = v(en)

@@ -17,6 +17,7 @@ from .top import COLUMNS, measure
 VB_FREEZE      = 1.2     # V, ideal VB of bench/model_freeze.sp
 DROOP_WINDOW_S = 50e-6   # hold of bench/switches_droop.sp
 CODES          = range(16)
+MODEL_TSTOP_US = 2014    # us, 35 periods past the top benches' record: the model's V_REF settled
 
 # block figures by bench
 ARRAY  = ["cs0_f", "cs1_f", "cs2_f", "cs3_f", "cs4_f", "ca_f", "cpx_f"]
@@ -162,7 +163,8 @@ def build_model(out):
 
 def run_model(image, params, code, timeout_s=300):
     """The model's settled V_REF and trim at one code."""
-    done = subprocess.run(["vvp", "-n", str(image), f"+code={code}"] + plusargs(params),
+    done = subprocess.run(["vvp", "-n", str(image), f"+code={code}", f"+tstop_us={MODEL_TSTOP_US}"]
+                          + plusargs(params),
                           capture_output=True, text=True, timeout=timeout_s, check=False)
     if done.returncode != 0:
         raise MeasureError(f"model run at code {code} exited with {done.returncode}: "
@@ -171,7 +173,7 @@ def run_model(image, params, code, timeout_s=300):
 
 
 def transistor_run(folder, header, netlist):
-    """The whole circuit at code 15 to 266 us: (settled V_REF, trim) read as in the top benches."""
+    """The whole circuit at code 15 to 264 us: (settled V_REF, trim) read as in the top benches."""
     text = (f"* pavsc model: the transistors at code 15\n{header}\n"
             f".param code=15 code_to=15 tstep=1\n"
             f".include {netlist}\n{expand(ROOT / 'bench' / 'top.inc')}\n"

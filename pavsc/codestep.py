@@ -8,7 +8,7 @@ import numpy as np
 
 from . import MeasureError, print_figures, run_post
 from .spiceout import read_figures, read_table
-from .top import reads_after, settle_time, vbg_of_last_wake
+from .top import reads_after, settle_time, settled_level, vbg_of_last_wake
 
 COLUMNS = ["time", "vref", "vbg", "en", "en_bg", "s3"]
 
@@ -26,13 +26,14 @@ def measure(table, code_to, tstep, vddl):
     reads, volts = reads_after(t, table["vref"], table["s3"], half, tstep,
                                "the step's start-up period")
     vbg = vbg_of_last_wake(t, table["vbg"], table["en_bg"], half, reads[-1])
-    vref = float(volts[-1])
+    vref, extra = settled_level(volts)
 
     # settling and dip from the step on
     late = t >= tstep
     settle = settle_time(t, table["vref"], vref, tstep, tstep)
     return {
         "vref_v":       vref,
+        "vref_extrap_mv": abs(extra) * 1e3,
         "vref_step_mv": abs(volts[-1] - volts[-2]) * 1e3,
         "err_mv":       abs(vref - (5 + code_to) / 10 * vbg) * 1e3,
         "settle_us":    settle * 1e6,

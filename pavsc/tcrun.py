@@ -10,16 +10,17 @@ from . import MeasureError
 from .drift import TEMPS_C, box_ppm, figure_name
 from .ngrun import ROOT, corner, expand, header_at, run
 from .spiceout import read_table
-from .top import edges, reads_after
+from .top import edges, reads_after, settled_level
 from .worst import worst
 
 CONTROL = """
 * The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
 * while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
-* for the same figures; note "Sign-off time of the whole-circuit runs").
+* for the same figures; note "Sign-off time of the whole-circuit runs"). Stop at 264 us, 0.5 us
+* past the read after the second steady refresh.
 .control
 save v(vref) v(s3) v(en) v(vddl)
-tran 100n 266u
+tran 100n 264u
 let vref = v(vref)
 let s3 = v(s3)
 let en = v(en)
@@ -42,14 +43,15 @@ def deck_text(header, netlist, temp_c):
 
 
 def settled_read(table, vddl):
-    """(last refresh read, |difference of the last two|) after the enable edge of a run's table."""
+    """(settled V_REF, |last two reads' difference|, |extrapolation|) after a run's enable edge."""
     half = vddl / 2
     en_rise = edges(table["time"], table["en"], half, True)
     if len(en_rise) == 0:
         raise MeasureError("no enable edge")
     _, volts = reads_after(table["time"], table["vref"], table["s3"], half, en_rise[0],
                            "the start-up period")
-    return float(volts[-1]), abs(float(volts[-1] - volts[-2]))
+    vref, extra = settled_level(volts)
+    return vref, abs(float(volts[-1] - volts[-2])), abs(extra)
 
 
 def main():
@@ -65,13 +67,17 @@ def main():
         reads = list(pool.map(one, TEMPS_C))
 
     # figures
-    volts = [volt for volt, _ in reads]
-    steps = {figure_name(temp_c): step * 1e3 for temp_c, (_, step) in zip(TEMPS_C, reads)}
+    volts = [volt for volt, _, _ in reads]
+    steps = {figure_name(temp_c): step * 1e3 for temp_c, (_, step, _) in zip(TEMPS_C, reads)}
+    extras = {figure_name(temp_c): extra * 1e3 for temp_c, (_, _, extra) in zip(TEMPS_C, reads)}
     for temp_c, volt in zip(TEMPS_C, volts):
         print(f"{figure_name(temp_c)} = {volt:.6g}")
     where, step = worst(steps, "max")
     print(f"* tc_step_mv is the step of the last two refresh reads at {where}")
     print(f"tc_step_mv = {step:.4g}")
+    where, extra = worst(extras, "max")
+    print(f"* tc_extrap_mv is the largest extrapolation to the settled level, at {where}")
+    print(f"tc_extrap_mv = {extra:.4g}")
     print(f"tc_ppm = {box_ppm(TEMPS_C, volts):.4g}")
 
 

@@ -2,6 +2,7 @@
 # pavsc/top.py
 # Figures of the whole-circuit benches
 # ==================================================================================================
+import math
 import sys
 
 import numpy as np
@@ -13,6 +14,7 @@ CLOCK_S       = 1e-6
 PERIOD_S      = 50e-6
 SETTLE_BAND_V = 12e-3
 BEFORE_EDGE_S = 20e-9
+RESOLVED_V    = 5e-6    # last correction taken as settled; the reads scatter by about 0.1 uV
 COLUMNS = (["time", "vref", "vbg", "x", "idd", "en", "en_bg", "s2", "s3"]
            + [f"s4_{k}" for k in range(5)] + [f"bp{k}" for k in range(5)]
            + [f"t{k}" for k in range(5)])
@@ -66,6 +68,28 @@ def reads_after(time, vref, s3, half, t0, what):
     return reads, volts
 
 
+def settled_level(volts):
+    """(settled V_REF, extrapolation) from the last three refresh reads.
+
+    The hold moves C_L a fixed fraction of the way to OUT each refresh, so the reads approach the
+    settled level geometrically and the limit follows from two successive corrections (Aitken).
+    """
+    if len(volts) < 3:
+        raise MeasureError("a settled level needs three refresh reads")
+    r0, r1, r2 = (float(v) for v in volts[-3:])
+    d1, d2 = r1 - r0, r2 - r1
+    if abs(d2) < RESOLVED_V:
+        return r2, 0.0
+
+    # corrections shrinking by a fixed ratio, one direction
+    ratio = d2 / d1 if d1 != 0 else math.inf
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the refresh reads {r0:.7f}, {r1:.7f}, {r2:.7f} V do not approach a "
+                           "level geometrically")
+    extra = d2 * ratio / (1 - ratio)
+    return r2 + extra, extra
+
+
 def vbg_of_last_wake(time, vbg, en_bg, half, t_read):
     """V_BG averaged over the last clock of the last wake (en_bg falls at its end) before t_read."""
     bg_fall = edges(time, en_bg, half, False)
@@ -99,9 +123,9 @@ def measure(table, code, vddl):
 
     # level, gain and settling
     vbg = vbg_of_last_wake(t, table["vbg"], table["en_bg"], half, t_read)
-    vref = float(volts[-1])
+    vref, extra = settled_level(volts)
     gain = (5 + code) / 10
-    settle = settle_time(t, table["vref"], table["vref"][-1], t_en, t[0])
+    settle = settle_time(t, table["vref"], vref, t_en, t[0])
 
     # supply current of the last steady period
     bg_rise = edges(t, table["en_bg"], half, True)
@@ -137,6 +161,7 @@ def measure(table, code, vddl):
 
     return {
         "vref_v":             vref,
+        "vref_extrap_mv":     abs(extra) * 1e3,
         "vbg_v":              vbg,
         "err_mv":             abs(vref - gain * vbg) * 1e3,
         "vref_step_mv":       abs(volts[-1] - volts[-2]) * 1e3,
