@@ -99,5 +99,7 @@ plots:
 	python3 -m pavsc.plots current $(RUNS)/top15/typical/top.txt \
 	  "top15, typical: supply current by phase of the last steady period" doc/img/current_by_phase.png
 	python3 -m pavsc.plots noise $(RUNS) \
-	  "noise: the terms of the estimate at code 15 (.noise plus kT/C)" doc/img/noise_terms.png
+	  "noise: the terms of the estimate at code 15 (.noise, kT/C and the measured hold)" doc/img/noise_terms.png
+	python3 -m pavsc.plots hold $(RUNS) \
+	  "noise, kick run: VREF after 250 fC taken from C_L (whole circuit, code 15)" doc/img/hold_kick.png
 

@@ -49,6 +49,10 @@ module pavsc_model (
   real vdd   = 3.3;       // V, upper limit of OUT and V_REF
   real vtrip = 0.65;      // V, comparator trip point, 0.55-0.8 V over the corners
 
+  // noise sampled at each freeze, referred to OUT
+  real    vn_rms = 0.0;   // V
+  integer seed   = 1;
+
   // +NAME=<number> overrides at time 0
   function automatic real plusarg(input string name, input real dflt);
     real v;
@@ -67,6 +71,8 @@ module pavsc_model (
     tau_r = plusarg("tau_r", tau_r);  tau_b = plusarg("tau_b", tau_b);
     droop = plusarg("droop", droop);
     vdd   = plusarg("vdd", vdd);      vtrip = plusarg("vtrip", vtrip);
+    vn_rms = plusarg("vn_rms", vn_rms);
+    void'($value$plusargs("seed=%d", seed));
   end
 
   // ---- State ------------------------------------------------------------------------------------
@@ -75,13 +81,14 @@ module pavsc_model (
   real qx;      // Q_X while s2 is open
   real qa;      // q_A = ca (V_A - V_X) while s6 is open
   real t_last;  // s, last event
+  real vn;      // V, this period's noise sample
 
   // switches since the last event
   logic s2_q = 1'b1, s6_q = 1'b1, s3_q = 1'b0, boost_q = 1'b0;
 
   initial begin
     foreach (bp[k]) bp[k] = 0.0;
-    va = 0.0; qx = 0.0; qa = 0.0; t_last = 0.0;
+    va = 0.0; qx = 0.0; qa = 0.0; t_last = 0.0; vn = 0.0;
     vref = 0.0; out = 0.0; x = 0.0; vb = 0.0; cmp = 1'b0;
   end
 
@@ -103,6 +110,12 @@ module pavsc_model (
   function automatic real v_off(input logic [4:0] tc);
     if ($isunknown(tc)) return vos;
     return vos + vtrim * (real'(int'(tc)) - 16.0);
+  endfunction
+
+  // Gaussian of rms vn_rms, drawn in millionths of it because $dist_normal returns integers
+  function automatic real noise_sample();
+    if (vn_rms == 0.0) return 0.0;
+    return vn_rms * 1.0e-6 * real'($dist_normal(seed, 0, 1000000));
   endfunction
 
   // ---- One event --------------------------------------------------------------------------------
@@ -130,9 +143,20 @@ module pavsc_model (
 
     // charges frozen by switches opening now
     s_bp = 0.0;
-    for (int k = 0; k < 5; k++) s_bp += cs(k) * bp[k];
-    if (s2_q && !s2) qx = -s_bp - ca * va + qfix;  // Q_X = -sum cs_k V_BPk - ca V_A + qfix
-    if (s6_q && !s6) qa = ca * (va - x);           // q_A = ca (V_A - V_X)
+    cs_sum = 0.0;
+    for (int k = 0; k < 5; k++) begin
+      s_bp   += cs(k) * bp[k];
+      cs_sum += cs(k);
+    end
+    ct = cs_sum + cpx + ca;  // C_T
+    if (s2_q && !s2) begin
+      // Q_X = -sum cs_k V_BPk - ca V_A + qfix - (ca + C_T / a0) vn, so that the closed loop's OUT
+      // below moves by exactly vn
+      vn = noise_sample();
+      qx = -s_bp - ca * va + qfix;
+      qx -= (ca + ct / a0) * vn;
+    end
+    if (s6_q && !s6) qa = ca * (va - x);  // q_A = ca (V_A - V_X)
 
     // buffer
     vb = en_bg ? vbg + vosb : 0.0;
@@ -142,12 +166,7 @@ module pavsc_model (
       if (s4[k] || ramp) bp[k] = 0.0;
       else if (s1[k] && en_bg) bp[k] = vb;
     s_bp = 0.0;
-    cs_sum = 0.0;
-    for (int k = 0; k < 5; k++) begin
-      s_bp   += cs(k) * bp[k];
-      cs_sum += cs(k);
-    end
-    ct = cs_sum + cpx + ca;  // C_T
+    for (int k = 0; k < 5; k++) s_bp += cs(k) * bp[k];
 
     // X, OUT and A
     v_in = v_off(t) + (s6 ? 0.0 : vcal);

@@ -111,20 +111,42 @@ def plot_current(table_path, title, out_png):
 
 # ---- Noise ---------------------------------------------------------------------------------------
 def plot_noise(runs, title, out_png):
-    names = ["vn_bg_uv", "vn_x_uv", "vn_ota_uv", "vn_cl_uv", "vn_uv"]
-    labels = ["bandgap and buffer\n(x gain)", "kT/C frozen on X", "OTA", "kT/C on C_L",
-              "total (rss)"]
+    names = ["vn_bg_lo_uv", "vn_bg_hi_uv", "vn_x_uv", "vn_ota_uv", "vn_cl_uv", "vn_uv"]
+    labels = ["bandgap and\nbuffer x G,\nbelow f_h", "bandgap and\nbuffer x G,\nabove f_h, x w",
+              "kT/C frozen\non X, x w", "OTA", "kT/C on C_L", "total (rss)"]
     figs = corner_figures(runs, "noise", names)
-    fig, ax = plt.subplots(1, 1, figsize=(7, 3.0))
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
     x = np.arange(len(names))
     for k, (corner, color) in enumerate(zip(CORNERS, ("C0", "C1", "C3"))):
         ax.bar(x + (k - 1) * 0.27, [figs[corner][n] for n in names], 0.27, color=color,
                label=corner)
-    ax.set_xticks(x, labels, fontsize=8)
+    ax.set_xticks(x, labels, fontsize=7)
     ax.set_ylabel("rms noise at VREF / uV")
     ax.set_title(title, fontsize=9)
     ax.legend(loc="upper center", fontsize=8)
     ax.grid(alpha=0.3, axis="y")
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
+def plot_hold(runs, title, out_png):
+    """V_REF of the noise bench's kick run at each corner, from the kick through five refreshes."""
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3.2))
+    for corner, color in zip(CORNERS, ("C0", "C1", "C3")):
+        folder = Path(runs) / "noise" / corner
+        tab = read_table(folder / "noise_alpha" / "alpha.txt", ["time", "vref", "kick"])
+        alpha = read_figures(folder / "command.log", ["alpha"])["alpha"]
+        t = tab["time"] * 1e6
+        late = t >= 160
+        kick = t[late][np.argmax(tab["kick"][late] > 0.5)]
+        level = tab["vref"][late][t[late] < kick][-1]
+        ax.plot(t[late], (tab["vref"][late] - level) * 1e3, lw=1.0, color=color,
+                label=f"{corner}, alpha = {alpha:.3f}")
+    ax.set_ylabel("VREF - level before the kick / mV")
+    ax.set_xlabel("time / us (kick at 167 us, refreshes from 210.5 us, every 50 us)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="lower right", fontsize=8)
+    ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out_png, dpi=90)
 
@@ -166,7 +188,8 @@ def plot_steps(up_path, down_path, title, out_png):
 
 
 # ---- Command line --------------------------------------------------------------------------------
-PLOTS = {"codes": plot_codes, "temp": plot_temp, "current": plot_current, "noise": plot_noise}
+PLOTS = {"codes": plot_codes, "temp": plot_temp, "current": plot_current, "noise": plot_noise,
+         "hold": plot_hold}
 USAGE = """The datasheet's plots, from what a sign-off run left (tables and command benches' logs).
 
   python3 -m pavsc.plots TABLE TITLE OUT.png
@@ -181,6 +204,8 @@ USAGE = """The datasheet's plots, from what a sign-off run left (tables and comm
       the supply current of a top bench's last steady period, averaged over each phase
   python3 -m pavsc.plots noise RUNS TITLE OUT.png
       the noise estimate's terms at each corner (RUNS/noise/CORNER/command.log)
+  python3 -m pavsc.plots hold RUNS TITLE OUT.png
+      V_REF of the noise bench's kick run at each corner (RUNS/noise/CORNER/noise_alpha)
 """
 
 if __name__ == "__main__":

@@ -30,12 +30,138 @@ def test_frozen_charge_on_x():
     assert noise.frozen_charge_v(12.4e-12, 4e-12, 105) * 1e6 == pytest.approx(63.6, abs=0.1)
 
 
-def test_noise_sum_doubles_the_bandgap_term_and_adds_in_quadrature():
-    t = noise.output_noise_uv(2.0, 150.0, 40.0, 12.4e-12, 4e-12, 50e-12, 27)
-    assert t["vn_bg_uv"] == pytest.approx(300.0)
+def test_noise_sum_at_alpha_one_is_the_full_weight_sum():
+    # a hold that takes each sample whole: the old sum, the bandgap's two bands in quadrature
+    t = noise.output_noise_uv(2.0, 90.0, 120.0, 40.0, 12.4e-12, 4e-12, 50e-12, 27, 1.0)
+    assert math.hypot(t["vn_bg_lo_uv"], t["vn_bg_hi_uv"]) == pytest.approx(300.0)
+    assert t["vn_x_uv"] == pytest.approx(noise.frozen_charge_v(12.4e-12, 4e-12, 27) * 1e6)
     expect = math.sqrt(300**2 + t["vn_x_uv"] ** 2 + 40**2 + t["vn_cl_uv"] ** 2)
     assert t["vn_uv"] == pytest.approx(expect)
-    assert t["vn_uv"] < 300 + 40 + t["vn_x_uv"] + t["vn_cl_uv"]
+
+
+def test_noise_weight_at_alpha_0p3():
+    assert noise.hold_weight(0.3) ** 2 == pytest.approx(0.3 / 1.7, rel=1e-12)
+    t = noise.output_noise_uv(2.0, 90.0, 120.0, 40.0, 12.4e-12, 4e-12, 50e-12, 27, 0.3)
+    w = math.sqrt(0.3 / 1.7)
+    assert t["vn_bg_lo_uv"] == pytest.approx(180.0)
+    assert t["vn_bg_hi_uv"] == pytest.approx(240.0 * w)
+    assert t["vn_x_uv"] == pytest.approx(w * noise.frozen_charge_v(12.4e-12, 4e-12, 27) * 1e6)
+    assert t["vn_ota_uv"] == 40.0
+    assert t["vn_cl_uv"] == pytest.approx(noise.ktc_v(50e-12, 27) * 1e6)
+
+
+def test_hold_corner():
+    # alpha / (2 pi T) with T = 50 us
+    assert noise.hold_corner_hz(0.3) == pytest.approx(0.3 / (2 * math.pi * 50e-6))
+
+
+@pytest.mark.parametrize("alpha", [None, "0.3", float("nan"), 0.0, -0.2, 1.2, True])
+def test_noise_refuses_a_missing_garbled_zero_or_large_alpha(alpha):
+    with pytest.raises(MeasureError, match="alpha"):
+        noise.hold_weight(alpha)
+    with pytest.raises(MeasureError, match="alpha"):
+        noise.output_noise_uv(2.0, 90.0, 120.0, 40.0, 12.4e-12, 4e-12, 50e-12, 27, alpha)
+
+
+def test_flat_spectrum_splits_in_the_ratio_of_its_bands():
+    freq = np.logspace(0, 8, 161)
+    density = np.full_like(freq, 1e-6)
+    low, high = noise.band_powers(freq, density, 500.0)
+    assert low == pytest.approx(1e-12 * (500 - 1), rel=1e-9)
+    assert high == pytest.approx(1e-12 * (1e8 - 500), rel=1e-9)
+
+
+def test_falling_spectrum_bands_are_exact_for_a_power_law():
+    # 1/f power: the band below f_s holds ln(f_s / f_0)
+    freq = np.logspace(0, 6, 121)
+    density = np.sqrt(1e-10 / freq)
+    low, high = noise.band_powers(freq, density, 1e3)
+    assert low == pytest.approx(1e-10 * math.log(1e3), rel=1e-9)
+    assert high == pytest.approx(1e-10 * math.log(1e3), rel=1e-9)
+
+
+def test_spectrum_split_outside_it_is_refused():
+    freq = np.logspace(0, 6, 121)
+    with pytest.raises(MeasureError, match="outside"):
+        noise.band_powers(freq, np.ones_like(freq), 2e6)
+
+
+def geometric_reads(kick, ratio, n=noise.REFRESHES, level=2.4):
+    """Reads just before and after n refreshes of a hold that keeps ratio of the error each time."""
+    before, after, e = [], [], kick
+    for _ in range(n):
+        before.append(level + e)
+        e *= ratio
+        after.append(level + e)
+    return before, after
+
+
+def test_alpha_from_geometric_corrections():
+    # a -5 mV kick returned by 0.2 a refresh
+    hold = noise.alpha_from_reads(-5e-3, *geometric_reads(-5e-3, 0.8))
+    assert hold["alpha"] == pytest.approx(0.2, rel=1e-9)
+    for k in range(1, noise.REFRESHES):
+        assert hold[f"alpha_{k}"] == pytest.approx(0.2, rel=1e-9)
+    assert hold["kick_mv"] == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_alpha_refuses_corrections_that_do_not_undo_the_kick_or_are_not_geometric():
+    before, after = geometric_reads(-5e-3, 0.8)
+    after[2] = before[2] - 1e-4
+    with pytest.raises(MeasureError, match="undo"):
+        noise.alpha_from_reads(-5e-3, before, after)
+    before, after = geometric_reads(-5e-3, 0.8)
+    after[3] = before[3] + (after[3] - before[3]) * 0.5
+    with pytest.raises(MeasureError, match="geometric"):
+        noise.alpha_from_reads(-5e-3, before, after)
+    with pytest.raises(MeasureError, match="kick"):
+        noise.alpha_from_reads(-0.2e-3, *geometric_reads(-0.2e-3, 0.8))
+    with pytest.raises(MeasureError, match="refreshes"):
+        noise.alpha_from_reads(-5e-3, *geometric_reads(-5e-3, 0.8, n=3))
+
+
+def synthetic_kick(ratio=0.78, kick=-5e-3):
+    """A made-up kick record: start-up ends at 163.5 us, a kick at 167.25 us, refreshes every 50 us."""
+    # s3 closed 70.5-163.5 us, then 210.5-212.5 us and every 50 us after; V_REF steps to the
+    # kick's level at 167.25 us and keeps ratio of its error at each refresh's end.
+    t = np.arange(0, 416e-6, 0.1e-6)
+    s3 = np.zeros_like(t)
+    s3[(t >= 70.5e-6) & (t < 163.5e-6)] = 1.2
+    vref = np.full_like(t, 2.4)
+    e = kick
+    vref[t >= 167.25e-6] = 2.4 + e
+    for k in range(5):
+        close, open_ = 210.5e-6 + 50e-6 * k, 212.5e-6 + 50e-6 * k
+        s3[(t >= close) & (t < open_)] = 1.2
+        e *= ratio
+        vref[t >= open_] = 2.4 + e
+    return {"time": t, "vref": vref, "s3": s3, "en": np.where(t >= 5e-6, 1.2, 0.0),
+            "kick": np.where((t >= 167.25e-6) & (t < 171.25e-6), 1.0, 0.0)}
+
+
+def test_kick_reads_known_answer():
+    step, reads = noise.kick_reads(synthetic_kick(), 1.2)
+    assert step == pytest.approx(-5e-3, rel=1e-9)
+    hold = noise.alpha_from_reads(step, [r[1] for r in reads], [r[3] for r in reads])
+    assert hold["alpha"] == pytest.approx(0.22, rel=1e-6)
+    assert [r[2] for r in reads] == pytest.approx([213.5e-6 + 50e-6 * k for k in range(5)], abs=0.1e-6)
+
+
+def test_kick_reads_need_five_refreshes_and_one_kick():
+    tab = synthetic_kick()
+    cut = tab["time"] < 400e-6
+    with pytest.raises(MeasureError, match="fewer than 5"):
+        noise.kick_reads({k: v[cut] for k, v in tab.items()}, 1.2)
+    tab["kick"] = np.zeros_like(tab["kick"])
+    with pytest.raises(MeasureError, match="no single kick"):
+        noise.kick_reads(tab, 1.2)
+
+
+def test_recovery_from_a_kick():
+    r = noise.recovery(0.2, 50.5e-12)
+    assert r["t_10pct_us"] == pytest.approx(50 * math.log(0.1) / math.log(0.8))
+    assert r["q_1mv_fc"] == pytest.approx(0.2 * 50.5e-12 * 1e-3 * 1e15)
+    assert r["standing_uv_per_uv"] == pytest.approx(0.8 / 0.2)
 
 
 # ---- Box drift -----------------------------------------------------------------------------------
@@ -163,14 +289,15 @@ def test_top_measure_known_answer():
     def v(t_read):
         return 2.403 * (1 - math.exp(-(t_read - 5e-6) / 20e-6))
 
-    # reads 1 us after each s3 opening: clocks 138, 188 and 238; target 2.403 V, tau 20 us
-    assert r["vref_v"] == pytest.approx(v(238e-6), abs=1e-4)
-    assert r["err_mv"] == pytest.approx(abs(v(238e-6) - 2.4) * 1e3, abs=0.1)
+    # Reads 1 us after each s3 opening at clocks 138, 188 and 238 approach the target 2.403 V
+    # geometrically, so the settled level is the target itself.
+    assert r["vref_v"] == pytest.approx(2.403, abs=1e-6)
+    assert r["vref_extrap_mv"] == pytest.approx((2.403 - v(238e-6)) * 1e3, abs=1e-3)
+    assert r["err_mv"] == pytest.approx(3.0, abs=1e-3)
     assert r["vref_step_mv"] == pytest.approx((v(238e-6) - v(188e-6)) * 1e3, abs=0.01)
-    assert r["startup_err_mv"] == pytest.approx((v(238e-6) - v(138e-6)) * 1e3, abs=0.01)
-    # v_end - v(t) = 2.403 (exp(-(t - 5u)/20u) - exp(-(t_end - 5u)/20u)) is 12 mV at t_settle
-    v_end = tab["vref"][-1]
-    t_settle = 5e-6 - 20e-6 * math.log(12e-3 / 2.403 + (2.403 - v_end) / 2.403)
+    assert r["startup_err_mv"] == pytest.approx((2.403 - v(138e-6)) * 1e3, abs=0.01)
+    # 2.403 exp(-(t - 5u)/20u) is 12 mV at t_settle
+    t_settle = 5e-6 + 20e-6 * math.log(2.403 / 12e-3)
     assert r["settle_us"] == pytest.approx((t_settle - 5e-6) * 1e6, abs=0.1)
     # 38 us at 6 uA and 12 us at 1 uA
     assert r["idd_ua"] == pytest.approx((38 * 6 + 12 * 1) / 50, abs=0.05)
@@ -198,6 +325,40 @@ def test_top_error_sign_and_gain():
     assert low["vref_v"] < 0.5 * 1.25
     r_plus = top.measure(synthetic_top(code=0, vbg=1.25, offset=+0.004), 0, 1.2)
     assert r_plus["err_mv"] == pytest.approx(low["err_mv"], abs=0.05)
+
+
+# ---- Settled level from the refresh reads --------------------------------------------------------
+@pytest.mark.parametrize("ratio", [0.8, 0.65])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_level_of_a_geometric_approach(ratio, sign):
+    # reads 2.4 V - 5 mV x ratio^k: the limit is 2.4 V, the last read 5 mV x ratio^2 from it
+    reads = [2.4 - sign * 5e-3 * ratio**k for k in range(3)]
+    level, extra = top.settled_level(reads)
+    assert level == pytest.approx(2.4, abs=1e-9)
+    assert extra == pytest.approx(sign * 5e-3 * ratio**2, abs=1e-9)
+
+
+def test_settled_level_takes_the_last_three_reads():
+    reads = [1.0, 2.4 - 5e-3, 2.4 - 4e-3, 2.4 - 3.2e-3]
+    assert top.settled_level(reads)[0] == pytest.approx(2.4, abs=1e-9)
+
+
+def test_settled_level_of_a_resolved_last_read_is_the_last():
+    reads = [2.4, 2.40002, 2.400024]
+    assert top.settled_level(reads) == (reads[-1], 0.0)
+
+
+@pytest.mark.parametrize("reads", [[2.4, 2.40001, 2.40002],     # not shrinking
+                                   [2.4, 2.40002, 2.40001],     # turning back
+                                   [2.4, 2.4, 2.40002]])        # a step from nothing
+def test_settled_level_refuses_reads_that_are_not_geometric(reads):
+    with pytest.raises(MeasureError, match="geometrically"):
+        top.settled_level(reads)
+
+
+def test_settled_level_needs_three_reads():
+    with pytest.raises(MeasureError, match="three"):
+        top.settled_level([2.39, 2.4])
 
 
 def test_top_needs_two_refreshes_after_the_start_up():
