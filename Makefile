@@ -57,14 +57,19 @@ include flow/flow.mk
 pytest:
 	python3 -m pytest -q tests
 
-# Read the verdict from the last line, because signoff exits 0 on OPEN as well as on PASS.
+# Run the drawn core's configuration beside the whole reference's, because its short runs fill the
+# cores that the first whole-circuit runs leave. Read each verdict from its last line, because
+# signoff exits 0 on OPEN as well as on PASS.
 signoff: all
-	@for c in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$c .toml).log; \
-	  set -o pipefail; signoff run $$c 2>&1 | tee $$log || exit 1; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' \
-	    || { echo "signoff: the last line of $$c is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }; \
-	done
+	@signoff run signoff/pavsc_core.toml > build/signoff-pavsc_core.log 2>&1 & core=$$!; \
+	set -o pipefail; signoff run signoff/pavsc.toml 2>&1 | tee build/signoff-pavsc.log; \
+	status=$$?; wait $$core || status=1; \
+	cat build/signoff-pavsc_core.log; \
+	for c in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) ' \
+	    || { echo "signoff: the last line of $$c is not SIGNOFF PASS or SIGNOFF OPEN"; status=1; }; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -12,13 +12,14 @@ import numpy as np
 from . import MeasureError
 from .ngrun import ROOT, corner, expand, run
 from .spiceout import read_table
-from .top import BEFORE_EDGE_S, CLOCK_S, PERIOD_S, edges
+from .top import CLOCK_S, PERIOD_S, edges
 
 K_BOLTZMANN = 1.380649e-23
 
 ALPHA_AGREE   = 0.03     # largest spread of the refreshes' alpha
 BAND_AGREE    = 0.01     # the two bands' rms against onoise_total
 KICK_MIN_V    = 1e-3     # smallest kick step on VREF
+KICK_Q_C      = 250e-15  # the kick's charge, 62.5 nA for 4 us (bench/noise_alpha.inc)
 KICK_MARGIN_S = 0.5e-6   # s3 open this long either side of the kick
 REFRESHES     = 5
 ALPHA_COLUMNS = ["time", "vref", "s3", "en", "kick"]
@@ -149,7 +150,7 @@ def bandgap_bands(path, f_split, total_v):
 
 # ---- Hold's alpha --------------------------------------------------------------------------------
 def kick_reads(table, vddl):
-    """The kick's step on VREF and V(VREF) just before and 1 us after the refreshes that follow."""
+    """The kick's step on VREF, and the times and V(VREF) 1 us after each refresh that follows."""
     t, vref, s3 = table["time"], table["vref"], table["s3"]
     half = vddl / 2
 
@@ -177,26 +178,25 @@ def kick_reads(table, vddl):
     step = float(np.interp(stop, t, vref) - np.interp(start, t, vref))
 
     # next refreshes, read 1 us after s3 opens
-    closes = closes[closes > stop][:REFRESHES]
-    opens = [opens[opens > c] for c in closes]
-    if len(closes) < REFRESHES or any(len(o) == 0 or o[0] + CLOCK_S > t[-1] for o in opens):
+    opens = opens[opens > stop][:REFRESHES]
+    if len(opens) < REFRESHES or opens[-1] + CLOCK_S > t[-1]:
         raise MeasureError(f"the run holds fewer than {REFRESHES} whole refreshes after the kick")
-    opens = np.array([o[0] for o in opens])
-    before = np.interp(closes - BEFORE_EDGE_S, t, vref)
-    after = np.interp(opens + CLOCK_S, t, vref)
-    return step, list(zip(closes - BEFORE_EDGE_S, before, opens + CLOCK_S, after))
+    reads = opens + CLOCK_S
+    return step, list(zip(reads, np.interp(reads, t, vref)))
 
 
-def alpha_from_reads(step, before, after):
-    """alpha_k of each pair of successive corrections, their alpha, and the kick's size."""
-    if len(before) != REFRESHES or len(after) != REFRESHES:
-        raise MeasureError(f"alpha needs reads around {REFRESHES} refreshes")
+def alpha_from_reads(step, reads):
+    """alpha_k from each pair of successive corrections of the held level, and their alpha."""
+    if len(reads) != REFRESHES:
+        raise MeasureError(f"alpha needs reads after {REFRESHES} refreshes")
     if not abs(step) >= KICK_MIN_V:
         raise MeasureError(f"the kick moved VREF by {step * 1e3:.4g} mV, under "
                            f"{KICK_MIN_V * 1e3:g} mV")
 
-    # corrections undo the kick
-    corrections = [a - b for b, a in zip(before, after)]
+    # Take each correction from one read to the next at the same point of the period, so that
+    # what the period does to V_REF outside the refresh (droop, coupling) is the same in each
+    # and leaves the ratios alone.
+    corrections = [b - a for a, b in zip(reads, reads[1:])]
     if not all(c * step < 0 for c in corrections):
         shown = ", ".join(f"{c * 1e3:.4g}" for c in corrections)
         raise MeasureError(f"the corrections ({shown} mV) do not all undo the kick of "
@@ -213,7 +213,6 @@ def alpha_from_reads(step, before, after):
         raise MeasureError(f"alpha = {alpha:.4g} is outside (0, 1)")
     hold = {f"alpha_{k}": a for k, a in enumerate(alphas, 1)}
     hold["alpha"] = alpha
-    hold["kick_mv"] = -corrections[0] / alpha * 1e3
     return hold
 
 
@@ -299,14 +298,14 @@ def main():
     # hold
     table = read_table(workdir / "noise_alpha" / "alpha.txt", ALPHA_COLUMNS)
     step, reads = kick_reads(table, done["alpha"]["vddl"])
-    for k, (t_before, before, t_after, after) in enumerate(reads, 1):
-        print(f"* refresh {k}: {before:.7f} V at {t_before * 1e6:.3f} us, "
-              f"{after:.7f} V at {t_after * 1e6:.3f} us")
-    hold = alpha_from_reads(step, [r[1] for r in reads], [r[3] for r in reads])
+    for k, (t_read, v_read) in enumerate(reads, 1):
+        print(f"* refresh {k} after the kick: {v_read:.7f} V at {t_read * 1e6:.3f} us")
+    hold = alpha_from_reads(step, [v for _, v in reads])
     alpha = hold["alpha"]
     f_h = hold_corner_hz(alpha)
-    for name in [n for n in hold if n.startswith("alpha")]:
-        print(f"{name} = {hold[name]:.4g}")
+    print(f"kick_mv = {step * 1e3:.4g}")
+    for name, value in hold.items():
+        print(f"{name} = {value:.4g}")
     print(f"f_h_hz = {f_h:.4g}")
     print(f"w = {hold_weight(alpha):.4g}")
 
@@ -320,9 +319,10 @@ def main():
     for name, value in terms.items():
         print(f"{name} = {value:.4g}")
 
-    # recovery from a load's charge
-    print(f"kick_mv = {hold['kick_mv']:.4g}")
-    for name, value in recovery(alpha, C_L_F).items():
+    # recovery from a load's charge, on the C_L that the kick saw
+    c_kick = KICK_Q_C / abs(step)
+    print(f"cl_kick_pf = {c_kick * 1e12:.4g}")
+    for name, value in recovery(alpha, c_kick).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -86,38 +86,36 @@ def test_spectrum_split_outside_it_is_refused():
         noise.band_powers(freq, np.ones_like(freq), 2e6)
 
 
-def geometric_reads(kick, ratio, n=noise.REFRESHES, level=2.4):
-    """Reads just before and after n refreshes of a hold that keeps ratio of the error each time."""
-    before, after, e = [], [], kick
+def geometric_reads(kick, ratio, n=noise.REFRESHES, level=2.4, offset=0.0):
+    """Reads after n refreshes of a hold that keeps ratio of the error each time, offset a read."""
+    reads, e = [], kick
     for _ in range(n):
-        before.append(level + e)
         e *= ratio
-        after.append(level + e)
-    return before, after
+        reads.append(level + offset + e)
+    return reads
 
 
 def test_alpha_from_geometric_corrections():
-    # a -5 mV kick returned by 0.2 a refresh
-    hold = noise.alpha_from_reads(-5e-3, *geometric_reads(-5e-3, 0.8))
+    # a -5 mV kick returned by 0.2 a refresh, each read 20 uV off the held level
+    hold = noise.alpha_from_reads(-5e-3, geometric_reads(-5e-3, 0.8, offset=-20e-6))
     assert hold["alpha"] == pytest.approx(0.2, rel=1e-9)
-    for k in range(1, noise.REFRESHES):
+    for k in range(1, noise.REFRESHES - 1):
         assert hold[f"alpha_{k}"] == pytest.approx(0.2, rel=1e-9)
-    assert hold["kick_mv"] == pytest.approx(-5.0, rel=1e-9)
 
 
 def test_alpha_refuses_corrections_that_do_not_undo_the_kick_or_are_not_geometric():
-    before, after = geometric_reads(-5e-3, 0.8)
-    after[2] = before[2] - 1e-4
+    reads = geometric_reads(-5e-3, 0.8)
+    reads[3] = reads[2] - 1e-4
     with pytest.raises(MeasureError, match="undo"):
-        noise.alpha_from_reads(-5e-3, before, after)
-    before, after = geometric_reads(-5e-3, 0.8)
-    after[3] = before[3] + (after[3] - before[3]) * 0.5
+        noise.alpha_from_reads(-5e-3, reads)
+    reads = geometric_reads(-5e-3, 0.8)
+    reads[3] = reads[2] + (reads[3] - reads[2]) * 0.5
     with pytest.raises(MeasureError, match="geometric"):
-        noise.alpha_from_reads(-5e-3, before, after)
+        noise.alpha_from_reads(-5e-3, reads)
     with pytest.raises(MeasureError, match="kick"):
-        noise.alpha_from_reads(-0.2e-3, *geometric_reads(-0.2e-3, 0.8))
+        noise.alpha_from_reads(-0.2e-3, geometric_reads(-0.2e-3, 0.8))
     with pytest.raises(MeasureError, match="refreshes"):
-        noise.alpha_from_reads(-5e-3, *geometric_reads(-5e-3, 0.8, n=3))
+        noise.alpha_from_reads(-5e-3, geometric_reads(-5e-3, 0.8, n=3))
 
 
 def synthetic_kick(ratio=0.78, kick=-5e-3):
@@ -142,9 +140,10 @@ def synthetic_kick(ratio=0.78, kick=-5e-3):
 def test_kick_reads_known_answer():
     step, reads = noise.kick_reads(synthetic_kick(), 1.2)
     assert step == pytest.approx(-5e-3, rel=1e-9)
-    hold = noise.alpha_from_reads(step, [r[1] for r in reads], [r[3] for r in reads])
+    hold = noise.alpha_from_reads(step, [v for _, v in reads])
     assert hold["alpha"] == pytest.approx(0.22, rel=1e-6)
-    assert [r[2] for r in reads] == pytest.approx([213.5e-6 + 50e-6 * k for k in range(5)], abs=0.1e-6)
+    assert [t for t, _ in reads] == pytest.approx([213.5e-6 + 50e-6 * k for k in range(5)],
+                                                  abs=0.1e-6)
 
 
 def test_kick_reads_need_five_refreshes_and_one_kick():
