@@ -13,6 +13,8 @@ from .spiceout import read_table
 from .top import edges, reads_after, settled_level
 from .worst import worst
 
+WORKERS = 2
+
 CONTROL = """
 * The print step is also ngspice's largest time step: 100 ns lets the sleeps go in long steps,
 * while every clock and switch edge still gets its own breakpoints (10 ns took 1.7 times as long
@@ -62,8 +64,10 @@ def main():
         vddl = run(folder, deck_text(header, netlist, temp_c), ["vddl"])["vddl"]
         return settled_read(read_table(folder / "tc.txt", ["time", "vref", "s3", "en"]), vddl)
 
-    # five temperatures in parallel, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=len(TEMPS_C)) as pool:
+    # Run two temperatures at a time, one ngspice thread each: signoff already runs the three
+    # corners' commands beside the other benches, and five at a time only shared the cores, at
+    # about 15% more CPU time a run.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         reads = list(pool.map(one, TEMPS_C))
 
     # figures
