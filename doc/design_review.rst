@@ -5,11 +5,12 @@ The plan was reviewed before any design work, by reading the specification, the 
 architecture and working concrete cases by hand; nothing was simulated in the review itself. A
 second reading of the plan added the cases R1-R4. The first design, run at every corner, was then
 read in the same way, with two 400 us whole-circuit runs that saved the OTA's inner nodes (G1-G12),
-and the repaired plan once more (H1-H5). The signed-off design was read with three more runs (I1-I10);
-the rows I7 and I8 are entered here, and the others with the work that answers them. Each row gives the failing case, its severity,
+and the repaired plan once more (H1-H5). The signed-off design was read with three more runs (I1-I10),
+revisions 3 and 4 of the plan by reading (J1-J5, L1-L5), and the house-style landing with a timed
+clean-clone run and 46 whole-circuit runs (K1-K6). Each row gives the failing case, its severity,
 the fix taken into the design, and the test or run that covers it now. "Covered by" names a bench
-of ``signoff/pavsc.toml`` or a test; where that coverage does not exist yet, the row says so and the
-item stands in ``signoff/pending``.
+of ``signoff/pavsc.toml`` or a test. A finding whose fix belongs to later work is entered as open:
+its fix column gives the plan's fix and its covered-by column says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +236,50 @@ item stands in ``signoff/pending``.
        extracted, against 220 s on the schematic, one thread each).
      - CI time: 24.7 minutes on a clean clone with 8 cores (note "Sign-off time of the
        whole-circuit runs")
+   * - I1
+     - The hold is a first-order switched-capacitor low-pass (α = 0.298 / 0.266 / 0.342 at
+       typical / slow_cold / fast_hot with a 3-clock refresh), and the noise bench counted every
+       sampled term at full weight: 388.8 uV printed at fast_hot where the hold passes about half.
+     - the noise row and its stretch judged the wrong figure
+     - The noise bench measures α on the transistors in its own kick run (250 fC taken from C_L
+       in the first steady sleep, five refreshes read) and weights the sampled terms above the
+       hold's corner f_h = α/(2πT) by w = sqrt(α/(2-α)), the bandgap's part below f_h whole. The
+       refresh is cut to two clocks (38-39), which sets α at 0.2215 / 0.1984 / 0.2550 at typical /
+       slow_cold / fast_hot. The model checks the
+       weighting on 3000 periods within 2% (note "The hold's noise weighting on a long record of
+       the model").
+     - noise (rows noise, noise_stretch and the project's noise_target, 195.9 uV worst, at
+       fast_hot); noise prints alpha and alpha_1..alpha_3; ``make model-noise``
+   * - I2
+     - A code change is not monotonic: 0 to 15 dips to about 0.22 V, 15 to 0 undershoots to
+       about 0.33 V.
+     - product behaviour
+     - Open: V_REF stays between the old and the new level within 12 mV through a code change.
+     - open; code_step_up and code_step_down print vref_min_v
+   * - I3
+     - Thin margins of the signed-off figures: noise 2.8%, idd 3.5%, model_agreement 3.6%,
+       settle_code15 6.5%, bp_at_s4 4.3%.
+     - yield
+     - Noise: answered here (I1). Open for the others: targets idd ≤ 4.0 uA, model_agreement
+       ≤ 1.0 mV, settle ≤ 125 us, bp_at_s4 ≤ 7 mV.
+     - noise_target (project row); the other targets are open
+   * - I4
+     - The supply current by block: the OTA and bias 2.5 uA of the average, the bandgap and buffer
+       1.3 uA, switching about 1 uA.
+     - the current margin
+     - Open: shorter OTA-on time, a smaller enable kick, a shorter sample window.
+     - open; idd
+   * - I5
+     - About 2.5 mV of the code-15 error at slow_cold is untraced.
+     - unexplained error
+     - Open: traced to a cause by a diagnostic run.
+     - open
+   * - I6
+     - The drift at ss is mostly a slope, not a bow.
+     - the drift stretch
+     - Open: a curvature-corrected bandgap with its PTAT weight centred between the process
+       corners.
+     - open; tc
    * - I7
      - The README opens with a 44-row, 10-column table, and the specification's rows drown among
        the project's own.
@@ -250,3 +295,116 @@ item stands in ``signoff/pending``.
      - One layout script a cell (layout/CELL.tcl) with one small file of shared drawing steps. The
        cells' extracted netlists equal those of the single script.
      - drc, lvs and pex of ``signoff/pavsc_core.toml``; faults array_top_plate_open and cs_unit
+   * - I9
+     - Every whole-circuit row reads "met on the schematic": the bandgap, buffer, shifters and C_L
+       are schematic.
+     - views
+     - Open: the rest of the macro drawn and extracted, then a top assembly.
+     - open
+   * - I10
+     - The whole circuit at the two MOS crossings: x_min -0.0991 V at ff, 105 C, 3.0 V; err 3.90 mV
+       at ss, -40 C, 3.6 V. Six samples of another seed at fast_hot reached -0.1013 V.
+     - no x_min margin at a legal crossing
+     - Open: top15 at the two MOS crossings in the crossings configuration.
+     - open
+   * - J1
+     - A rise of three codes or more has no clock at which s3 can close without x_min or a dip
+       failing at one corner.
+     - the monotonic code change or x_min
+     - Open: rises close s3 on an event (OUT reaching VREF).
+     - open
+   * - J2
+     - The 1.0 mV model target is smaller than one trim step.
+     - a fragile locked row
+     - Open: the model bench also prints the model at the transistors' own trim code.
+     - open; model
+   * - J3
+     - Lowering α by a weaker OTA in refresh moves the sinks' offset away from the trimmed one
+       (1.6-3.3 mV at V_REF over 8 samples), and a resistive s3 starves the start-up.
+     - mismatch programming-error rows, start-up
+     - α is lowered by the refresh length only (38-40 cut to 38-39), with the OTA at the
+       calibration's bias and the present s3.
+     - noise (alpha at each corner); prog_err mismatch rows; startup_err rows
+   * - J4
+     - The 4.0 uA target: the present levers give 4.0-4.1 uA, and part 2's bandgap may give back
+       0.35-0.6 uA.
+     - current target
+     - Open: the bandgap and buffer at most 4.1 uA while on, the wake at most 8 us.
+     - open; idd
+   * - J5
+     - One R2 strip left out moves V_BG 6-10 mV and the drift about 26 ppm/C, uncaught.
+     - planted fault uncaught
+     - Open: a fault aimed at the extracted bandgap's V_BG.
+     - open
+   * - K1
+     - Buffer offset σ = 1.96 mV over 14 samples; the code-15 error reached 7.35 mV.
+     - no yield margin on the programming-error row
+     - Open: σ(V_os,buf) ≤ 0.7 mV by a larger pair and mirror.
+     - open; prog_err_code15_mismatch
+   * - K2
+     - A re-enable dumps the held level to about 0.8 V for about 50 us.
+     - product behaviour
+     - Open: the start-up closes s3 only once OUT has reached VREF.
+     - open
+   * - K3
+     - Load recovery is T/α: lowering α slows the recovery from a load's charge kick.
+     - datasheet
+     - The noise bench's kick run gives at each corner the time to 10% of a kick, the largest
+       charge a period for a 1 mV error and (1-α)/α, the standing error per unit of droop a
+       period: 460 / 521 / 391 us to 10%, 11.2 / 11.0 / 11.6 fC and 3.52 / 4.04 / 2.92 at typical /
+       slow_cold / fast_hot (datasheet section 6.5).
+     - noise (t_10pct_us, q_1mv_fc, standing_uv_per_uv)
+   * - K4
+     - CI took 26.6-27.8 minutes on 8 cores and 188 core-minutes of CPU at 0a9c876.
+     - landing
+     - The runs end at their last read (264, 377 and 414 us), the settled level is extrapolated
+       rather than waited for, the α bench is the kick run that the noise bench needs anyway, and
+       the project's rows start the longest of its own runs first, tc runs two temperatures at a
+       time, and the two configurations run side by side. At 42732f4: 27.2 minutes and 199.0
+       core-minutes, with the kick run in, against 28.3 minutes and 203.2 core-minutes for 0a9c876 on
+       the same machine (note "Sign-off time of the whole-circuit runs").
+     - the closing notes; the datasheet's bench table (core-minutes a bench)
+   * - K5
+     - At slow_cold the code-15 error reached 10.38 mV in 14 samples and the residual -0.77 mV.
+     - yield at the cold corner
+     - Open: the slow_cold bias traced and removed; samples at slow_cold and fast_hot as a make
+       target.
+     - open
+   * - K6
+     - 2 of 14 samples of another seed at fast_hot were voided by d_cosim losing step at the first
+       clock edge, 0.504 us, while the supplies ramp.
+     - CI robustness
+     - The clock starts at 3.5 us, 1.5 us after the supplies settle, reset releases at 4.25 us and
+       enable rises at 5.25 us, a quarter clock from the edges; enable is still sampled at 5.5 us,
+       so the controller's timeline is unchanged. Six samples of seed 2027 at fast_hot and the
+       nominal run all ran to their end, none losing step.
+     - every whole-circuit bench (bench/top.inc); note "The clock starts after the supplies
+       settle"
+   * - L1
+     - An event that waits for OUT to reach VREF never fires where the held level is above the
+       target.
+     - ready reports a wrong rail
+     - Open: every start-up closes s3 on the event or one clock after s4 closes.
+     - open
+   * - L2
+     - Capacitance from X to OUT or OUTA in the extracted macro acts as more C_A (-0.55 mV/fF).
+     - a locked row fails once the macro is drawn
+     - Open: X's coupling to OUT, OUTA, VB and the plates ≤ 0.1 fF.
+     - open
+   * - L3
+     - The 4.0 uA target has no lever left among clock counts.
+     - current target
+     - Open: a ramp freed from temperature.
+     - open
+   * - L4
+     - The hold turns a droop d a refresh into a standing error d(1-α)/α: 1.3 mV at a 3.2 ms
+       period with α = 0.13.
+     - the modes' error
+     - Open for the modes. At the 50 us period it is stated: the noise bench prints (1-α)/α,
+       and with the droop row's 3 uV a period at fast_hot the standing error is 8.8 uV.
+     - open; noise (standing_uv_per_uv)
+   * - L5
+     - New benches would add about 110 core-minutes to about 190.
+     - landing
+     - Measured before and after (K4); each bench's core-minutes in the datasheet's bench table.
+     - the closing notes; the datasheet's bench table

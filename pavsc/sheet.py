@@ -22,7 +22,7 @@ SOURCES = {
     "tc":             WHOLE,
     "droop":          WHOLE,
     "noise":          "OTA, bias, ramp sink and array extracted; bandgap and buffer schematic "
-                      "(.noise plus kT/C)",
+                      "(.noise plus kT/C), weighted by the hold measured on the whole circuit",
     "ota_loop":       OTA_BLOCK,
     "ota_offset":     OTA_BLOCK,
     "bias_start":     OTA_BLOCK,

@@ -65,8 +65,8 @@ def main():
         return settled_read(read_table(folder / "tc.txt", ["time", "vref", "s3", "en"]), vddl)
 
     # Run two temperatures at a time, one ngspice thread each: signoff already runs the three
-    # corners' commands beside the other benches, and five at a time only shared the cores, at
-    # about 15% more CPU time a run.
+    # corners' commands beside the other benches, and five at a time only shared the cores, each
+    # run costing 6-17% more CPU time than a top bench's run of the same length.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         reads = list(pool.map(one, TEMPS_C))
 

@@ -6,18 +6,18 @@ a duty-cycled bandgap, buffer and switched-capacitor gain stage, from a 3.0-3.6 
 105 C at under 5 uA average. Every figure here names where it comes from: ngspice 45 on transistors,
 with the controller's RTL in Icarus through d_cosim (whole circuit), the five drawn cells of the
 core from their extracted layouts (capacitance only) and the other blocks as schematics; the real-
-number model; or the controller's RTL and its routed netlist. The tables of section 4 are those of
-the clean-clone sign-off of commit fdd0ccb (`bash .ci/run`, which runs `make test`, 22.9 minutes on
-8 cores, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc). Every worst figure in them equals that of
-the earlier sign-off of commit cc7433a, whose tables and logs the plots and the figures of sections
-5 to 8 were taken from (`signoff run signoff/pavsc.toml --release` on that clone).
+number model; or the controller's RTL and its routed netlist. The tables of section 4, the plots
+and the figures of sections 5 to 10 are those of the clean-clone sign-off of commit 42732f4
+(`bash .ci/run` with an empty HOME, which runs `make test`: 27.2 minutes on 8 cores and 199.0
+core-minutes of CPU, user and system, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc).
 
 ## 1. Description
 
 Each enable first trims the OTA's input offset by a binary search, then samples V_BG onto the
 selected C_S bits, moves that charge onto C_A through the OTA, and holds the OTA's output on C_L
 through the hold switch s3. A steady period of 50 clocks (1 MHz) wakes the bandgap for 16 clocks
-and refreshes C_L for 3. The block diagram is shown below.
+and refreshes C_L for 2, which moves C_L about a fifth of the way to OUT (section 6.5). The block
+diagram is shown below.
 
 ```
  [pavsc_bandgap]--VBG-->[pavsc_buffer]--VB--s1_k--+ BP_k          s6 (all but calibration)
@@ -104,8 +104,8 @@ clock.
 |---|---|---|
 | calibration | 47 | bandgap, bias and OTA on at normal bias, the OTA open loop on grounded inputs (s2 closed, s5 and s6 open, its calibration cell on). Clocks 0-1 auto-zero with trim 0, then 5 steps of 9 clocks, MSB first. Each step sets its trial bit with az high for one clock, then releases OUT for 8. At the end of the 8th clock cmp, as it was 6 us after the release, clears the bit when low. |
 | sample | 16 | s4 of the selected plates opens at 0 and their s1 closes at 1. s2, s5 and s6 reset C_A with the OTA off to clock 12. s6 opens at 12, the OTA starts at 13 and s5 opens at 14. |
-| start-up | 93 | 0 X freezes (s2 opens). 1 s6 and s3 close, s1 opens, the bandgap goes off and BOOST on. 2-63 the ramp at SLOW. 64 s4 closes. BOOST off after 75, s3 held at normal bias to 91, open at 92. The next clock is clock 42 of a steady period. |
-| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 12 s6 opens, 13 OTA on, 14 s5 opens, 15 X freezes (s2 opens), 16 s6 closes, s1 opens, bandgap and buffer off, 17-36 ramp, 37 s4 closes, 38-40 refresh (s3), 41 s3 opens, 42 s5 and s2 close and the OTA goes off, 42-49 sleep |
+| start-up | 93 | 0 X freezes (s2 opens). 1 s6 and s3 close, s1 opens, the bandgap goes off and BOOST on. 2-63 the ramp at SLOW. 64 s4 closes. BOOST off after 75, s3 held at normal bias to 91, open at 92. The next clock is clock 41 of a steady period. |
+| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 12 s6 opens, 13 OTA on, 14 s5 opens, 15 X freezes (s2 opens), 16 s6 closes, s1 opens, bandgap and buffer off, 17-36 ramp, 37 s4 closes, 38-39 refresh (s3), 40 s3 opens, 41 s5 and s2 close and the OTA goes off, 41-49 sleep |
 | code change | | taken in sleep only. The new code is latched, then sample and start-up run again without calibration, with the trim kept and ready low. |
 | disable | 2 | s3 opens first if it is closed, then s5 and s2 close and s1, the ramp and SLOW open, then idle |
 
@@ -134,52 +134,53 @@ beyond the limit: they are printed as missed and do not fail the sign-off.
 <!-- rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4114 | V | typical | 2.4114 | 2.4114 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4128 | V | slow_cold | 2.3985 | 2.4128 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 4.6247 | mV | slow_cold | 0.66229 | 4.6247 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.4584 | mV | fast_hot | 0.24367 | 1.4584 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 6.6134 | mV | typical sample 7 | 0.82837 | 6.6134 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.7448 | mV | typical sample 7 | 0.38563 | 1.7448 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 140.2 | us | slow_cold | 106 | 140.2 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 133.2 | us | slow_cold | 98.904 | 133.2 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 388.8 | uV | fast_hot | 280.5 | 388.8 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C) |
-| output noise at code 15, stretch | noise_stretch | at most 250 | 388.8 | uV | fast_hot | 280.5 | 388.8 | missed on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C) |
+| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4115 | V | typical | 2.4115 | 2.4115 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4127 | V | slow_cold | 2.399 | 2.4127 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 4.6538 | mV | slow_cold | 0.62895 | 4.6538 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.2097 | mV | fast_hot | 0.41058 | 1.2097 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 5.9986 | mV | typical sample 7 | 0.72155 | 5.9986 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.486 | mV | typical sample 1 | 0.095026 | 1.486 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 139.95 | us | slow_cold | 105.95 | 139.95 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 133.05 | us | slow_cold | 98.748 | 133.05 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| output noise at code 15, stretch | noise_stretch | at most 250 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
 | V_REF droop over one 50 us refresh period at code 15 | droop | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 46.96 | ppm/C | slow_cold | 9.506 | 46.96 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 46.96 | ppm/C | slow_cold | 9.506 | 46.96 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.8268 | uA | typical | 4.8268 | 4.8268 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 47.48 | ppm/C | slow_cold | 8.462 | 47.48 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 47.48 | ppm/C | slow_cold | 8.462 | 47.48 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.7327 | uA | typical | 4.7327 | 4.7327 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | phase margin of the bandgap's amplifier loop | bandgap_stability | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic | bandgap schematic |
 | phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | buffer_stability | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic | bandgap and buffer schematic |
 | phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | ota_stability | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
 | from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | bandgap_startup | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic | bandgap and buffer schematic |
 | from the OTA bias's enable to its current within 1% of final | bias_startup | at most 5 | 0.85825 | us | slow_cold | 0.72217 | 0.85825 | met | OTA, bias and ramp sink, extracted |
-| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.9276 | mV | slow_cold | 0.3715 | 1.9276 | met on the schematic | the model, from block benches, against one whole-circuit run |
+| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.9567 | mV | slow_cold | 0.3381 | 1.9567 | met on the schematic | the model, from block benches, against one whole-circuit run |
 | failed checks of the controller's self-checking bench around the model | ctrl_bench | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL around the model (Icarus) |
 | outputs unknown after reset in Icarus | ctrl_reset | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL (Icarus) |
-| worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.74 | ns | typical | 498.74 | 498.74 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1055 | ns | typical | 0.1055 | 0.1055 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.72 | ns | typical | 498.72 | 498.72 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1127 | ns | typical | 0.1127 | 0.1127 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | violations left by the router and the kit's DRC on the routed controller | flow_route | at most 0 | 0 | count | typical | 0 | 0 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.6251 | mV | fast_hot | 0.0142 | 0.6251 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.33912 | mV | slow_cold | 0.14547 | 0.33912 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 9.5704 | mV | slow_cold | 0.077646 | 9.5704 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 3.4279 | mV | slow_cold | 0.011098 | 3.4279 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.097833 | V | fast_hot | -0.097833 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.022943 | V | slow_cold | -0.022943 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 93.407 | us | slow_cold | 59.107 | 93.407 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 85.907 | us | slow_cold | 51.807 | 85.907 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| output noise at code 15, the project's target: 10% under the specification's stretch | noise_target | at most 225 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 1.0556 | mV | fast_hot | 0.046845 | 1.0556 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.73154 | mV | slow_cold | 0.31231 | 0.73154 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 9.5575 | mV | slow_cold | 0.077644 | 9.5575 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 3.4208 | mV | slow_cold | 0.01108 | 3.4208 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.097835 | V | fast_hot | -0.097835 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.022934 | V | slow_cold | -0.022934 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.35341 | mV | slow_cold | 0.17591 | 0.35341 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31784 | mV | typical | 0.13526 | 0.31784 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29719 | mV | typical sample 6 | 0.0037503 | 0.29719 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29719 | mV | typical sample 6 | 0.0037502 | 0.29719 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.031679 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
 | the same, every sample of a fixed-seed mismatch run | ota_offset_in_range_mismatch | at most 7.5 | 2.9143 | mV | typical sample 8 | 0.35921 | 2.9143 | met | OTA, bias and ramp sink, extracted |
 | a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
 | a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
-| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.25656 | mV | fast_hot | 0.01582 | 0.25656 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.1438 | mV | slow_cold | 0.061143 | 0.1438 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.2006 | mV | fast_hot | 0.0087 | 0.2006 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.12061 | mV | slow_cold | 0.05607 | 0.12061 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 | largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
 | bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
-| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 93.307 | us | slow_cold | 58.907 | 93.307 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 85.707 | us | slow_cold | 51.707 | 85.707 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
 <!-- end of rows of signoff/pavsc.toml -->
 
 ### 4.2 The drawn cells alone
@@ -203,10 +204,10 @@ of the run named at the top (whole circuit; `make plots`, figure in section 6.4)
 | phase | clocks | mean current | share of the period's average |
 |---|---|---|---|
 | sample (bandgap and buffer on, s1 closed) | 16 | 6.35 uA | 2.03 uA |
-| amplify (OTA on, ramp, s4) | 22 | 5.40 uA | 2.38 uA |
-| refresh (s3 closed) | 3 | 4.83 uA | 0.29 uA |
-| sleep | 9 | 0.73 uA | 0.13 uA |
-| the period | 50 | | 4.83 uA (row idd, at most 5 uA) |
+| amplify (OTA on, ramp, s4) | 22 | 5.40 uA | 2.37 uA |
+| refresh (s3 closed) | 2 | 4.89 uA | 0.20 uA |
+| sleep (from s3 opening to the next wake) | 10 | 0.66 uA | 0.13 uA |
+| the period | 50 | | 4.73 uA (row idd, at most 5 uA) |
 
 ## 5. Behaviour on a code change
 
@@ -217,8 +218,8 @@ brings them to the new level. The code-step benches (whole circuit) give, from t
 
 | change | lowest V_REF during the change (typical / slow_cold / fast_hot) | to within 12 mV of the new level (row at most 150 us) |
 |---|---|---|
-| code 0 to 15 (0.6 V to 2.4 V) | 0.22 / 0.20 / 0.24 V | 73.7 / 93.3 / 58.9 us |
-| code 15 to 0 (2.4 V to 0.6 V) | 0.33 / 0.31 / 0.35 V | 65.1 / 85.7 / 51.7 us |
+| code 0 to 15 (0.6 V to 2.4 V) | 0.22 / 0.20 / 0.24 V | 73.7 / 93.4 / 59.1 us |
+| code 15 to 0 (2.4 V to 0.6 V) | 0.33 / 0.31 / 0.35 V | 65.2 / 85.9 / 51.8 us |
 
 A load on VREF therefore sees V_REF fall to about 0.2-0.35 V for tens of microseconds on a code
 change between these two codes, and must wait for ready; a one-code change was not run.
@@ -236,15 +237,16 @@ The model's settled V_REF at every code, with its quantities taken from block be
 corner (section 8); above, the level, below, its difference from the nominal 0.6 V + 0.12 V x code.
 The difference grows with the code because V_BG is not trimmed (1.2008 to 1.2086 V at the
 freeze over the corners) and is multiplied by G = (5 + code)/10. The model agrees with the
-transistors at code 15 within 1.93 mV (row model_agreement).
+transistors at code 15 within 1.96 mV (row model_agreement).
 
 ### 6.2 V_REF against temperature at code 15 (tc bench, three corners)
 
 ![tc: settled V_REF at code 15 from -40 to 105 C at each process and supply](img/tc_temperature.png)
 
 Settled V_REF at code 15 at -40, 0, 27, 65 and 105 C, at each corner's process and supply (whole
-circuit). The box-method drift is 19.16 (tt), 46.96 (ss) and 9.51 (ff) ppm/C (row tc, at most 60; the stretch of 30 is missed
-at ss).
+circuit). The box-method drift is 19.18 (tt), 47.48 (ss) and 8.46 (ff) ppm/C (row tc, at most 60;
+the stretch of 30 is missed at ss). Each level is extrapolated from its run's refresh reads, by at
+most 0.59 mV (tc_extrap_mv, at 105 C at ff).
 
 ### 6.3 The enable transient
 
@@ -260,22 +262,67 @@ closing (note "X dips to -0.45 V when C_A is reset at the start of sleep").
 
 ![top15 at typical: the supply current's mean in each phase and its share of the period's average](img/current_by_phase.png)
 
-### 6.5 The noise terms
+### 6.5 The noise and the hold
 
 ![noise: the terms of the output noise estimate at code 15 at each corner](img/noise_terms.png)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench
-estimates the output noise at code 15 as a sum of uncorrelated terms:
+estimates the output noise at code 15 from .noise, kT/C and the hold it measures:
 
-    v_n^2 = (G v_bgbuf)^2 + kT C_X / C_A^2 + v_ota^2 + kT / C_L
+    v_n^2 = G^2 [v_bg^2(f < f_h) + w^2 v_bg^2(f > f_h)] + w^2 kT C_X / C_A^2 + v_ota^2 + kT / C_L
+    w^2 = alpha / (2 - alpha),   f_h = alpha / (2 pi T),   T = 50 us
 
-v_bgbuf is the bandgap's and buffer's noise at VB with C_S, and v_ota the OTA's in refresh at VREF
-with C_L, each from its own .noise run from 1 Hz to 100 MHz. The second term is the charge frozen on
-X when s2 opens, and the last the hold switch opening on C_L. At code 15, G = 2, C_X = 12.2 pF,
-C_A = 4.01 pF and C_L = 50.5 pF. The bench prints each term (vn_bg_uv, vn_x_uv, vn_ota_uv,
-vn_cl_uv) and vn_uv, and refuses a block at a wrong operating point. The bandgap and buffer
-dominate, with 320 uV of the 332 uV total at typical and 376 of 389 uV at fast_hot (row noise, at
-most 400 uV). The 250 uV stretch is missed.
+The hold is a first-order switched-capacitor low-pass: each refresh moves C_L the fraction alpha of
+the way to OUT, V_L[k] = V_L[k-1] + alpha (V_OUT[k] - V_L[k-1]). Noise that each period samples
+anew, the bandgap's and buffer's at the freeze through the gain G and the charge frozen on X,
+reaches V_REF with the variance weight w^2 above the hold's corner f_h; the bandgap's noise below
+f_h is the same in successive periods and passes whole. v_bg is the bandgap's and buffer's noise at
+VB with C_S from one .noise run (1 Hz to 100 MHz), split at f_h by integrating its spectrum as
+.noise does (a straight line on log-log axes a step); v_ota is the OTA's in refresh at VREF with
+C_L, at full weight because it is the hold's own noise; kT/C_L is the hold switch opening (it
+repeats a part of v_ota, kept). At code 15, G = 2, C_X = 12.2 pF, C_A = 4.01 pF, C_L = 50.5 pF.
+
+![noise, kick run: V_REF after a charge of 250 fC is taken from C_L, five refreshes, each corner](img/hold_kick.png)
+
+alpha comes from the noise bench's own run of the whole circuit at code 15 at the corner (the kick
+run): 250 fC is taken from C_L in the first steady sleep after the start-up (a step of about
+-5 mV), and V_REF is read 1 us after s3 opens at each of the next five refreshes. The corrections
+are taken from one read to the next, at the same point of each period, so that what a period does
+to V_REF outside its refresh drops out of their ratios. Each refresh returns the same fraction of
+what is left (alpha_1 .. alpha_3, one for each pair of successive corrections), and alpha is their
+geometric mean. The run refuses a kick under 1 mV, corrections that do not all undo it and alphas
+that spread by more than 0.03. With the two-clock refresh (38-39) of this design, in the run named
+at the top:
+
+| corner | alpha (alpha_1, alpha_2, alpha_3) | f_h | w | G v_bg below f_h | G w v_bg above f_h | w v_x | v_ota | kT/C_L | vn_uv (rss) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.2215 (0.2215, 0.2215, 0.2214) | 705 Hz | 0.353 | 95.1 uV | 108.0 uV | 19.8 uV | 65.1 uV | 9.1 uV | 159.4 uV |
+| slow_cold | 0.1984 (0.1984, 0.1984, 0.1983) | 631 Hz | 0.332 | 77.3 uV | 85.9 uV | 16.4 uV | 56.3 uV | 8.0 uV | 129.8 uV |
+| fast_hot | 0.2550 (0.2551, 0.2551, 0.2548) | 812 Hz | 0.382 | 116.0 uV | 136.8 uV | 24.1 uV | 74.1 uV | 10.2 uV | 195.9 uV |
+
+The worst, 195.9 uV at fast_hot, is under the row's 400 uV, the specification's stretch of 250 uV
+and the project's target of 225 uV (row noise_target, a stretch row in that run and binding since,
+as it was met there). The same .noise figures at full weight gave 388.8 uV at fast_hot. The costs of
+the hold, from the same kick runs:
+
+| corner | C_L the kick saw | time to 10% of a kick | largest charge a period for 1 mV | (1-alpha)/alpha |
+|---|---|---|---|---|
+| typical | 50.57 pF | 460 us | 11.2 fC | 3.52 |
+| slow_cold | 55.52 pF | 521 us | 11.0 fC | 4.04 |
+| fast_hot | 45.60 pF | 391 us | 11.6 fC | 2.92 |
+
+The bench prints each term (vn_bg_lo_uv, G v_bg below f_h; vn_bg_hi_uv; vn_x_uv; vn_ota_uv;
+vn_cl_uv) and vn_uv, and says that the figure is an estimate from .noise, kT/C and the measured
+hold. It refuses a block at a wrong operating point, and an alpha that is missing, not a number, or
+outside 0 to 1. The weighting was checked on a 3000-period record of the model with seeded samples
+(note "The hold's noise weighting on a long record of the model", within 2%).
+
+A low alpha averages the sampled noise and costs recovery: a charge q taken from C_L between
+refreshes (the next stage's switching) leaves a step q/C_L that shrinks by 1 - alpha each refresh,
+so the time to 10% of a kick is T ln 0.1 / ln(1 - alpha), and the largest charge a period that
+leaves at most 1 mV before a refresh is alpha C_L x 1 mV. A droop d a period leaves a standing
+error d (1 - alpha)/alpha below the refreshed level; with the droop row's 3 uV a period at fast_hot
+it is 8.8 uV. The figures above are the kick runs'.
 
 ### 6.6 A code change
 
@@ -381,9 +428,10 @@ nearest the null. `make model-run CODE=15 ARGS='+vbg=1.19 +vos=-2e-3'` runs the 
 controller from power-up and prints each refresh read, the trim and the settled V_REF.
 
 The model bench (pavsc.characterise) takes every quantity from a block bench at the corner, C_S
-and C_A as capacitances measured on the extracted array. It runs the model at all 16 codes and one
-whole-circuit run at code 15, and prints err_mv. The quantities of the run named at the top are
-listed below.
+and C_A as capacitances measured on the extracted array. It runs the model at all 16 codes to
+2014 us, where its V_REF has settled, and one whole-circuit run at code 15, whose settled V_REF is
+extrapolated from its refresh reads (note "Settled V_REF from the refreshes' geometric approach"),
+and prints err_mv. The quantities of the run named at the top are listed below.
 
 | quantity | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -398,12 +446,12 @@ listed below.
 | qfix (fC) | model_freeze | 1.74 | 1.49 | 1.94 |
 | tau_r, tau_b (us) | ota_loop | 8.8, 3.1 | 10.6, 3.7 | 7.2, 2.6 |
 | droop (V/s) | switches_droop | 0 | 0 | 0.06 |
-| V_REF at code 15: model, transistors (V) | | 2.41182, 2.41145 | 2.41470, 2.41277 | 2.39959, 2.39854 |
+| V_REF at code 15: model, transistors (V) | | 2.41182, 2.41149 | 2.41470, 2.41275 | 2.39958, 2.39897 |
 | trim found: model, transistors | | 15, 15 | 15, 16 | 16, 16 |
-| err_mv (row model_agreement, at most 2) | | 0.37 | 1.93 | 1.05 |
+| err_mv (row model_agreement, at most 2) | | 0.34 | 1.96 | 0.61 |
 
 At slow_cold the model's search lands one step below the transistors' (its decision at trim 16 is
-0.025 mV from the null, ten times finer than the comparator reads), which is 1.2 of the 1.93 mV;
+0.025 mV from the null, ten times finer than the comparator reads), which is 1.2 of the 1.96 mV;
 the issue and the attempts to close it are in the note "The real-number model against the
 transistors". The model leaves out the buffer's and the OTA's settling and the ramp's duration, so
 its start-up and code-change dips are not the circuit's.
@@ -451,38 +499,43 @@ return to IDLE as the RTL says.
 ## 10. Benches
 
 Every bench is a plain ngspice deck in bench/, or a command that builds its decks from bench/*.inc,
-and prints its figures as "name = value". The whole-circuit benches include bench/top.inc. It
-ramps both supplies from 0 V in 2 us, so the run starts from an all-zero operating point, clocks
-the controller at 1 MHz with 5 ns edges through 50 ohm, releases reset at 3 us and enables at 5 us
-(1 kOhm each). The controller runs in Icarus through d_cosim, bridged at VDDL with real edges and
-2 kOhm, and VREF carries the next stage's gate (0.5 pF of sg13_hv_nmos, 10 x 10 um). The
-whole-circuit runs print every 100 ns, which is also ngspice's largest step, and use KLU, which is
-never used for .noise. Block benches drive switch gates through 2 kOhm with 20 ns edges, as the
-level shifters would.
+and prints its figures as "name = value". The whole-circuit benches include bench/top.inc. It ramps
+both supplies from 0 V in 2 us, so the run starts from an all-zero operating point, starts the
+controller's 1 MHz clock (5 ns edges through 50 ohm) at 3.5 us, once the supplies have settled,
+releases reset at 4.25 us and enables at 5.25 us (1 kOhm each), a quarter clock from the edges, so
+that no digital event meets a time step that ngspice rejects on the ramp (design review K6; note
+"The clock starts after the supplies settle"). The controller runs in Icarus through d_cosim,
+bridged at VDDL with real edges and 2 kOhm, and VREF carries the next stage's gate (0.5 pF of
+sg13_hv_nmos, 10 x 10 um). The whole-circuit runs print every 100 ns, which is also ngspice's
+largest step, and use KLU, which is never used for .noise. Block benches drive switch gates through
+2 kOhm with 20 ns edges, as the level shifters would.
 
 The benches of signoff/pavsc.toml and signoff/pavsc_core.toml and the figures they print are listed
-below.
+below. A bench's core-minutes are the CPU time (user and system) of its processes in the run named
+at the top, read from /proc every 2 s while it ran: 195.7 of the run's 199.0 core-minutes; the
+rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
+processes.
 
-| bench | what runs | figures |
-|---|---|---|
-| top15, top0 | the whole circuit from enable at code 15 or 0 for 266 us, two steady refreshes after the start-up period (pavsc.top) | vref_v (V_REF 1 us after s3 opens in the last refresh), vref_step_mv (the last two such reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its final value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim |
-| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, two refreshes after the new start-up period (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v, vref_step_mv, err_mv |
-| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature, tc_step_mv (the worst step of the last two refresh reads) |
-| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v |
-| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L, plus kT/C (pavsc.noise) | vn_uv and its terms |
-| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 (pavsc.characterise) | err_mv and the model's quantities (section 8) |
-| bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v |
-| buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) |
-| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db |
-| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1 | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v |
-| bias_start | pavsc_ibias from EN, loaded by the OTA and the ramp sink | wake_us (to its current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na |
-| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb |
-| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v |
-| ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs |
-| ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures |
-| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations |
-| array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct |
-| switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv |
+| bench | what runs | figures | core-minutes |
+|---|---|---|---|
+| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 37.9, 34.7 |
+| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 13.0, 11.6 |
+| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 49.3 |
+| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 0.2 |
+| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 16.2 |
+| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 16.2 |
+| bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v | under 0.1 |
+| buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) | under 0.1 |
+| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 5.0, and 5.6 in signoff/pavsc_core.toml |
+| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v | 0.3 |
+| bias_start | pavsc_ibias from EN, loaded by the OTA and the ramp sink | wake_us (to its current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na | 0.8 |
+| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.0 |
+| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 0.5 |
+| ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs | under 0.1 |
+| ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures | under 0.1 |
+| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 2.6 |
+| array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct | under 0.1 |
+| switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv | under 0.1 |
 
 crossings/pavsc_crossings.toml runs the block benches and bench/lvl.sp (both level shifters) once at
 four crossed corners, outside CI (`make crossings`). They are slow MOS at -40 C and 3.6 V, fast MOS
@@ -498,6 +551,7 @@ The Makefile's targets are listed below.
 | `make test` | the measurement tests and the whole sign-off of both configurations (what CI runs) |
 | `make layout`, `make layout-png` | the drawn cells' GDS, and one small PNG of each for this datasheet |
 | `make model-run` | the model driven by the controller (CODE=, TSTOP_US=, ARGS='+vbg=...') |
+| `make model-noise` | the hold's noise weighting on a 3000-period record of the model with seeded samples (SEED=, TAU_R=, CODE=); fails outside 0.9-1.1 |
 | `make ctrl-bench`, `make ctrl-reset` | the controller's self-checking bench and reset test |
 | `make flow`, `make flow-figures` | the controller through the stock flow, and its three figures |
 | `make crossings` | the crossed corners, outside CI, log in build/crossings.log |
@@ -508,19 +562,26 @@ The Makefile's targets are listed below.
 Nothing stands in signoff/pending: every row of the specification and of the drawn core is built
 and met in the run named at the top. What is still open, and why:
 
-- The stretch rows: noise 388.8 uV against 250 uV (fast_hot) and drift 46.96 ppm/C against 30
-  (slow_cold). They are goals beyond the limits, which are met; the noise is the bandgap's and
-  the buffer's, and the drift the untrimmed bandgap's curvature at ss.
-- Thin margins: model_agreement 1.93 mV of 2 (one trim step, above); bp_at_s4 at code 15 9.57 mV
-  of 10 at slow_cold, where the drawn bias runs about 1 % lower than its schematic.
+- The drift stretch: 47.48 ppm/C at ss against 30. It is a goal beyond the row, which is met;
+  the drift is the untrimmed bandgap's, mostly a slope at ss (design review I6).
+- Thin margins: model_agreement 1.96 mV of 2 at slow_cold (one trim step, section 8; design
+  review J2); bp_at_s4 at code 15 9.56 mV of 10 at slow_cold, where the drawn bias runs about 1 %
+  lower than its schematic.
+- CI's time: 27.2 minutes and 199.0 core-minutes in the run named at the top, against the 30
+  minutes and 200 core-minutes that CI is kept to. There is no room for the benches that later
+  work adds without further economies (section 10 gives each bench's share and the note
+  "Sign-off time of the whole-circuit runs" the economies made and the ones that are left).
+- Under mismatch at fast_hot (six samples of another seed, note "The clock starts after the
+  supplies settle") x_min reached -0.1013 V; the x_min rows hold at the corners without samples.
+- Design review findings entered as open (doc/design_review.rst): I2-I6, I9, I10, J1, J2, J4, J5,
+  K1, K2, K5, L1-L4. Among them a code change that dips below both levels (I2, J1), a re-enable
+  that dumps the held level (K2), the buffer's mismatch (K1) and the cold corner's error (I5, K5).
 - Design review G9: a start-up that holds the bandgap until its core current is near final was
   not built; the wake is at most 7.9 us at the corners and 7.0 us over the mismatch samples.
-- About 2.5 mV of the 4.6 mV error at code 15 at slow_cold is not traced beyond the buffer's part
-  of V_B (-1.42 mV) and the residual at X (note "A fixed error from C_A reset with the OTA on").
 - ota_offset prints cal_shift_lsb from a closed-loop operating point, which is not what the
   search sees (note "Calibration: a decision that reads small offsets both ways, and a search that
   rounds").
 - Drawn: the five cells of the core; the bandgap, the buffer, the level shifters, C_L and the
   macro's top level are not drawn, and antenna and density rules are not run on the drawn cells.
 - The crossed corners (doc/notes/crossings.md) were last run before the bias and the ramp sink
-  were drawn and before the model.
+  were drawn, before the model and before the two-clock refresh.

@@ -34,3 +34,60 @@ reltol 1e-4 of 2.4 V), the trim and the settling time are unchanged. KLU is neve
 minutes at commit cc7433a (173 CPU-minutes), where the bias and the ramp sink are drawn and every
 whole-circuit run simulates their extracted netlists too. Both runs ended SIGNOFF PASS for
 signoff/pavsc.toml.
+
+## With the two-clock refresh and the noise bench's kick run
+
+**Before:** the design review measured `bash .ci/run` on a clean clone of 0a9c876 at 26.6 minutes
+on 8 cores and 188 core-minutes of CPU (user and system, `/usr/bin/time -v`). The same commit on
+this machine took 37.1 minutes and 237.9 core-minutes, a run that shared the cores with about 90
+process-minutes of other simulation during its first 15 minutes; run again alone, it took 28.3
+minutes and 203.2 core-minutes (12102.1 s user, 90.4 s system), SIGNOFF PASS for both
+configurations.
+
+**What was added:** the noise bench's kick run, the whole circuit at code 15 to 414 us at each
+corner (about 5-6 core-minutes a corner), and the two-clock refresh, whose slower approach of the
+held level would have needed about ten more periods a run to read a settled V_REF.
+
+**Economies, in the runs:**
+
+- The settled level is extrapolated from the last three refresh reads (note "Settled V_REF from
+  the refreshes' geometric approach") instead of waited for, so the records keep their length.
+- Each run ends 0.5 us after its last read: 264 us for the top benches, tc and the model's
+  transistor run (266 before), 377 us for the code steps (380), 414 us for the kick run.
+- signoff starts the runs in the order of the rows that first use them, the specification's rows
+  first; the code-step rows now lead the project's own, so that its longest runs start before its
+  short ones (in the earlier run they started last, at 28 minutes of 34).
+- The drawn core's configuration runs beside the whole reference's (Makefile, target signoff), so
+  that its short runs fill the cores that the first whole-circuit runs leave.
+- tc runs two temperatures at a time instead of five: with the three corners' commands beside the
+  other benches, five only shared the cores. A tc run cost 3.99 and 3.34 core-minutes on average
+  in two runs with five at a time, against 3.39 and 3.15 for a top run of the same length in the
+  same runs; with two at a time 3.29 against 3.30.
+
+**Tried and left out** (each a top15 run, `signoff sim signoff/pavsc.toml top15 --samples 0`):
+clock edges of 100 ns instead of 5 ns (212 s against 221 s at typical, about 6%, for the same
+figures; not taken, because the controller's edges would then fall wherever ngspice's steps land
+within the ramp); a 10 ns clock pulse each microsecond (about 12% fewer time points in a 40 us run,
+but at slow_cold the co-simulation missed clock edges and the run lost its refreshes); the
+controller's outputs with 10 ns edges instead of 3 ns (219 s against 221 s; idd moved from 4.733
+to 4.798 uA); a clock from an XSPICE oscillator (d_osc) in the digital domain (d_cosim lost step,
+"XSPICE time is behind vtime", at clock edges throughout the run). A 40 us profile run spends 80%
+of its time loading the devices' models, with 3.2 Newton iterations a time point and 20% of the
+time points rejected; the time points themselves are set by the clock's edges (32 a microsecond
+where nothing else moves) and by the responses to the controller's outputs.
+
+**After:** `bash .ci/run` on a clean clone of 42732f4 took 27.2 minutes on 8 cores and 199.0
+core-minutes (11857.5 s user, 83.2 s system), SIGNOFF PASS for both configurations. Of these, the
+benches' own processes (read from /proc every 2 s) took: tc 49.3, top15 37.9, top0 34.7, noise
+16.2 (the kick runs most of it), model 16.2, code_step_up 13.0, code_step_down 11.6, ota_loop 5.0
+and 5.6 in the drawn core's configuration, the flow about 2.6, and every other bench 1.0 or less.
+Two earlier clean-clone runs on the way: 5c4a0ba (kick run, runs ending at their reads, the
+code-step rows first) 31.1 minutes and 221.5 core-minutes; 995537f (the configurations side by
+side) 26.4 minutes and 196.8 core-minutes. The figures of 995537f and 42732f4 are equal; the CPU
+time of equal work moved by a few percent from run to run on this machine.
+
+**What is left:** every whole-circuit run costs 3 to 4 core-minutes for 264 us (about 17,000 time
+points), and five of them at each corner (top15, tc at the corner's temperature, the model's
+transistor run, the kick run and code_step_down) repeat the same enable and start-up at code 15,
+because each bench must measure in its own run. A start-up period shorter than 156 clocks after
+enable would shorten every one of them.
