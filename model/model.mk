@@ -4,13 +4,14 @@
 # ==================================================================================================
 MODEL_SRC := model/pavsc_model.sv
 MODEL_TB  := model/pavsc_model_tb.sv
+MODEL_INC := model/pavsc_model_harness.svh
 CODE      ?= 15
 TSTOP_US  ?= 264
 ARGS      ?=
 
-build/model/pavsc_model_tb.vvp: $(RTL_SRC) $(MODEL_SRC) $(MODEL_TB)
+build/model/pavsc_model_tb.vvp: $(RTL_SRC) $(MODEL_SRC) $(MODEL_TB) $(MODEL_INC)
 	@mkdir -p build/model
-	iverilog -g2012 -Wall -s pavsc_model_tb -o $@ $(RTL_SRC) $(MODEL_SRC) $(MODEL_TB)
+	iverilog -g2012 -Wall -I model -s pavsc_model_tb -o $@ $(RTL_SRC) $(MODEL_SRC) $(MODEL_TB)
 
 .PHONY: model-run
 model-run: build/model/pavsc_model_tb.vvp
@@ -31,9 +32,9 @@ NOISE_CHECK = awk '/^ratio = / { r = $$3 } \
         if (r + 0 < 0.9 || r + 0 > 1.1) { print "model-noise: ratio " r " outside 0.9-1.1"; exit 1 } \
         print "model-noise: ratio " r " inside 0.9-1.1" }' $(NOISE_LOG)
 
-build/model/pavsc_model_noise_tb.vvp: $(RTL_SRC) $(MODEL_SRC) $(NOISE_TB)
+build/model/pavsc_model_noise_tb.vvp: $(RTL_SRC) $(MODEL_SRC) $(NOISE_TB) $(MODEL_INC)
 	@mkdir -p build/model
-	iverilog -g2012 -Wall -s pavsc_model_noise_tb -o $@ $(RTL_SRC) $(MODEL_SRC) $(NOISE_TB)
+	iverilog -g2012 -Wall -I model -s pavsc_model_noise_tb -o $@ $(RTL_SRC) $(MODEL_SRC) $(NOISE_TB)
 
 .PHONY: model-noise model-noise-check
 model-noise: build/model/pavsc_model_noise_tb.vvp

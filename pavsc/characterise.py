@@ -154,7 +154,8 @@ def build_model(out):
     image = out / "pavsc_model.vvp"
     sources = [ROOT / "rtl" / "pavsc_ctrl.sv", ROOT / "model" / "pavsc_model.sv",
                ROOT / "model" / "pavsc_model_tb.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-s", "pavsc_model_tb", "-o", str(image)]
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "pavsc_model_tb",
+                           "-o", str(image)]
                           + [str(s) for s in sources], capture_output=True, text=True, check=False)
     if done.returncode != 0:
         raise MeasureError(f"iverilog failed: {done.stderr.strip()[-500:]}")

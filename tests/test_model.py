@@ -15,7 +15,8 @@ SOURCES = ["rtl/pavsc_ctrl.sv", "model/pavsc_model.sv", "model/pavsc_model_tb.sv
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
     out = tmp_path_factory.mktemp("model") / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "pavsc_model_tb", "-o", str(out)]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-s",
+                    "pavsc_model_tb", "-o", str(out)]
                    + [str(ROOT / s) for s in SOURCES], check=True, capture_output=True, text=True)
     return out
 
