@@ -17,7 +17,7 @@ RUNS         := build/signoff/pavsc/spec
 CORE_RUNS    := build/signoff/pavsc_core/spec
 PYTHON_EXE   ?= python3
 
-.PHONY: all netlists layout layout-png plots sheet pytest signoff test vref crossings clean
+.PHONY: all netlists layout layout-png plots sheet pytest signoff test vref crossings corner-samples clean
 all: netlists layout rtl
 
 netlists: $(NETLISTS)
@@ -77,6 +77,13 @@ test: pytest signoff
 crossings: all
 	@mkdir -p build
 	set -o pipefail; signoff run -j 2 $(CROSSINGS) 2>&1 | tee build/crossings.log
+
+# top15's mismatch samples at the two outer corners, into a folder of their own, because the
+# sign-off's records in build/signoff feed the datasheet.
+corner-samples: all
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) top15 --corner slow_cold,fast_hot --samples 8 -j 4 \
+	  --out build/corner-samples 2>&1 | tee build/corner-samples.log
 
 vref: all
 	signoff sim $(CONFIG) top15 --corner typical --samples 0

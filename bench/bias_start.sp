@@ -2,7 +2,8 @@
 * bench/bias_start.sp
 * Bias wake-up from EN, with its loads
 * ==================================================================================================
-* Give the bias a supply of its own, so that i(VDDB) is its whole current.
+* Give the bias and the ramp reference a supply of their own, so that i(VDDB) is their whole
+* current.
 .param vddl=1.2
 VDDB vddb 0   {vdd}
 VDDO vddo 0   {vdd}
@@ -13,7 +14,9 @@ RENB enbs enb 1k
 VLO  lo   0   0
 VHI  hi   0   {vdd}
 XB   vddb 0   en enb ibota ibcn ibcp ibrmp pavsc_ibias
-XR   0    0   0 0 0 lo hi lo hi 0 ibrmp pavsc_rampsink
+XRR  vddb 0   en enb ibrmp ibrr pavsc_rampref
+VIR  ibrr ibr 0
+XR   0    0   0 0 0 lo hi lo hi 0 ibr pavsc_rampsink
 XO   vddo 0   en enb lo hi 0 out out lo hi lo hi lo hi lo hi hi lo 0 ibota ibcn ibcp pavsc_ota
 XCO  out  0   cparasitic C=0.3p
 
@@ -40,5 +43,12 @@ echo "iota_ua = $&iota_ua"
 meas tran iooff avg io from=0.5u to=0.95u
 let iota_off_na = iooff*1e9
 echo "iota_off_na = $&iota_off_na"
+let ir = i(vir)
+meas tran irfin avg ir from=18u to=20u
+let ibr_na = irfin*1e9
+let routside = abs(ir - irfin) gt (0.01*irfin)
+let ibrwake_us = (vecmax(time*routside) - 1u)*1e6
+echo "ibr_na = $&ibr_na"
+echo "ibrwake_us = $&ibrwake_us"
 .endc
 .end

@@ -7,7 +7,7 @@
 
 module ctrl_bench_tb;
   // ---- Limits -----------------------------------------------------------------------------------
-  localparam int  WarmClocks      = 2;        // OTA on at 13, X frozen at 15, bias in under 1 us
+  localparam int  WarmClocks      = 2;        // OTA on at 15, X frozen at 17, bias in under 1 us
   localparam real VrefTol         = 1.0e-3;   // half a trim step is 0.75 mV at V_REF
   localparam real WatchdogUs      = 50000.0;
   localparam int  StartRampClocks = 62;       // slow start-up ramp for the cold sink
@@ -588,7 +588,7 @@ module ctrl_bench_tb;
         AT_STARTUP:      found = ctrl.state_q == 3'd3 && ctrl.cnt_q == 7'd30;
         AT_STARTUP_HOLD: found = ctrl.state_q == 3'd3 && ctrl.cnt_q == 7'd85;
         AT_WAKE:         found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd5;
-        AT_FREEZE:       found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd15;
+        AT_FREEZE:       found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd17;
         AT_AMPLIFY:      found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd25;
         AT_REFRESH:      found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd39;
         AT_SLEEP:        found = ctrl.state_q == 3'd4 && ctrl.cnt_q == 7'd45;

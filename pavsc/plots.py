@@ -109,6 +109,22 @@ def plot_current(table_path, title, out_png):
     fig.savefig(out_png, dpi=90)
 
 
+def print_phases(runs):
+    """The datasheet's table of current by phase at each corner, from top15's tables."""
+    rows = {}
+    for corner in CORNERS:
+        tab = read_table(Path(runs) / "top15" / corner / "top.txt", ["time", "idd", "en_bg", "s3"])
+        for name, i, d, p in phase_currents(tab, float(np.max(tab["en_bg"]))):
+            rows.setdefault(name, []).append((d, i, i * d / p))
+    print("| phase | clocks | " + " | ".join(f"{c}: mean, share" for c in CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name, cells in rows.items():
+        text = " | ".join(f"{i * 1e6:.2f} uA, {sh * 1e6:.2f} uA" for _, i, sh in cells)
+        print(f"| {name} | {cells[0][0] * 1e6:.0f} | {text} |")
+    totals = [sum(cells[k][2] for cells in rows.values()) for k in range(len(CORNERS))]
+    print("| the period | 50 | " + " | ".join(f"{t * 1e6:.2f} uA" for t in totals) + " |")
+
+
 # ---- Noise ---------------------------------------------------------------------------------------
 def plot_noise(runs, title, out_png):
     names = ["vn_bg_lo_uv", "vn_bg_hi_uv", "vn_x_uv", "vn_ota_uv", "vn_cl_uv", "vn_uv"]
@@ -202,6 +218,8 @@ USAGE = """The datasheet's plots, from what a sign-off run left (tables and comm
       settled V_REF at code 15 against temperature at each corner (RUNS/tc/CORNER/command.log)
   python3 -m pavsc.plots current TABLE TITLE OUT.png
       the supply current of a top bench's last steady period, averaged over each phase
+  python3 -m pavsc.plots phases RUNS
+      a table of top15's supply current by phase of the last steady period at each corner
   python3 -m pavsc.plots noise RUNS TITLE OUT.png
       the noise estimate's terms at each corner (RUNS/noise/CORNER/command.log)
   python3 -m pavsc.plots hold RUNS TITLE OUT.png
@@ -209,7 +227,9 @@ USAGE = """The datasheet's plots, from what a sign-off run left (tables and comm
 """
 
 if __name__ == "__main__":
-    if len(sys.argv) == 6 and sys.argv[1] == "step":
+    if len(sys.argv) == 3 and sys.argv[1] == "phases":
+        print_phases(sys.argv[2])
+    elif len(sys.argv) == 6 and sys.argv[1] == "step":
         plot_steps(*sys.argv[2:])
     elif len(sys.argv) == 5 and sys.argv[1] in PLOTS:
         PLOTS[sys.argv[1]](*sys.argv[2:])

@@ -11,8 +11,8 @@ FROM  = "from the sign-off run's spec/table.md"
 USAGE = "usage: python3 -m pavsc.sheet [--specification] CONFIG TABLE_MD PAGE_MD"
 
 # ---- What each bench simulates -------------------------------------------------------------------
-WHOLE = ("whole circuit: the core's five cells extracted; bandgap, buffer and level shifters "
-         "schematic; controller RTL")
+WHOLE = ("whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and "
+         "level shifters schematic; controller RTL")
 OTA_BLOCK = "OTA, bias and ramp sink, extracted"
 SOURCES = {
     "top15":          WHOLE,
@@ -25,7 +25,8 @@ SOURCES = {
                       "(.noise plus kT/C), weighted by the hold measured on the whole circuit",
     "ota_loop":       OTA_BLOCK,
     "ota_offset":     OTA_BLOCK,
-    "bias_start":     OTA_BLOCK,
+    "bias_start":     "OTA, bias and ramp sink extracted; ramp reference schematic",
+    "ramp_time":      "bias and ramp sink extracted; ramp reference schematic",
     "cal_decision":   "OTA, bias and ramp sink extracted; comparator shifter schematic",
     "bg_loop":        "bandgap schematic",
     "buf_loop":       "bandgap and buffer schematic",

@@ -239,15 +239,17 @@ module pavsc_ctrl (
       end
       STEADY: begin
         ready_d  = 1'b1;
-        en_bg_d  = (cnt_d <= 7'd15);                                  // wake 0-15
-        en_ota_d = (cnt_d >= 7'd13) && (cnt_d <= 7'd40);              // 13-40
+        en_bg_d  = (cnt_d <= 7'd17);                                  // wake 0-17
+        en_ota_d = (cnt_d >= 7'd15) && (cnt_d <= 7'd40);              // 15-40
         s4_d     = (cnt_d <= 7'd36) ? ~sel : 5'b11111;                // closes at 37
-        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd15) ? sel : 5'd0;  // 1-15
-        s6_d     = !((cnt_d >= 7'd12) && (cnt_d <= 7'd15));           // open 12-15
-        s5_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd40));           // open 14-40
-        s2_d     = !((cnt_d >= 7'd15) && (cnt_d <= 7'd40));           // freeze at 15, sleep at 41
-        // Start the ramp a clock after s6 closes, because the OTA must leave its low rail first.
-        ramp_d   = (cnt_d >= 7'd17) && (cnt_d <= 7'd36);              // 17-36
+        s1_d     = (cnt_d >= 7'd1) && (cnt_d <= 7'd17) ? sel : 5'd0;  // 1-17
+        s6_d     = !((cnt_d >= 7'd14) && (cnt_d <= 7'd17));           // open 14-17
+        s5_d     = !((cnt_d >= 7'd16) && (cnt_d <= 7'd40));           // open 16-40
+        s2_d     = !((cnt_d >= 7'd17) && (cnt_d <= 7'd40));           // freeze at 17, sleep at 41
+        // Sample for 17 clocks, because at -40 C the buffer slews C_S at its PTAT tail current and
+        // settles only by clock 17. Start the ramp a clock after s6 closes, because the OTA must
+        // leave its low rail first.
+        ramp_d   = (cnt_d >= 7'd19) && (cnt_d <= 7'd36);              // 19-36
         // Refresh for two clocks only, because the hold then moves C_L a fifth of the way to OUT
         // a period, which averages the sampled noise; the OTA keeps the calibration's bias.
         s3_d     = (cnt_d >= 7'd38) && (cnt_d <= 7'd39);              // refresh 38-39

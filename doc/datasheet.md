@@ -105,7 +105,7 @@ clock.
 | calibration | 47 | bandgap, bias and OTA on at normal bias, the OTA open loop on grounded inputs (s2 closed, s5 and s6 open, its calibration cell on). Clocks 0-1 auto-zero with trim 0, then 5 steps of 9 clocks, MSB first. Each step sets its trial bit with az high for one clock, then releases OUT for 8. At the end of the 8th clock cmp, as it was 6 us after the release, clears the bit when low. |
 | sample | 16 | s4 of the selected plates opens at 0 and their s1 closes at 1. s2, s5 and s6 reset C_A with the OTA off to clock 12. s6 opens at 12, the OTA starts at 13 and s5 opens at 14. |
 | start-up | 93 | 0 X freezes (s2 opens). 1 s6 and s3 close, s1 opens, the bandgap goes off and BOOST on. 2-63 the ramp at SLOW. 64 s4 closes. BOOST off after 75, s3 held at normal bias to 91, open at 92. The next clock is clock 41 of a steady period. |
-| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 12 s6 opens, 13 OTA on, 14 s5 opens, 15 X freezes (s2 opens), 16 s6 closes, s1 opens, bandgap and buffer off, 17-36 ramp, 37 s4 closes, 38-39 refresh (s3), 40 s3 opens, 41 s5 and s2 close and the OTA goes off, 41-49 sleep |
+| steady period | 50, repeated | 0 wake (bandgap, buffer), 1 s1 closes, 14 s6 opens, 15 OTA on, 16 s5 opens, 17 X freezes (s2 opens), 18 s6 closes, s1 opens, bandgap and buffer off, 19-36 ramp, 37 s4 closes, 38-39 refresh (s3), 40 s3 opens, 41 s5 and s2 close and the OTA goes off, 41-49 sleep |
 | code change | | taken in sleep only. The new code is latched, then sample and start-up run again without calibration, with the trim kept and ready low. |
 | disable | 2 | s3 opens first if it is closed, then s5 and s2 close and s1, the ramp and SLOW open, then idle |
 
@@ -113,9 +113,10 @@ The comparator is auto-zeroed at each decision, and the calibration cell, on whi
 moves the search half a step so that it rounds instead of truncating. C_A is reset with the OTA
 off, so that its plate is at 0 V when s6 opens. OUT is released two clocks before X freezes in
 sample and one clock before it in a steady period, so the OTA has left its low rail. The steady
-ramp starts a clock after s6 closes, and the plates reach VSS within about 17 us at slow_cold. The
-start-up ramp is 62 clocks long, because at slow_cold the ramp sink, whose current is PTAT, takes
-up to about 60 us. The OTA's time constant with C_L is about 4 us at BOOST and 12 us at normal
+ramp starts a clock after s6 closes, and the plates reach VSS within about 13 us at slow_cold. The
+ramp sink's current comes from the ramp reference, flat over temperature (section 4.4), so the 18
+clocks of the steady ramp and the 62 of the start-up ramp leave margin at every corner, and the
+steady sample window holds 17 clocks, which the buffer needs at -40 C to slew C_S. The OTA's time constant with C_L is about 4 us at BOOST and 12 us at normal
 bias, so BOOST is held until OUT has caught up with C_L, and s3 then stays closed at normal bias
 for 16 clocks, the bias at which the trim was found.
 

@@ -91,3 +91,43 @@ points), and five of them at each corner (top15, tc at the corner's temperature,
 transistor run, the kick run and code_step_down) repeat the same enable and start-up at code 15,
 because each bench must measure in its own run. A start-up period shorter than 156 clocks after
 enable would shorten every one of them.
+
+## Trapezoidal integration for the whole-circuit runs
+
+**Seen:** the clean-clone sign-off of 3c19eb4 took 29.1 minutes on 8 cores and 213.3 core-minutes
+(12706.3 s user, 89.6 s system), past the 200 core-minutes that CI may use, for the same work that
+took 197.8 core-minutes at 06f9f11.
+
+**Cause:** the whole-circuit runs take about 85% of the CPU, and every one integrates with gear
+(the [spice] options), which rejects about a fifth of its time points at the clock's and the
+switches' edges. A 40 us profile run took 39.3 s with gear and 31.8 s with trap, with 2,643
+accepted and 579 rejected points against 3,195 and 787. Looser abstol and vntol gave 6% and were
+not taken, because the settled-level reads resolve 5 uV.
+
+**Change:** bench/top.inc, which every whole-circuit run includes, sets method=trap beside KLU. The
+block benches and every .noise deck keep gear.
+
+**Check:** top15 with each method, the decks of the same commit, two at a time on a quiet machine
+(`ngspice -b` under `/usr/bin/time` in copies of the run folders):
+
+| top15 | gear: CPU | trap: CPU | gear: time points | trap: time points |
+|---|---|---|---|---|
+| typical | 217.3 s | 187.8 s | 17,308 | 14,777 |
+| slow_cold | 226.6 s | 184.6 s | 17,691 | 14,976 |
+
+The figures of `signoff sim signoff/pavsc.toml top15 --corner typical,slow_cold,fast_hot
+--samples 0` with trap against the sign-off of 3c19eb4 with gear (whole circuit, the core's five
+cells extracted):
+
+| figure | typical: gear, trap | slow_cold: gear, trap | fast_hot: gear, trap |
+|---|---|---|---|
+| err_mv | 0.6290, 0.6287 | 4.6538, 4.6513 | 2.5943, 2.5913 |
+| vref_v | 2.41149, 2.4115 | 2.41275, 2.4127 | 2.39897, 2.399 |
+| idd_ua | 4.7327, 4.7334 | 3.4528, 3.4538 | 6.4979, 6.4988 |
+| x_min_v | -0.07689, -0.07702 | -0.06938, -0.06932 | -0.09784, -0.09793 |
+| residual_mv | 0.2794, 0.2794 | 0.3534, 0.3545 | 0.1759, 0.1759 |
+| settle_us | 120.45, 120.45 | 139.95, 139.95 | 105.95, 105.95 |
+| startup_err_mv | 0.116, 0.115 | 0.047, 0.043 | 1.056, 1.056 |
+| bp_at_s4_mv | 0.0912, 0.0912 | 9.5575, 9.5583 | 0.0776, 0.0776 |
+
+Every figure moved by less than its row's resolution; the trim codes are the same.
