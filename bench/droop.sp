@@ -27,9 +27,11 @@ rpg  pg0  pg 2k
 xpre vref pg pre pre sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * ---- Droop from 5 to 55 us -----------------------------------------------------------------------
+* Step at most 10 ns, because at ss, -40 C and 3.6 V the off bandgap's HBTs stopped a 50 ns run on
+* the supply ramp (timestep too small).
 .control
 save v(vref)
-tran 50n 55u
+tran 10n 55u
 meas tran v_start find v(vref) at=5u
 meas tran v_end find v(vref) at=55u
 let droop_uv = abs(v_start - v_end)*1e6

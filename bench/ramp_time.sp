@@ -50,7 +50,7 @@ option method=gear reltol=1e-4
 save v(bp) v(ramp) i(vddb) i(vio) i(vib) i(vir) i(vip)
 
 * bias off and settled, before the ramp
-tran 5n 30u 0 10n
+tran 20n 30u 0 20n
 let ib = -i(vddb)
 let ir = i(vir)
 meas tran ioff avg ib from=0.5u to=0.95u
@@ -83,7 +83,7 @@ echo "unit_na = $&unit_na"
 * SLOW, then EN low at 86 us
 alterparam slow=1
 reset
-tran 5n 90u 0 10n
+tran 20n 90u 0 20n
 meas tran tslow trig v(ramp) val=1 rise=1 targ v(bp) val=10m fall=1
 meas tran islow find i(vip) when v(bp)=0.6 fall=1
 meas tran iend avg i(vddb) from=88u to=90u

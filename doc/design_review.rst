@@ -260,20 +260,29 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
      - Thin margins of the signed-off figures: noise 2.8%, idd 3.5%, model_agreement 3.6%,
        settle_code15 6.5%, bp_at_s4 4.3%.
      - yield
-     - Noise: answered here (I1). Open for the others: targets idd ≤ 4.0 uA, model_agreement
-       ≤ 1.0 mV, settle ≤ 125 us, bp_at_s4 ≤ 7 mV.
-     - noise_target (project row); the other targets are open
+     - Noise: answered here (I1). idd ≤ 4.0 uA at typical, idd ≤ 5 uA at every corner, settle
+       ≤ 125 us at every corner and sample and bp_at_s4 ≤ 7 mV are project rows, stretch while
+       missed. The ramp reference (L3) brought bp_at_s4 to 0.93 mV and settle at slow_cold to
+       131.75 us, and the current rose 0.11 uA (note "A ramp current flat in temperature leaves
+       the cold corner slow"). model_agreement ≤ 1.0 mV is open (J2).
+     - noise_target; idd_target, idd_every_corner, settle_code15_target, settle_code0_target and
+       their mismatch rows, bp_at_s4_code15_target, bp_at_s4_code0_target (stretch)
    * - I4
      - The supply current by block: the OTA and bias 2.5 uA of the average, the bandgap and buffer
        1.3 uA, switching about 1 uA.
      - the current margin
-     - Open: shorter OTA-on time, a smaller enable kick, a shorter sample window.
-     - open; idd
+     - Partly: the datasheet gives the current by phase at every corner (section 4.3); every
+       phase at fast_hot draws about 1.4 times typical's, because the biases are PTAT. Open:
+       shorter OTA-on time (the ramp that ends on an event, L3), a smaller enable kick.
+     - idd; idd_target and idd_every_corner (stretch); ``python3 -m pavsc.plots phases``
    * - I5
      - About 2.5 mV of the code-15 error at slow_cold is untraced.
      - unexplained error
-     - Open: traced to a cause by a diagnostic run.
-     - open
+     - Traced by two diagnostic runs: 2.68 mV is the buffer still slewing C_S at the freeze
+       (-40 C, PTAT tail), and the slow_cold residual is the ramp's tail. The steady sample
+       window is 17 clocks, paid for by a shorter ramp on the ramp reference: err at slow_cold
+       2.19 mV (was 4.65).
+     - prog_err_code15 at slow_cold; note "Code-15 error and residual at slow_cold"
    * - I6
      - The drift at ss is mostly a slope, not a bow.
      - the drift stretch
@@ -305,8 +314,11 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
      - The whole circuit at the two MOS crossings: x_min -0.0991 V at ff, 105 C, 3.0 V; err 3.90 mV
        at ss, -40 C, 3.6 V. Six samples of another seed at fast_hot reached -0.1013 V.
      - no x_min margin at a legal crossing
-     - Open: top15 at the two MOS crossings in the crossings configuration.
-     - open
+     - top15 at the two MOS crossings in the crossings configuration, with x_min, err, settle,
+       residual, bp_at_s4 and idd rows (note "Crossings: each block's shortest bench at the
+       crossed corners"): x_min -0.0816 V at ff, 105 C, 3.0 V and -0.0774 V at ss, -40 C, 3.6 V,
+       because the ramp reference runs the hot ramp slower; idd 6.30 uA at the first (stretch).
+     - crossings (``make crossings``, outside CI)
    * - J1
      - A rise of three codes or more has no clock at which s3 can close without x_min or a dip
        failing at one corner.
@@ -329,7 +341,8 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
      - The 4.0 uA target: the present levers give 4.0-4.1 uA, and part 2's bandgap may give back
        0.35-0.6 uA.
      - current target
-     - Open: the bandgap and buffer at most 4.1 uA while on, the wake at most 8 us.
+     - Open: the bandgap and buffer at most 4.1 uA while on, the wake at most 8 us. The 17-clock
+       sample window (I5) adds two clocks of them.
      - open; idd
    * - J5
      - One R2 strip left out moves V_BG 6-10 mV and the drift about 26 ppm/C, uncaught.
@@ -367,9 +380,11 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
    * - K5
      - At slow_cold the code-15 error reached 10.38 mV in 14 samples and the residual -0.77 mV.
      - yield at the cold corner
-     - Open: the slow_cold bias traced and removed; samples at slow_cold and fast_hot as a make
-       target.
-     - open
+     - ``make corner-samples`` runs top15's eight samples at slow_cold and fast_hot (note
+       "Mismatch samples at slow_cold and fast_hot", with the misses). The slow_cold bias is
+       traced (I5) and removed by the longer sample window; the residual's cold bias was the
+       ramp's tail, which the ramp reference shortens.
+     - ``make corner-samples`` (outside CI); prog_err and residual rows at typical's samples
    * - K6
      - 2 of 14 samples of another seed at fast_hot were voided by d_cosim losing step at the first
        clock edge, 0.504 us, while the supplies ramp.
@@ -394,8 +409,11 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
    * - L3
      - The 4.0 uA target has no lever left among clock counts.
      - current target
-     - Open: a ramp freed from temperature.
-     - open
+     - Partly: the ramp reference gives the ramp sink a current flat over temperature (attempt
+       2; an in-bias version was attempt 1), but rhigh's corners still spread it 1.6 times, so
+       the clock counts gain two ramp clocks, spent on the sample window. Open: a ramp that ends
+       when the plates reach VSS.
+     - ramp_time (ramp_in_window, slow_ramp_in_window); idd
    * - L4
      - The hold turns a droop d a refresh into a standing error d(1-α)/α: 1.3 mV at a 3.2 ms
        period with α = 0.13.

@@ -3,19 +3,20 @@
 pavsc is a programmable voltage reference for IHP SG13G2: it holds one of 16 levels, V_REF = (5 +
 code)/10 x V_BG = 0.6 V + 0.12 V x code nominal, on a 50 pF on-chip C_L, refreshed every 50 us from
 a duty-cycled bandgap, buffer and switched-capacitor gain stage, from a 3.0-3.6 V supply over -40 to
-105 C at under 5 uA average. Every figure here names where it comes from: ngspice 45 on transistors,
-with the controller's RTL in Icarus through d_cosim (whole circuit), the five drawn cells of the
-core from their extracted layouts (capacitance only) and the other blocks as schematics; the real-
-number model; or the controller's RTL and its routed netlist. The tables of section 4, the plots
-and the figures of sections 5 to 10 are those of the clean-clone sign-off of commit 42732f4
-(`bash .ci/run` with an empty HOME, which runs `make test`: 27.2 minutes on 8 cores and 199.0
-core-minutes of CPU, user and system, SIGNOFF PASS pavsc_core and SIGNOFF PASS pavsc).
+105 C, at 4.8 uA average at typical and 6.6 uA at 105 C and 3.6 V (section 4.3). Every figure here
+names where it comes from: ngspice 45 on transistors, with the controller's RTL in Icarus through
+d_cosim (whole circuit), the five drawn cells of the core from their extracted layouts
+(capacitance only) and the other blocks as schematics; the real-number model; or the controller's
+RTL and its routed netlist. The tables of section 4, the plots and the figures of sections 5 to 10
+are those of the clean-clone sign-off of commit 4084784 (`bash .ci/run` with an empty HOME, which
+runs `make test`: 30.9 minutes on 8 cores and 224.3 core-minutes of CPU, user and system, SIGNOFF
+PASS pavsc_core and SIGNOFF PASS pavsc), unless a figure names another run.
 
 ## 1. Description
 
 Each enable first trims the OTA's input offset by a binary search, then samples V_BG onto the
 selected C_S bits, moves that charge onto C_A through the OTA, and holds the OTA's output on C_L
-through the hold switch s3. A steady period of 50 clocks (1 MHz) wakes the bandgap for 16 clocks
+through the hold switch s3. A steady period of 50 clocks (1 MHz) wakes the bandgap for 18 clocks
 and refreshes C_L for 2, which moves C_L about a fifth of the way to OUT (section 6.5). The block
 diagram is shown below.
 
@@ -26,7 +27,7 @@ diagram is shown below.
                                    [pavsc_rampsink]<-s4_k        X -----------+-[pavsc_ota]-OUT-o/o--> VREF -- C_L 50 pF
                                    current-limited discharge     | s2 to VSS    IN+ = VSS       |
                                                                  |              5-bit trim DAC  +- s5 to VSS
-                                                      [pavsc_ibias]-> OTA, ramp sink    +->[pavsc_lvldn]-> cmp (auto-zeroed, az)
+                                                      [pavsc_ibias]-> OTA, [pavsc_rampref]-> ramp sink    +->[pavsc_lvldn]-> cmp (auto-zeroed, az)
  [pavsc_ctrl] SystemVerilog, VDDL, 1 MHz --> [pavsc_lvlup] x 25 (1.2 V -> VDD) --> enables, s*, ramp, trim, az
 ```
 
@@ -40,7 +41,8 @@ below.
 | capacitor array | pavsc_caparray (drawn) | 30 units of 0.40 pF: C_S0 5, C_S1..C_S4 1, 2, 4, 8, C_A 10 (G = C_S/C_A) |
 | OTA | pavsc_ota (drawn) | PMOS-input folded cascode, a 5-bit trim DAC and a calibration cell, BOOST for start-up |
 | bias | pavsc_ibias (drawn) | beta-multiplier on rppd, start-up kick |
-| ramp sink | pavsc_rampsink (drawn) | current-limited discharge of the bottom plates (50 nA a unit, SLOW at start-up) |
+| ramp reference | pavsc_rampref | a weak-inversion V_GS across rhigh plus a PTAT share of the bias: the ramp sink's input, flat over temperature |
+| ramp sink | pavsc_rampsink (drawn) | current-limited discharge of the bottom plates (56 nA a unit at typical, SLOW at start-up) |
 | switches | pavsc_switches (drawn) | s1, s4, s2, s5, s6 and the hold gate s3 |
 | level shifters | pavsc_lvlup, pavsc_lvldn | 1.2 V controller to VDD, and OUT back to 1.2 V with an auto-zero |
 | controller | rtl/pavsc_ctrl.sv | phases, the trim search, code changes; synthesisable, routed by the stock flow |
@@ -135,51 +137,61 @@ beyond the limit: they are printed as missed and do not fail the sign-off.
 <!-- rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4115 | V | typical | 2.4115 | 2.4115 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4127 | V | slow_cold | 2.399 | 2.4127 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 4.6538 | mV | slow_cold | 0.62895 | 4.6538 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.2097 | mV | fast_hot | 0.41058 | 1.2097 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 5.9986 | mV | typical sample 7 | 0.72155 | 5.9986 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.486 | mV | typical sample 1 | 0.095026 | 1.486 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 139.95 | us | slow_cold | 105.95 | 139.95 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 133.05 | us | slow_cold | 98.748 | 133.05 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4115 | V | typical | 2.4115 | 2.4115 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4151 | V | slow_cold | 2.399 | 2.4151 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 2.5381 | mV | fast_hot | 0.61025 | 2.5381 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.209 | mV | fast_hot | 0.41011 | 1.209 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 5.9718 | mV | typical sample 7 | 0.74775 | 5.9718 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.4874 | mV | typical sample 1 | 0.096265 | 1.4874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 131.75 | us | slow_cold | 109.75 | 131.75 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
 | output noise at code 15, stretch | noise_stretch | at most 250 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
-| V_REF droop over one 50 us refresh period at code 15 | droop | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 47.48 | ppm/C | slow_cold | 8.462 | 47.48 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 47.48 | ppm/C | slow_cold | 8.462 | 47.48 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.7327 | uA | typical | 4.7327 | 4.7327 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| V_REF droop over one 50 us refresh period at code 15 | droop | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 41.06 | ppm/C | slow_cold | 8.301 | 41.06 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 41.06 | ppm/C | slow_cold | 8.301 | 41.06 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.839 | uA | typical | 4.839 | 4.839 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | phase margin of the bandgap's amplifier loop | bandgap_stability | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic | bandgap schematic |
 | phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | buffer_stability | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic | bandgap and buffer schematic |
 | phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | ota_stability | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
 | from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | bandgap_startup | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic | bandgap and buffer schematic |
-| from the OTA bias's enable to its current within 1% of final | bias_startup | at most 5 | 0.85825 | us | slow_cold | 0.72217 | 0.85825 | met | OTA, bias and ramp sink, extracted |
-| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.9567 | mV | slow_cold | 0.3381 | 1.9567 | met on the schematic | the model, from block benches, against one whole-circuit run |
+| from the OTA bias's enable to its current within 1% of final | bias_startup | at most 5 | 2.4617 | us | slow_cold | 1.5992 | 2.4617 | met on the schematic | OTA, bias and ramp sink extracted; ramp reference schematic |
+| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.5315 | mV | slow_cold | 0.3389 | 1.5315 | met on the schematic | the model, from block benches, against one whole-circuit run |
 | failed checks of the controller's self-checking bench around the model | ctrl_bench | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL around the model (Icarus) |
 | outputs unknown after reset in Icarus | ctrl_reset | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL (Icarus) |
-| worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.72 | ns | typical | 498.72 | 498.72 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1127 | ns | typical | 0.1127 | 0.1127 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.74 | ns | typical | 498.74 | 498.74 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
+| worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1068 | ns | typical | 0.1068 | 0.1068 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | violations left by the router and the kit's DRC on the routed controller | flow_route | at most 0 | 0 | count | typical | 0 | 0 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 93.407 | us | slow_cold | 59.107 | 93.407 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 85.907 | us | slow_cold | 51.807 | 85.907 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| output noise at code 15, the project's target: 10% under the specification's stretch | noise_target | at most 225 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
-| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 1.0556 | mV | fast_hot | 0.046845 | 1.0556 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.73154 | mV | slow_cold | 0.31231 | 0.73154 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 9.5575 | mV | slow_cold | 0.077644 | 9.5575 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 3.4208 | mV | slow_cold | 0.01108 | 3.4208 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.097835 | V | fast_hot | -0.097835 | -0.069382 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.022934 | V | slow_cold | -0.022934 | -0.017169 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.35341 | mV | slow_cold | 0.17591 | 0.35341 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31784 | mV | typical | 0.13526 | 0.31784 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29719 | mV | typical sample 6 | 0.0037502 | 0.29719 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.031679 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 85.407 | us | slow_cold | 63 | 85.407 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 75.607 | us | slow_cold | 55.607 | 75.607 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| output noise at code 15, the project's target: 10% under the specification's stretch | noise_target | at most 225 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| average current from the analog supply over a steady period, the project's target | idd_target | at most 4 | 4.839 | uA | typical | 4.839 | 4.839 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at every corner, against the specification's 5 uA | idd_every_corner | at most 5 | 6.6126 | uA | fast_hot | 3.5435 | 6.6126 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15, the project's target | settle_code15_target | at most 125 | 131.75 | us | slow_cold | 109.75 | 131.75 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0 | bp_at_s4_code0_target | at most 125 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 15, every sample of the fixed-seed mismatch run | settle_code15_target_mismatch | at most 125 | 123.95 | us | typical sample 7 | 116.85 | 123.95 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0, every sample of the fixed-seed mismatch run | settle_code0_target_mismatch | at most 125 | 115.86 | us | typical sample 7 | 109.06 | 115.86 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15, the project's target | bp_at_s4_code15_target | at most 7 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0 | bp_at_s4_code0_target | at most 7 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.89157 | mV | fast_hot | 0.12781 | 0.89157 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.53416 | mV | fast_hot | 0.31165 | 0.53416 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| BP0 from 1.2 V to 10 mV at the ramp sink's unit current: inside the steady ramp's 18 clocks, two to spare | ramp_in_window | at most 16 | 11.433 | us | slow_cold | 6.9728 | 11.433 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
+| the same at SLOW: inside the start-up ramp's 62 clocks, two to spare | slow_ramp_in_window | at most 60 | 46.669 | us | slow_cold | 28.61 | 46.669 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
+| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.082094 | V | typical | -0.082094 | -0.080109 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.019412 | V | fast_hot | -0.019412 | -0.016657 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.27902 | mV | typical | 0.17592 | 0.27902 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31783 | mV | typical | 0.13526 | 0.31783 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29682 | mV | typical sample 6 | 0.0030693 | 0.29682 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.03167 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
 | the same, every sample of a fixed-seed mismatch run | ota_offset_in_range_mismatch | at most 7.5 | 2.9143 | mV | typical sample 8 | 0.35921 | 2.9143 | met | OTA, bias and ramp sink, extracted |
 | a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
 | a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
-| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.2006 | mV | fast_hot | 0.0087 | 0.2006 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.12061 | mV | slow_cold | 0.05607 | 0.12061 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
-| V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.1694 | mV | fast_hot | 0.0222 | 0.1694 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.10494 | mV | fast_hot | 0.05606 | 0.10494 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
 | bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
 <!-- end of rows of signoff/pavsc.toml -->
@@ -199,16 +211,42 @@ the array, the switches and the OTA, in the same run:
 
 ### 4.3 Supply current by phase
 
-The average current of the steady period (row idd), split by phase from the top15 run at typical
-of the run named at the top (whole circuit; `make plots`, figure in section 6.4):
+The average current of the steady period (row idd at typical; idd_every_corner at the others),
+split by phase from top15's last steady period at each corner of the run named at the top (whole
+circuit; `python3 -m pavsc.plots phases`, figure of typical's in section 6.4). Each cell gives the
+mean current in the phase and its share of the period's average.
 
-| phase | clocks | mean current | share of the period's average |
-|---|---|---|---|
-| sample (bandgap and buffer on, s1 closed) | 16 | 6.35 uA | 2.03 uA |
-| amplify (OTA on, ramp, s4) | 22 | 5.40 uA | 2.37 uA |
-| refresh (s3 closed) | 2 | 4.89 uA | 0.20 uA |
-| sleep (from s3 opening to the next wake) | 10 | 0.66 uA | 0.13 uA |
-| the period | 50 | | 4.73 uA (row idd, at most 5 uA) |
+| phase | clocks | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| sample (bandgap and buffer on, s1 closed) | 18 | 6.20 uA, 2.23 uA | 4.49 uA, 1.61 uA | 8.44 uA, 3.04 uA |
+| amplify (OTA on, ramp, s4) | 20 | 5.67 uA, 2.27 uA | 4.21 uA, 1.69 uA | 7.74 uA, 3.10 uA |
+| refresh (s3 closed) | 2 | 5.09 uA, 0.20 uA | 3.60 uA, 0.14 uA | 7.18 uA, 0.29 uA |
+| sleep (from s3 opening to the next wake) | 10 | 0.68 uA, 0.14 uA | 0.50 uA, 0.10 uA | 0.96 uA, 0.19 uA |
+| the period | 50 | 4.84 uA | 3.54 uA | 6.61 uA |
+
+At fast_hot every phase draws about 1.4 times typical's, because the bias of the OTA, the ramp
+sink's PTAT share and the bandgap's core current, which the buffer's tail mirrors, are PTAT. The
+specification's 5 uA holds at typical (row idd); the project's idd_every_corner and its 4.0 uA
+target at typical are stretch rows, missed (design review I3, I4).
+
+### 4.4 The ramp
+
+The ramp sink discharges the selected bottom plates at a current per unit of C_S, so that every
+plate reaches VSS at the same time and the OTA can follow. Its input comes from the ramp reference,
+a weak-inversion V_GS across an rhigh resistor (flat over temperature) plus a tenth of the bias's
+PTAT current, so the ramp time follows only the process corners. The ramp_time bench of the run
+named at the top (bias and ramp sink extracted, ramp reference schematic) gives the time for BP0 to
+fall from 1.2 V to 10 mV:
+
+| corner | RAMP (steady, 18 clocks) | SLOW (start-up, 62 clocks) | unit current | ramp reference output |
+|---|---|---|---|---|
+| typical | 8.74 us | 36.0 us | 55.7 nA | 114.0 nA |
+| slow_cold | 11.43 us | 46.7 us | 46.5 nA | 95.5 nA |
+| fast_hot | 6.97 us | 28.6 us | 63.6 nA | 129.9 nA |
+
+The cell draws about 0.2 uA from VDD while the OTA is on, about 0.1 uA of the period's average.
+Between rhigh's corners the current still moves about 25%, so the clock counts are set by
+slow_cold.
 
 ## 5. Behaviour on a code change
 
@@ -256,7 +294,7 @@ most 0.59 mV (tc_extrap_mv, at 105 C at ff).
 V_REF, the OTA's output, V_BG and the summing node X from enable, code 15, typical (whole
 circuit). Calibration (7 to 54 us: OUT leaving the comparator's trip point up or down in each
 decision), sampling, the slow start-up ramp that carries C_L to 2.4 V, then steady periods with the
-bandgap awake for 16 us of 50. The short dips of X to -0.45 V come when C_A is reset with s2
+bandgap awake for 18 us of 50. The short dips of X to -0.45 V come when C_A is reset with s2
 closing (note "X dips to -0.45 V when C_A is reset at the start of sleep").
 
 ### 6.4 Current by phase
@@ -508,40 +546,46 @@ that no digital event meets a time step that ngspice rejects on the ramp (design
 "The clock starts after the supplies settle"). The controller runs in Icarus through d_cosim,
 bridged at VDDL with real edges and 2 kOhm, and VREF carries the next stage's gate (0.5 pF of
 sg13_hv_nmos, 10 x 10 um). The whole-circuit runs print every 100 ns, which is also ngspice's
-largest step, and use KLU, which is never used for .noise. Block benches drive switch gates through
+largest step, and use KLU and trapezoidal integration, neither of which the block benches and
+.noise use (note "Sign-off time of the whole-circuit runs"). Block benches drive switch gates through
 2 kOhm with 20 ns edges, as the level shifters would.
 
 The benches of signoff/pavsc.toml and signoff/pavsc_core.toml and the figures they print are listed
 below. A bench's core-minutes are the CPU time (user and system) of its processes in the run named
-at the top, read from /proc every 2 s while it ran: 195.7 of the run's 199.0 core-minutes; the
+at the top, read from /proc every 2 s while it ran: 220.2 of the run's 224.3 core-minutes; the
 rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
-processes.
+processes. Benches that did not change since the run of 42732f4 took 20 to 80% more CPU in this
+one (ota_loop 6.4 against 5.0 core-minutes, cal_decision 0.9 against 0.5, the flow 3.4 against
+2.6), while the whole-circuit runs hold 14% fewer time points (note "Sign-off time of the
+whole-circuit runs").
 
 | bench | what runs | figures | core-minutes |
 |---|---|---|---|
-| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 37.9, 34.7 |
-| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 13.0, 11.6 |
-| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 49.3 |
+| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 39.7, 37.7 |
+| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 14.2, 14.5 |
+| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 53.8 |
 | droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 0.2 |
-| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 16.2 |
-| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 16.2 |
+| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 18.4 |
+| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 17.5 |
 | bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v | under 0.1 |
 | buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) | under 0.1 |
-| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 5.0, and 5.6 in signoff/pavsc_core.toml |
-| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v | 0.3 |
-| bias_start | pavsc_ibias from EN, loaded by the OTA and the ramp sink | wake_us (to its current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na | 0.8 |
-| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.0 |
-| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 0.5 |
+| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 6.4, and 6.8 in signoff/pavsc_core.toml |
+| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v | 0.5 |
+| bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.1 |
+| ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 3.2 (at a 5 ns step; at 20 ns since, the same figures) |
+| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.4 |
+| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 0.9 |
 | ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs | under 0.1 |
 | ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures | under 0.1 |
-| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 2.6 |
+| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 3.4 |
 | array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct | under 0.1 |
 | switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv | under 0.1 |
 
 crossings/pavsc_crossings.toml runs the block benches and bench/lvl.sp (both level shifters) once at
 four crossed corners, outside CI (`make crossings`). They are slow MOS at -40 C and 3.6 V, fast MOS
 at 105 C and 3.0 V, and fast or slow MOS with the passives and HBTs of the other side at 3.3 V and
-27 C. The results are in the note "Crossings: each block's shortest bench at the crossed corners".
+27 C. top15 runs at the first two, the MOS crossings, where the ramp's and the OTA's speeds part
+most. The results are in the note "Crossings: each block's shortest bench at the crossed corners".
 
 The Makefile's targets are listed below.
 
@@ -556,6 +600,7 @@ The Makefile's targets are listed below.
 | `make ctrl-bench`, `make ctrl-reset` | the controller's self-checking bench and reset test |
 | `make flow`, `make flow-figures` | the controller through the stock flow, and its three figures |
 | `make crossings` | the crossed corners, outside CI, log in build/crossings.log |
+| `make corner-samples` | top15's eight mismatch samples at slow_cold and fast_hot, outside CI, runs in build/corner-samples |
 | `make sheet`, `make plots` | this datasheet's row tables and curves from the last `make test` |
 
 ## 11. Open items
@@ -563,26 +608,31 @@ The Makefile's targets are listed below.
 Nothing stands in signoff/pending: every row of the specification and of the drawn core is built
 and met in the run named at the top. What is still open, and why:
 
-- The drift stretch: 47.48 ppm/C at ss against 30. It is a goal beyond the row, which is met;
+- The current: 4.84 uA at typical against the project's 4.0 uA target, and 6.61 uA at fast_hot
+  against 5 uA at every corner (section 4.3). Both stretch rows are missed after two recorded
+  attempts (note "A ramp current flat in temperature leaves the cold corner slow"); the next is a
+  ramp that ends when the plates reach VSS (design review I4, J4, L3).
+- Settling at code 15: 131.75 us at slow_cold against the project's 125 us target (stretch); the
+  start-up ramp now outruns the OTA at BOOST with C_L there.
+- The drift stretch: 41.06 ppm/C at ss against 30. It is a goal beyond the row, which is met;
   the drift is the untrimmed bandgap's, mostly a slope at ss (design review I6).
-- Thin margins: model_agreement 1.96 mV of 2 at slow_cold (one trim step, section 8; design
-  review J2); bp_at_s4 at code 15 9.56 mV of 10 at slow_cold, where the drawn bias runs about 1 %
-  lower than its schematic.
-- CI's time: 27.2 minutes and 199.0 core-minutes in the run named at the top, against the 30
-  minutes and 200 core-minutes that CI is kept to. There is no room for the benches that later
-  work adds without further economies (section 10 gives each bench's share and the note
-  "Sign-off time of the whole-circuit runs" the economies made and the ones that are left).
-- Under mismatch at fast_hot (six samples of another seed, note "The clock starts after the
-  supplies settle") x_min reached -0.1013 V; the x_min rows hold at the corners without samples.
-- Design review findings entered as open (doc/design_review.rst): I2-I6, I9, I10, J1, J2, J4, J5,
-  K1, K2, K5, L1-L4. Among them a code change that dips below both levels (I2, J1), a re-enable
-  that dumps the held level (K2), the buffer's mismatch (K1) and the cold corner's error (I5, K5).
+- model_agreement: 1.53 mV of 2 at slow_cold, where the model and the transistors land one trim
+  step apart (section 8; design review J2).
+- CI's time: 30.9 minutes and 224.3 core-minutes in the run named at the top, against the 30
+  minutes and 200 core-minutes that CI is kept to, on a day when unchanged benches took 20 to 80%
+  more CPU than in the run of 42732f4 (199.0 core-minutes). Section 10 gives each bench's share,
+  and the note "Sign-off time of the whole-circuit runs" the economies made and those left.
+- Under mismatch at the outer corners (`make corner-samples`, note "Mismatch samples at slow_cold
+  and fast_hot"), rows that CI holds only at typical's samples or at the nominal corners are
+  missed in some samples; the note lists them.
+- Design review findings entered as open (doc/design_review.rst): I2, I4, I6, I9, J1, J2, J4, J5,
+  K1, K2, L1-L4, among them a code change that dips below both levels (I2, J1), a re-enable that
+  dumps the held level (K2) and the buffer's mismatch (K1).
 - Design review G9: a start-up that holds the bandgap until its core current is near final was
   not built; the wake is at most 7.9 us at the corners and 7.0 us over the mismatch samples.
 - ota_offset prints cal_shift_lsb from a closed-loop operating point, which is not what the
   search sees (note "Calibration: a decision that reads small offsets both ways, and a search that
   rounds").
-- Drawn: the five cells of the core; the bandgap, the buffer, the level shifters, C_L and the
-  macro's top level are not drawn, and antenna and density rules are not run on the drawn cells.
-- The crossed corners (doc/notes/crossings.md) were last run before the bias and the ramp sink
-  were drawn, before the model and before the two-clock refresh.
+- Drawn: the five cells of the core; the bandgap, the buffer, the ramp reference, the level
+  shifters, C_L and the macro's top level are not drawn, and antenna and density rules are not run
+  on the drawn cells.

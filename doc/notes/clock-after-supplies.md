@@ -26,3 +26,9 @@ The same samples gave a code-15 error of 1.47 to 6.88 mV, 6.32 to 6.63 uA, and x
 -0.1008 and -0.1013 V in samples 3 and 6, past the -0.1 V that the x_min rows hold at the corners
 without samples (nominal fast_hot: -0.0978 V). The ramp has no x_min margin under mismatch at
 fast_hot either (design review I10, open).
+
+**Check again with trapezoidal integration** (bench/top.inc sets method=trap since commit 5fb62ba,
+which moves every time step): the same command on commit 4084784 ran the nominal run and all six
+samples of seed 2027 at fast_hot to their end, with no "XSPICE time is behind vtime" or "time
+reversal" in any log. With the ramp reference, x_min_v there now lies between -0.0846 and
+-0.0736 V, and the code-15 error between 1.49 and 6.85 mV.

@@ -44,3 +44,37 @@ start-up period's s4, which kicks X, leaves the start-up level millivolts low an
 past 150 us; in the steady periods the slowest plate is still in its tail over the residual's
 window. At fast_hot the ramp is fast and the OTA's answer slow, so X's dip at the ramp's start
 lies at the row's edge in the nominal run and past it in one sample.
+
+## With the ramp reference and the 17-clock sample window (commit 5fb62ba)
+
+The same command on commit 5fb62ba, with the ramp reference flat over temperature, the steady
+sample window of 17 clocks and the ramp of 18 (notes "A ramp current flat in temperature leaves
+the cold corner slow" and "Code-15 error and residual at slow_cold"):
+
+| run | err_mv | residual (signed) | bp_at_s4_mv | settle_us | startup_err_mv | x_min_v | idd_ua | trim |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 2.19 | -0.265 | 0.93 | 131.75 | 0.48 | -0.0818 | 3.54 | 16 |
+| slow_cold, sample 1 | 2.91 | -0.059 | 0.50 | 128.55 | 0.21 | -0.0746 | 3.70 | 16 |
+| sample 2 | 0.80 | +0.004 | 1.02 | 131.05 | 0.14 | -0.0742 | 3.50 | 14 |
+| sample 3 | 6.92 | -0.353 | 1.62 | 133.16 | 0.01 | -0.0710 | 3.36 | 12 |
+| sample 4 | 0.62 | -0.048 | 1.32 | 131.75 | 0.45 | -0.0768 | 3.51 | 11 |
+| sample 5 | 1.78 | -0.054 | 1.03 | 133.16 | 0.87 | -0.0988 | 3.37 | 17 |
+| sample 6 | 4.03 | -0.141 | 1.44 | 134.15 | 1.09 | -0.0854 | 3.43 | 18 |
+| sample 7 | 6.75 | -0.363 | 2.44 | 138.36 | 2.41 | -0.0802 | 3.40 | 22 |
+| sample 8 | 3.45 | +0.109 | 0.84 | 130.16 | 0.15 | -0.0777 | 3.62 | 14 |
+| fast_hot | 2.54 | -0.176 | 0.09 | 109.75 | 0.89 | -0.0801 | 6.61 | 16 |
+| fast_hot, sample 1 | 3.31 | -0.068 | 0.07 | 108.45 | 0.89 | -0.0800 | 6.82 | 16 |
+| sample 2 | 0.99 | -0.121 | 0.10 | 109.50 | 0.51 | -0.0754 | 6.56 | 15 |
+| sample 3 | 6.18 | +0.039 | 0.10 | 109.15 | 0.10 | -0.0722 | 6.33 | 13 |
+| sample 4 | 0.23 | -0.020 | 0.10 | 108.35 | 0.08 | -0.0768 | 6.56 | 13 |
+| sample 5 | 2.83 | -0.096 | 0.08 | 110.55 | 0.99 | -0.0869 | 6.42 | 17 |
+| sample 6 | 3.73 | +0.227 | 0.09 | 110.25 | 1.00 | -0.0820 | 6.44 | 17 |
+| sample 7 | 5.97 | +0.418 | 0.11 | 113.25 | 1.28 | -0.0784 | 6.42 | 19 |
+| sample 8 | 2.86 | -0.024 | 0.10 | 108.65 | 0.66 | -0.0783 | 6.71 | 15 |
+
+The residual now holds its 0.5 mV in every sample at both corners (worst -0.363 mV at slow_cold,
++0.418 mV at fast_hot), bp_at_s4 its 7 mV target (worst 2.44 mV), x_min its -0.1 V (worst -0.0988 V
+in sample 5 at slow_cold, a thin margin), settle its 150 us (worst 138.36 us), and the code-15
+error stays under 7 mV. Missed at these corners: startup_err in sample 7 at slow_cold (2.41 mV
+against 2), where the start-up level sits above the steady one; settle's 125 us target in every
+sample at slow_cold; the current's 5 uA at fast_hot in every sample (6.33 to 6.82 uA).

@@ -168,3 +168,33 @@ signoff's table of that run:
 
 Finding 1 is mended (the droop is read from the held 2.4 V at every crossing); finding 2 (bg_loop's
 printed operating point at ff_mos_wcs_passives) and the observation 3 stand as written.
+
+## Third run: the whole circuit at the MOS crossings, and the ramp reference
+
+`make crossings` on 2026-12-24, on the design of commit 4084784: the five cells of the core
+extracted (the bias and the ramp sink now too), the ramp reference, bandgap, buffer and shifters
+from their schematics, and top15 at the two MOS crossings (design review I10), judged by copies of
+its rows. 647 s for the spec group on two cores. Verdict SIGNOFF FAIL: 15 of 17 items passed, and
+the two droop rows had no figure at ss_cold_3v6, where ngspice stopped the droop bench on the
+supply ramp ("Timestep too small" at 1.38 us, in an HBT of the off bandgap). Every other row was
+met. The whole circuit:
+
+| top15 figure | limit (row) | ss_cold_3v6 | ff_hot_3v0 |
+|---|---|---|---|
+| x_min_v | >= -0.1 (x_min_code15) | -0.0774 | -0.0816 |
+| err_mv | <= 12 (prog_err_code15) | 2.02 | 0.88 |
+| settle_us | <= 150 (settle_code15) | 130.86 | 110.65 |
+| residual (signed) | <= 0.5 (residual_code15) | -0.180 | +0.325 |
+| bp_at_s4_mv | <= 10 (bp_at_s4_code15) | 0.72 | 0.08 |
+| idd_ua | <= 5 (idd_every_corner, stretch) | 3.86 | 6.30, missed |
+| startup_err_mv | (not judged here) | 0.50 | 0.65 |
+
+At ff, 105 C and 3.0 V x_min is -0.0816 V, where the design of the review gave -0.0991 V: the ramp
+reference runs the ramp about 8% slower hot than the PTAT sink did.
+
+**The droop bench at ss_cold_3v6:** with a largest step of 10 ns instead of 50 ns the same deck ran
+to its end (by hand on a copy of signoff's run folder, then `signoff sim
+crossings/pavsc_crossings.toml droop --samples 0`): droop 0, 3, 0 and 32 uV at ss_cold_3v6,
+ff_hot_3v0, ff_mos_wcs_passives and ss_mos_bcs_passives, V_REF at its start 2.4001 V at all four.
+bench/droop.sp now steps at most 10 ns; the sign-off's droop row at fast_hot reads 3 uV as before
+(`signoff sim signoff/pavsc.toml droop --samples 0`).

@@ -38,6 +38,46 @@ average supply. Made 10% stronger, it would reach about 11.8 and 47.8 us cold an
 at today's 6.7 us: two to three ramp clocks, about 0.2 uA, still short of the 4.0 uA target and of
 settling in 125 us.
 
-**Conclusion:** a ramp freed from temperature does not free it from the process corners. A ramp
-that ends when the selected plates reach VSS (design review L3's other way) adapts to both, and is
-the next attempt. The schematic of attempt 1 was not committed; its figures are above.
+**Attempt 2 (taken):** the same flat-plus-PTAT reference as a cell of its own, pavsc_rampref
+(schematic; it is drawn with the macro), between the bias's IBRMP and the ramp sink's IBR, so that
+neither drawn cell changes, and aimed at the cold corner. IBRMP's PTAT current feeds a diode; an
+eighth of it biases the weak-inversion NMOS (12u/2u, V_GS about 0.44 V), a follower puts that V_GS
+across RF (rhigh, 0.5/3150 um, 10.3 MOhm), a tenth of IBRMP is added as the PTAT share, and a 1:2
+PMOS mirror sources the sum into the ramp sink. The cell draws about 90 nA of its own beside the
+110 nA it passes on, while the OTA is on. With RF at 0.5/2830 um the whole circuit's X dipped to
+-0.0975 V at slow_cold at the steady ramp's start (the cold OTA answers in about 1.5 us), so RF
+was made 10% longer. ramp_time (`signoff sim signoff/pavsc.toml ramp_time --samples 0`, commit
+5fb62ba):
+
+| corner | ramp_us | slow_us | unit current | IBR |
+|---|---|---|---|---|
+| typical | 8.74 (was 9.17) | 36.0 (was 37.8) | 55.7 nA | 114.0 nA |
+| slow_cold | 11.43 (was 14.05) | 46.7 (was 57.4) | 46.5 nA | 95.5 nA |
+| fast_hot | 6.97 (was 5.98) | 28.6 (was 24.5) | 63.6 nA | 129.9 nA |
+
+With RF at 2830 um, the cell was flat within 3.6% over -40 to 105 C at tt and ss and 5.9% at ff
+(hand runs of the decks that signoff wrote, the cell schematic); the crossed corners of the
+passives still spread it 1.83 times (ff MOS with wcs passives 11.6 us, ss MOS with bcs 5.3 us).
+
+The whole circuit, top15 and top0 (`signoff sim ... --samples 0`, 3c19eb4 with gear against
+5fb62ba with trap, where the steady sample window also grew to 17 clocks and the ramp shrank to 18,
+note "Code-15 error and residual at slow_cold"):
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| x_min_v, code 15 | -0.0769 to -0.0821 | -0.0694 to -0.0818 | -0.0978 to -0.0801 |
+| settle_us, code 15 | 120.45 to 118.75 | 139.95 to 131.75 | 105.95 to 109.75 |
+| settle_us, code 0 | 112.15 to 110.45 | 133.05 to 122.85 | 98.75 to 102.56 |
+| bp_at_s4_mv, code 15 | 0.091 to 0.060 | 9.558 to 0.930 | 0.078 to 0.092 |
+| idd_ua | 4.733 to 4.839 | 3.453 to 3.544 | 6.498 to 6.613 |
+
+X's dip now has the same margin at every corner, the plates reach VSS long before s4 closes, and
+settling at slow_cold gained 8 us. It missed 125 us because the start-up ramp now outruns the OTA at
+BOOST with C_L: X sits near -75 mV through it, and V_REF follows the OTA's slew, not the ramp. The
+current rose by 0.11 uA (the cell's 0.2 uA from VDD while the OTA is on, less two ramp clocks, plus two
+sample clocks).
+
+**Conclusion:** a ramp freed from temperature is not freed from the process corners (rhigh moves
+25% between its corners), and the cold end of settling is the OTA's slew with C_L at BOOST. The
+4.0 uA target needs the OTA's on-time to follow the ramp at each corner: a ramp that ends when the
+selected plates reach VSS (design review L3's other way) is the next attempt.

@@ -131,3 +131,15 @@ cells extracted):
 | bp_at_s4_mv | 0.0912, 0.0912 | 9.5575, 9.5583 | 0.0776, 0.0776 |
 
 Every figure moved by less than its row's resolution; the trim codes are the same.
+
+**Result:** `bash .ci/run` on a clean clone of 4084784 (trap, and the ramp reference, the ramp_time
+bench and the new rows) took 30.9 minutes on 8 cores and 224.3 core-minutes (13360.0 s user, 99.6 s
+system), SIGNOFF PASS for both configurations, past both budgets. The whole-circuit runs held 14%
+fewer time points than at 3c19eb4 (top15 at typical 14,897 against 17,308), but every bench took
+more CPU than in the run of 42732f4, the unchanged ones too: ota_loop 6.4 and 6.8 against 5.0 and
+5.6 core-minutes, cal_decision 0.9 against 0.5, ota_offset 1.4 against 1.0, the flow's OpenROAD
+1.8 against 1.1. Under CI's load the machine did 20 to 60% less work per CPU second than in the
+run of 42732f4; a gear top15 deck that took 217.3 s at 03:30 took 228.8 s at 05:00, each beside
+about six other runs. The budgets are kept on such a machine only with more room than this spread: the
+next economies are the model bench's own ota_loop run (six loops for the two it reads, about 2
+core-minutes a corner) and the ramp_time bench's step (5 ns, now 20 ns, about 2.5 core-minutes).

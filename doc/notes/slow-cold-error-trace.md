@@ -49,3 +49,20 @@ about 0.33 uA at typical), against the 4.0 uA target. They belong to two later c
 buffer (design review K1) must settle VB to 0.1 mV by the freeze at slow_cold with C_S at 8 pF, and
 the ramp freed from temperature (L3) must bring the plates to VSS before the residual's window at
 every corner.
+
+**Fix:** the steady sample window is 17 clocks (s1 1-17, s6 open 14-17, the OTA on at 15, s5 open at
+16, the freeze at 17), paid for by the ramp, which runs 19-36 (18 clocks) on the ramp reference's
+flat current (note "A ramp current flat in temperature leaves the cold corner slow", attempt 2); s4,
+the refresh and the sleep keep their clocks. `signoff sim signoff/pavsc.toml top15 top0 model
+--samples 0 -j 8` on commit 5fb62ba (whole circuit, trap):
+
+| top15 | err_mv | startup_err_mv | residual (signed) | model err_mv | idd_ua |
+|---|---|---|---|---|---|
+| typical | 0.610 (was 0.629) | 0.128 | +0.279 | 0.339 | 4.839 (was 4.733) |
+| slow_cold | 2.190 (was 4.654) | 0.482 | -0.265 (was -0.354) | 1.532 (was 1.957) | 3.544 |
+| fast_hot | 2.538 (was 2.594) | 0.892 | -0.176 | 0.556 | 6.613 |
+
+The steady freeze at slow_cold now sees V(VB) settled, and the start-up and steady levels agree
+(startup_err 0.48 mV, where the ramp reference alone, with the 15-clock window, left 1.71 mV: the
+start-up, sampled after calibration with the bandgap long awake, landed where the steady periods
+would have without the settling error).
