@@ -23,8 +23,8 @@ runs.
 
 ## Results
 
-The table gives the specification's rows as the clean-clone sign-off of commit 4084784 printed
-them (`bash .ci/run` with an empty HOME, 30.9 minutes on 8 cores), with the worst figure over the
+The table gives the specification's rows as the clean-clone sign-off of commit f680394 printed
+them (`bash .ci/run` with an empty HOME, 34.5 minutes on 8 cores), with the worst figure over the
 corners typical, slow_cold and fast_hot and over the fixed-seed mismatch samples. Both
 configurations ended SIGNOFF PASS. The two stretch rows are goals beyond the limits and gate
 nothing; the noise stretch is met. Every other row, and the drawn cells' own rows, are in the

@@ -8,8 +8,8 @@ names where it comes from: ngspice 45 on transistors, with the controller's RTL 
 d_cosim (whole circuit), the five drawn cells of the core from their extracted layouts
 (capacitance only) and the other blocks as schematics; the real-number model; or the controller's
 RTL and its routed netlist. The tables of section 4, the plots and the figures of sections 5 to 10
-are those of the clean-clone sign-off of commit 4084784 (`bash .ci/run` with an empty HOME, which
-runs `make test`: 30.9 minutes on 8 cores and 224.3 core-minutes of CPU, user and system, SIGNOFF
+are those of the clean-clone sign-off of commit f680394 (`bash .ci/run` with an empty HOME, which
+runs `make test`: 34.5 minutes on 8 cores and 251.5 core-minutes of CPU, user and system, SIGNOFF
 PASS pavsc_core and SIGNOFF PASS pavsc), unless a figure names another run.
 
 ## 1. Description
@@ -168,17 +168,17 @@ beyond the limit: they are printed as missed and do not fail the sign-off.
 | average current from the analog supply over a steady period, the project's target | idd_target | at most 4 | 4.839 | uA | typical | 4.839 | 4.839 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | the same at every corner, against the specification's 5 uA | idd_every_corner | at most 5 | 6.6126 | uA | fast_hot | 3.5435 | 6.6126 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | from enable to V_REF within 12 mV of its final value, code 15, the project's target | settle_code15_target | at most 125 | 131.75 | us | slow_cold | 109.75 | 131.75 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0 | bp_at_s4_code0_target | at most 125 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 15, every sample of the fixed-seed mismatch run | settle_code15_target_mismatch | at most 125 | 123.95 | us | typical sample 7 | 116.85 | 123.95 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0, every sample of the fixed-seed mismatch run | settle_code0_target_mismatch | at most 125 | 115.86 | us | typical sample 7 | 109.06 | 115.86 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15, the project's target | bp_at_s4_code15_target | at most 7 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0 | bp_at_s4_code0_target | at most 7 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0 | bp_at_s4_code0_target | at most 125 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 15, every sample of the fixed-seed mismatch run | settle_code15_target_mismatch | at most 125 | 123.95 | us | typical sample 7 | 116.85 | 123.95 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0, every sample of the fixed-seed mismatch run | settle_code0_target_mismatch | at most 125 | 115.86 | us | typical sample 7 | 109.06 | 115.86 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15, the project's target | bp_at_s4_code15_target | at most 7 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0 | bp_at_s4_code0_target | at most 7 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.89157 | mV | fast_hot | 0.12781 | 0.89157 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.53416 | mV | fast_hot | 0.31165 | 0.53416 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| BP0 from 1.2 V to 10 mV at the ramp sink's unit current: inside the steady ramp's 18 clocks, two to spare | ramp_in_window | at most 16 | 11.433 | us | slow_cold | 6.9728 | 11.433 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
-| the same at SLOW: inside the start-up ramp's 62 clocks, two to spare | slow_ramp_in_window | at most 60 | 46.669 | us | slow_cold | 28.61 | 46.669 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
+| BP0 from 1.2 V to 10 mV at the ramp sink's unit current: inside the steady ramp's 18 clocks, two to spare | ramp_in_window | at most 16 | 11.433 | us | slow_cold | 6.9727 | 11.433 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
+| the same at SLOW: inside the start-up ramp's 62 clocks, two to spare | slow_ramp_in_window | at most 60 | 46.681 | us | slow_cold | 28.61 | 46.681 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
 | lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.082094 | V | typical | -0.082094 | -0.080109 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.019412 | V | fast_hot | -0.019412 | -0.016657 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.27902 | mV | typical | 0.17592 | 0.27902 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
@@ -552,32 +552,32 @@ largest step, and use KLU and trapezoidal integration, neither of which the bloc
 
 The benches of signoff/pavsc.toml and signoff/pavsc_core.toml and the figures they print are listed
 below. A bench's core-minutes are the CPU time (user and system) of its processes in the run named
-at the top, read from /proc every 2 s while it ran: 220.2 of the run's 224.3 core-minutes; the
+at the top, read from /proc every 2 s while it ran: 247.1 of the run's 251.5 core-minutes; the
 rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
-processes. Benches that did not change since the run of 42732f4 took 20 to 80% more CPU in this
-one (ota_loop 6.4 against 5.0 core-minutes, cal_decision 0.9 against 0.5, the flow 3.4 against
-2.6), while the whole-circuit runs hold 14% fewer time points (note "Sign-off time of the
-whole-circuit runs").
+processes. Benches that did not change since the run of 42732f4 took 28 to 100% more CPU in this
+one (ota_loop 6.4 and 7.3 against 5.0 and 5.6 core-minutes, cal_decision 0.9 against 0.5, the
+flow 4.0 against 2.6), while the whole-circuit runs hold 14% fewer time points (note "Sign-off time
+of the whole-circuit runs").
 
 | bench | what runs | figures | core-minutes |
 |---|---|---|---|
-| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 39.7, 37.7 |
-| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 14.2, 14.5 |
-| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 53.8 |
-| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 0.2 |
-| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 18.4 |
-| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 17.5 |
+| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 42.8, 42.6 |
+| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 15.9, 16.0 |
+| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 61.4 |
+| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 1.0 |
+| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 20.5 |
+| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 22.4 |
 | bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v | under 0.1 |
 | buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) | under 0.1 |
-| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 6.4, and 6.8 in signoff/pavsc_core.toml |
+| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 6.4, and 7.3 in signoff/pavsc_core.toml |
 | bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v | 0.5 |
-| bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.1 |
-| ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 3.2 (at a 5 ns step; at 20 ns since, the same figures) |
-| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.4 |
+| bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.2 |
+| ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 2.1 |
+| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.6 |
 | cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 0.9 |
 | ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs | under 0.1 |
 | ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures | under 0.1 |
-| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 3.4 |
+| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 4.0 |
 | array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct | under 0.1 |
 | switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv | under 0.1 |
 
@@ -618,9 +618,10 @@ and met in the run named at the top. What is still open, and why:
   the drift is the untrimmed bandgap's, mostly a slope at ss (design review I6).
 - model_agreement: 1.53 mV of 2 at slow_cold, where the model and the transistors land one trim
   step apart (section 8; design review J2).
-- CI's time: 30.9 minutes and 224.3 core-minutes in the run named at the top, against the 30
-  minutes and 200 core-minutes that CI is kept to, on a day when unchanged benches took 20 to 80%
-  more CPU than in the run of 42732f4 (199.0 core-minutes). Section 10 gives each bench's share,
+- CI's time: 34.5 minutes and 251.5 core-minutes in the run named at the top (30.9 minutes and
+  224.3 core-minutes for 4084784 earlier the same day), against the 30 minutes and 200
+  core-minutes that CI is kept to, on a day when unchanged benches took 28 to 100% more CPU than
+  in the run of 42732f4 (199.0 core-minutes). Section 10 gives each bench's share,
   and the note "Sign-off time of the whole-circuit runs" the economies made and those left.
 - Under mismatch at the outer corners (`make corner-samples`, note "Mismatch samples at slow_cold
   and fast_hot"), rows that CI holds only at typical's samples or at the nominal corners are

@@ -143,3 +143,10 @@ run of 42732f4; a gear top15 deck that took 217.3 s at 03:30 took 228.8 s at 05:
 about six other runs. The budgets are kept on such a machine only with more room than this spread: the
 next economies are the model bench's own ota_loop run (six loops for the two it reads, about 2
 core-minutes a corner) and the ramp_time bench's step (5 ns, now 20 ns, about 2.5 core-minutes).
+
+A second clean-clone run, of f680394 (the droop bench at a 10 ns step, ramp_time at 20 ns, figures
+otherwise equal to those of 4084784), took 34.5 minutes and 251.5 core-minutes (14983.8 s user,
+107.2 s system) an hour later, SIGNOFF PASS for both: tc 61.4, top15 42.8, top0 42.6, model 22.4,
+noise 20.5, code_step_down 16.0, code_step_up 15.9 core-minutes, ota_loop 6.4 and 7.3, the flow
+4.0, ramp_time 2.1, droop 1.0. Its unchanged benches took another 5 to 20% more CPU than those of
+4084784 had; the two figures of the budget are not kept in either run.
