@@ -150,3 +150,8 @@ otherwise equal to those of 4084784), took 34.5 minutes and 251.5 core-minutes (
 noise 20.5, code_step_down 16.0, code_step_up 15.9 core-minutes, ota_loop 6.4 and 7.3, the flow
 4.0, ramp_time 2.1, droop 1.0. Its unchanged benches took another 5 to 20% more CPU than those of
 4084784 had; the two figures of the budget are not kept in either run.
+
+A third run, of 45dcbfd (the datasheet of f680394 added, no source changed), took 31.5 minutes and
+231.2 core-minutes (13776.7 s user, 97.7 s system), SIGNOFF PASS for both: tc 55.2, top15 42.4,
+top0 39.1, model 19.3, noise 19.2, code_step_down 14.3, code_step_up 13.3, ota_loop 6.8 in the
+drawn core's configuration.
