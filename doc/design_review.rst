@@ -6,8 +6,9 @@ architecture and working concrete cases by hand; nothing was simulated in the re
 second reading of the plan added the cases R1-R4. The first design, run at every corner, was then
 read in the same way, with two 400 us whole-circuit runs that saved the OTA's inner nodes (G1-G12),
 and the repaired plan once more (H1-H5). The signed-off design was read with three more runs (I1-I10),
-revisions 3 and 4 of the plan by reading (J1-J5, L1-L5), and the house-style landing with a timed
-clean-clone run and 46 whole-circuit runs (K1-K6). Each row gives the failing case, its severity,
+revisions 3 and 4 of the plan by reading (J1-J5, L1-L5), the house-style landing with a timed
+clean-clone run and 46 whole-circuit runs (K1-K6), and later runs at power-up and at the crossings
+(M1-M2). Each row gives the failing case, its severity,
 the fix taken into the design, and the test or run that covers it now. "Covered by" names a bench
 of ``signoff/pavsc.toml`` or a test. A finding whose fix belongs to later work is entered as open:
 its fix column gives the plan's fix and its covered-by column says that nothing covers it yet.
@@ -426,3 +427,9 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
      - landing
      - Measured before and after (K4); each bench's core-minutes in the datasheet's bench table.
      - the closing notes; the datasheet's bench table
+   * - M1
+     - An enable during the VDD ramp calibrates at the low supply: trim 7 against 15, V_REF 1.26 V
+       555 us later.
+     - wrong power-up
+     - The datasheet: en rises after both supplies are in range.
+     - the datasheet

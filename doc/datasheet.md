@@ -94,6 +94,11 @@ a rising clock edge and without glitches. A switch signal of 1 means closed.
 | trim | out | 5 | the OTA's trim code, t4 the MSB |
 | ready | out | 1 | high in steady periods only |
 
+en must rise only after VDD and VDDL are within their ranges, and must fall and rise again after
+either supply has left its range, because the calibration trims the OTA at the supply then present
+and the bandgap's start-up acts only on a rising enable. An enable during the supply ramp was seen
+to leave V_REF far from its level for hundreds of microseconds, with a wrong trim.
+
 Plate 0 is C_S0, which is always selected, and plates 1 to 4 follow the latched code[k-1]. Reset
 opens every switch but s4, s2, s5 and s6, which close, and clears every enable, the trim and ready.
 
