@@ -11,10 +11,11 @@ NETLISTS     := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 LAYOUT_CELLS := pavsc_switches pavsc_caparray pavsc_ota pavsc_rampsink pavsc_ibias
 LAYOUT_GDS   := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 CONFIG       := signoff/pavsc.toml
-CONFIGS      := signoff/pavsc_core.toml signoff/pavsc.toml
+CONFIGS      := signoff/pavsc_core.toml signoff/pavsc_crossing.toml signoff/pavsc.toml
 CROSSINGS    := crossings/pavsc_crossings.toml
 RUNS         := build/signoff/pavsc/spec
 CORE_RUNS    := build/signoff/pavsc_core/spec
+CROSS_RUNS   := build/signoff/pavsc_crossing/spec
 PYTHON_EXE   ?= python3
 
 .PHONY: all netlists layout layout-png plots sheet pytest signoff test vref crossings corner-samples clean
@@ -57,14 +58,16 @@ include flow/flow.mk
 pytest:
 	python3 -m pytest -q tests
 
-# Run the drawn core's configuration beside the whole reference's, because its short runs fill the
-# cores that the first whole-circuit runs leave. Read each verdict from its last line, because
-# signoff exits 0 on OPEN as well as on PASS.
+# Run the drawn core's configuration and the cold crossing's beside the whole reference's, because
+# their runs fill the cores that the whole-circuit runs leave; the crossing's four whole-circuit
+# runs go two at a time. Read each verdict from its last line, because signoff exits 0 on OPEN as
+# well as on PASS.
 signoff: all
 	@signoff run signoff/pavsc_core.toml > build/signoff-pavsc_core.log 2>&1 & core=$$!; \
+	signoff run -j 2 signoff/pavsc_crossing.toml > build/signoff-pavsc_crossing.log 2>&1 & cross=$$!; \
 	set -o pipefail; signoff run signoff/pavsc.toml 2>&1 | tee build/signoff-pavsc.log; \
-	status=$$?; wait $$core || status=1; \
-	cat build/signoff-pavsc_core.log; \
+	status=$$?; wait $$core || status=1; wait $$cross || status=1; \
+	cat build/signoff-pavsc_core.log build/signoff-pavsc_crossing.log; \
 	for c in $(CONFIGS); do \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) ' \
 	    || { echo "signoff: the last line of $$c is not SIGNOFF PASS or SIGNOFF OPEN"; status=1; }; \
@@ -94,6 +97,7 @@ clean:
 # ---- Datasheet tables and curves from the last sign-off ------------------------------------------
 sheet:
 	python3 -m pavsc.sheet signoff/pavsc_core.toml $(CORE_RUNS)/table.md doc/datasheet.md
+	python3 -m pavsc.sheet signoff/pavsc_crossing.toml $(CROSS_RUNS)/table.md doc/datasheet.md
 	python3 -m pavsc.sheet signoff/pavsc.toml $(RUNS)/table.md doc/datasheet.md
 	python3 -m pavsc.sheet --specification signoff/pavsc.toml $(RUNS)/table.md README.md
 

@@ -51,9 +51,10 @@ let vb_settle_us = vs2
 if vs1 gt vs2
   let vb_settle_us = vs1
 end
-meas tran vbg16 find v(vbg) at=68.01u
-meas tran vb16 find v(vb) at=68.01u
-let vb_err_mv = (vb16 - vbg16) * 1e3
+* VB against VBG at the freeze, 17 us after the wake, where X samples C_S
+meas tran vbg17 find v(vbg) at=69.01u
+meas tran vb17 find v(vb) at=69.01u
+let vb_err_mv = (vb17 - vbg17) * 1e3
 let vbg_v = vbg2
 meas tran iav avg i(vdd) from=60u to=90u
 meas tran ioff avg i(vdd) from=45u to=51u

@@ -72,8 +72,8 @@ The whole circuit at typical, code 15, prints V_REF:
 
     make vref
 
-The tests run the measurement tests, then the whole sign-off of the drawn core and of the IP. CI
-runs this command:
+The tests run the measurement tests, then the whole sign-off of the drawn core, of the IP and of
+the IP at the cold crossing of fast MOS and slow passives. CI runs this command:
 
     make test
 
