@@ -178,7 +178,7 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
        no sample checked it.
      - threatens bandgap_startup
      - Not changed: with the 1.0 pF in use, the wake is at most 8.8 us over 8 samples at each of the
-       three corners; a start-up held until the core current is near final was not built.
+       three corners. The start-up is now held until the core conducts (M2).
      - project row bandgap_startup_mismatch (8 samples, 20 us)
    * - G10
      - cmp reached the search's flop unsynchronised.
@@ -433,3 +433,9 @@ its fix column gives the plan's fix and its covered-by column says that nothing 
      - wrong power-up
      - The datasheet: en rises after both supplies are in range.
      - the datasheet
+   * - M2
+     - Fast MOS, slow passives, -40 C: the start-up let go at V_BG = 0.7 V, with the HBTs still
+       off; wake 27 us, 11.8 mV error.
+     - bandgap_startup missed
+     - The core's own current releases it.
+     - signoff/pavsc_crossing.toml

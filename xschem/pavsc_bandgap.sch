@@ -151,7 +151,7 @@ C {lab_pin.sym} -2680 -300 0 0 {name=l27 lab=QB}
 T {Q2 units 2 to 24} -2640 -500 0 0 0.2 0.2 {}
 C {lab_wire.sym} -200 -440 0 0 {name=l28 lab=C2}
 C {lab_wire.sym} -200 -270 0 0 {name=l29 lab=E2}
-C {sg13g2_pr/rppd.sym} 0 -210 0 0 {name=R1 w=1u l=318u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -210 0 0 {name=R1 w=1u l=311.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -330 0 -270 {}
 N 0 -270 0 -240 {}
 N 0 -180 0 -150 {}
@@ -159,8 +159,9 @@ N 0 -150 250 -150 {}
 N 250 -150 400 -150 {}
 N 400 -330 400 -150 {}
 C {lab_wire.sym} 330 -150 0 0 {name=l30 lab=EC}
-T {82 kOhm: 1.1 uA a branch
-at 27 C} -30 -235 0 1 0.2 0.2 {}
+T {80 kOhm: 1.1 uA a branch
+at 27 C, 2% short of 24/25
+for QS's share of R1} -30 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -90 0 0 {name=R2 w=1u l=715u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 400 -150 400 -120 {}
 N 400 -60 400 0 {}
@@ -269,10 +270,10 @@ N -800 -900 -800 -830 {}
 N -800 -830 -800 -800 {}
 T {start-up set
 while off} -760 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -620 -640 0 0 {name=MS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 -640 0 0 {name=MS l=60u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -600 -640 0 1 {name=l44 lab=VSS}
 T {start-up pull
-0.5/20: a few uA on IBP} -500 -660 0 0 0.2 0.2 {}
+0.5/60: a few uA on IBP} -500 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 -540 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -640 -540 0 0 {name=l45 lab=EN}
 N -600 -540 -600 -510 {}
@@ -283,21 +284,13 @@ C {lab_wire.sym} -600 -590 0 1 {name=l47 lab=SX}
 T {start-up path
 open while off} -500 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -820 -600 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 -600 0 0 {name=l48 lab=VBG}
+C {lab_pin.sym} -840 -600 0 0 {name=l48 lab=K}
 N -800 -600 -800 -570 {}
 N -800 -570 -800 -520 {}
 C {lab_pin.sym} -800 -520 0 1 {name=l49 lab=VSS}
 T {start-up release
-on above VBG = 0.7 V} -860 -490 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -800 0 0 {name=MP5 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -1040 -800 0 0 {name=l50 lab=IBP}
-N -1000 -900 -1000 -830 {}
-N -1000 -830 -1000 -800 {}
-T {SU pull-up
-0.3/16: 0.08 uA
-into MSN} -1090 -870 0 1 0.2 0.2 {}
-N -1000 -770 -1000 -700 {}
-N -1000 -700 -900 -700 {}
+1/1: 24 times the core
+sense against MP5} -860 -490 0 1 0.2 0.2 {}
 N -900 -700 -800 -700 {}
 N -800 -700 -660 -700 {}
 N -660 -700 -660 -640 {}
@@ -305,6 +298,15 @@ N -660 -640 -640 -640 {}
 N -800 -770 -800 -700 {}
 N -800 -630 -800 -700 {}
 C {lab_wire.sym} -900 -700 0 0 {name=l51 lab=SU}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -800 0 0 {name=MP5 l=24u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1040 -800 0 0 {name=l50 lab=IBP}
+N -1000 -900 -1000 -830 {}
+N -1000 -830 -1000 -800 {}
+T {SU pull-up
+0.3/24: 1/20 of the
+mirror's current} -1090 -870 0 1 0.2 0.2 {}
+N -1000 -770 -1000 -700 {}
+N -1000 -700 -900 -700 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -800 0 0 {name=MPD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -440 -800 0 0 {name=l52 lab=EN}
 N -400 -900 -400 -830 {}
@@ -361,3 +363,53 @@ N 250 -150 250 -120 {}
 N 250 -60 250 0 {}
 T {estimated wire
 load on EC} 230 -80 0 1 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -1470 -520 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1490 -520 0 0 {name=l62 lab=QB}
+C {lab_pin.sym} -1450 -520 0 1 {name=l63 lab=VSS}
+N -1450 -490 -1450 -470 {}
+C {lab_pin.sym} -1450 -470 0 1 {name=l64 lab=E2}
+T {core sense, a 25th Q2 unit:
+46 nA once the core conducts} -1400 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1470 -620 0 0 {name=MNS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1490 -620 0 0 {name=l65 lab=VCG}
+C {lab_pin.sym} -1450 -620 0 1 {name=l66 lab=VSS}
+N -1450 -590 -1450 -550 {}
+C {lab_wire.sym} -1450 -570 0 1 {name=l67 lab=CS}
+T {cascode of QS
+as MN2: QS never saturates} -1400 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1470 -800 0 0 {name=MPS l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1450 -900 -1450 -830 {}
+N -1450 -830 -1450 -800 {}
+N -1450 -770 -1450 -740 {}
+N -1450 -740 -1450 -650 {}
+N -1510 -740 -1450 -740 {}
+N -1510 -800 -1510 -740 {}
+N -1550 -800 -1510 -800 {}
+N -1510 -800 -1490 -800 {}
+C {lab_wire.sym} -1480 -740 0 0 {name=l68 lab=GS}
+T {QS's load
+0.5/4} -1400 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1570 -800 0 1 {name=MPO l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1590 -900 -1590 -830 {}
+N -1590 -830 -1590 -800 {}
+N -1590 -770 -1590 -680 {}
+N -1590 -680 -1590 -650 {}
+C {lab_wire.sym} -1590 -700 0 0 {name=l69 lab=K}
+T {1:1 copy into K} -1640 -870 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1610 -620 0 0 {name=MKR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1630 -620 0 0 {name=l70 lab=ENB}
+C {lab_pin.sym} -1590 -620 0 1 {name=l71 lab=VSS}
+N -1590 -590 -1590 -560 {}
+C {lab_pin.sym} -1590 -560 0 1 {name=l72 lab=VSS}
+T {K low while off} -1640 -560 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1800 -620 0 0 {name=MNK l=12u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1780 -620 0 1 {name=l73 lab=VSS}
+N -1780 -650 -1780 -680 {}
+N -1780 -680 -1590 -680 {}
+N -1840 -620 -1820 -620 {}
+N -1840 -620 -1840 -680 {}
+N -1840 -680 -1780 -680 {}
+N -1780 -590 -1780 -560 {}
+C {lab_pin.sym} -1780 -560 0 1 {name=l74 lab=VSS}
+T {K diode
+0.5/12: MSN is 24 times} -1860 -560 0 1 0.2 0.2 {}

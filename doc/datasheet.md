@@ -36,7 +36,7 @@ below.
 
 | block | cell | what sets it |
 |---|---|---|
-| bandgap | pavsc_bandgap | Brokaw cell, npn13G2 1:24, thick-oxide cascodes, a start-up branch |
+| bandgap | pavsc_bandgap | Brokaw cell, npn13G2 1:24, thick-oxide cascodes, a start-up that the core's own current releases |
 | buffer | pavsc_buffer | PMOS-input five-transistor amplifier at unity gain, drives C_S through s1 |
 | capacitor array | pavsc_caparray (drawn) | 30 units of 0.40 pF: C_S0 5, C_S1..C_S4 1, 2, 4, 8, C_A 10 (G = C_S/C_A) |
 | OTA | pavsc_ota (drawn) | PMOS-input folded cascode, a 5-bit trim DAC and a calibration cell, BOOST for start-up |
@@ -252,6 +252,18 @@ fall from 1.2 V to 10 mV:
 The cell draws about 0.2 uA from VDD while the OTA is on, about 0.1 uA of the period's average.
 Between rhigh's corners the current still moves about 25%, so the clock counts are set by
 slow_cold.
+
+### 4.5 Fast MOS against slow passives, cold
+
+signoff/pavsc_crossing.toml runs, in the same sign-off, the crossing where fast MOS meet slow
+resistors and capacitors at -40 C and 3.0 V (VDDL 1.08 V): bg_start with the HBTs at wcs and at bcs,
+8 samples each, and the whole circuit at code 15 with the HBTs at wcs, nominal and 3 samples. Its
+rows copy the limits of the locked rows that judge the same figures. The bandgap's start-up is
+released by the core's own current, so that every wake reaches the working core there (design
+review M2; note "Bandgap: the start-up let go before the core conducted").
+
+<!-- rows of signoff/pavsc_crossing.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
+<!-- end of rows of signoff/pavsc_crossing.toml -->
 
 ## 5. Behaviour on a code change
 
@@ -555,7 +567,7 @@ largest step, and use KLU and trapezoidal integration, neither of which the bloc
 .noise use (note "Sign-off time of the whole-circuit runs"). Block benches drive switch gates through
 2 kOhm with 20 ns edges, as the level shifters would.
 
-The benches of signoff/pavsc.toml and signoff/pavsc_core.toml and the figures they print are listed
+The benches of signoff/pavsc.toml, signoff/pavsc_core.toml and signoff/pavsc_crossing.toml and the figures they print are listed
 below. A bench's core-minutes are the CPU time (user and system) of its processes in the run named
 at the top, read from /proc every 2 s while it ran: 247.1 of the run's 251.5 core-minutes; the
 rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
@@ -575,7 +587,7 @@ of the whole-circuit runs").
 | bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v | under 0.1 |
 | buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) | under 0.1 |
 | ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 6.4, and 7.3 in signoff/pavsc_core.toml |
-| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us, vb_err_mv, vce_max_v | 0.5 |
+| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples, and in signoff/pavsc_crossing.toml the two crossing corners and 8 samples each | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us (VB to 0.3 mV of its final value), vb_err_mv (VB - V_BG at the freeze, 17 us after the wake), vce_max_v | 0.5 |
 | bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.2 |
 | ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 2.1 |
 | ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.6 |
@@ -598,7 +610,7 @@ The Makefile's targets are listed below.
 |---|---|
 | `make` | the leaf cells' netlists, the drawn cells' GDS and the controller's Icarus image |
 | `make vref` | the whole circuit at typical, code 15, printing V_REF |
-| `make test` | the measurement tests and the whole sign-off of both configurations (what CI runs) |
+| `make test` | the measurement tests and the whole sign-off of the three configurations (what CI runs) |
 | `make layout`, `make layout-png` | the drawn cells' GDS, and one small PNG of each for this datasheet |
 | `make model-run` | the model driven by the controller (CODE=, TSTOP_US=, ARGS='+vbg=...') |
 | `make model-noise` | the hold's noise weighting on a 3000-period record of the model with seeded samples (SEED=, TAU_R=, CODE=); fails outside 0.9-1.1 |
@@ -634,8 +646,6 @@ and met in the run named at the top. What is still open, and why:
 - Design review findings entered as open (doc/design_review.rst): I2, I4, I6, I9, J1, J2, J4, J5,
   K1, K2, L1-L4, among them a code change that dips below both levels (I2, J1), a re-enable that
   dumps the held level (K2) and the buffer's mismatch (K1).
-- Design review G9: a start-up that holds the bandgap until its core current is near final was
-  not built; the wake is at most 7.9 us at the corners and 7.0 us over the mismatch samples.
 - ota_offset prints cal_shift_lsb from a closed-loop operating point, which is not what the
   search sees (note "Calibration: a decision that reads small offsets both ways, and a search that
   rounds").
