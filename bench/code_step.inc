@@ -6,6 +6,7 @@
 * every clock and switch edge keeps its own breakpoints. Stop at 377 us, 0.5 us past the read
 * after the second steady refresh that follows the step's start-up period (s3 opens at 375.5 us).
 .control
+set num_threads=1
 save v(vddl) v(vref) v(xdut.vbg) v(en) v(en_bg) v(s3)
 tran 100n 377u
 let vref = v(vref)

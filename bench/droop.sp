@@ -30,6 +30,7 @@ xpre vref pg pre pre sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * Step at most 10 ns, because at ss, -40 C and 3.6 V the off bandgap's HBTs stopped a 50 ns run on
 * the supply ramp (timestep too small).
 .control
+set num_threads=1
 save v(vref)
 tran 10n 55u
 meas tran v_start find v(vref) at=5u

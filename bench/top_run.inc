@@ -6,6 +6,7 @@
 * every clock and switch edge keeps its own breakpoints. Stop at 264 us, 0.5 us past the read
 * after the second steady refresh (s3 opens at 262.5 us).
 .control
+set num_threads=1
 save v(vddl) v(vref) v(xdut.vbg) v(xdut.xpga.x) i(vdd) v(en) v(en_bg) v(s2) v(s3) v(t0) v(t1) v(t2) v(t3) v(t4) v(xdut.out) v(xdut.vb) v(s4_0) v(s4_1) v(s4_2) v(s4_3) v(s4_4) v(xdut.xpga.bp0) v(xdut.xpga.bp1) v(xdut.xpga.bp2) v(xdut.xpga.bp3) v(xdut.xpga.bp4)
 tran 100n 264u
 let vref = v(vref)

@@ -3,14 +3,14 @@
 pavsc is a programmable voltage reference for IHP SG13G2: it holds one of 16 levels, V_REF = (5 +
 code)/10 x V_BG = 0.6 V + 0.12 V x code nominal, on a 50 pF on-chip C_L, refreshed every 50 us from
 a duty-cycled bandgap, buffer and switched-capacitor gain stage, from a 3.0-3.6 V supply over -40 to
-105 C, at 4.8 uA average at typical and 6.6 uA at 105 C and 3.6 V (section 4.3). Every figure here
+105 C, at 4.8 uA average at typical and 6.4 uA at 105 C and 3.6 V (section 4.3). Every figure here
 names where it comes from: ngspice 45 on transistors, with the controller's RTL in Icarus through
 d_cosim (whole circuit), the five drawn cells of the core from their extracted layouts
 (capacitance only) and the other blocks as schematics; the real-number model; or the controller's
 RTL and its routed netlist. The tables of section 4, the plots and the figures of sections 5 to 10
-are those of the clean-clone sign-off of commit f680394 (`bash .ci/run` with an empty HOME, which
-runs `make test`: 34.5 minutes on 8 cores and 251.5 core-minutes of CPU, user and system, SIGNOFF
-PASS pavsc_core and SIGNOFF PASS pavsc), unless a figure names another run.
+are those of the clean-clone sign-off of commit 70bdc77 (`bash .ci/run` with an empty HOME, which
+runs `make test`: 49.8 minutes on 8 cores and 364.7 core-minutes of CPU, user and system, SIGNOFF
+PASS pavsc_core, pavsc_crossing and pavsc), unless a figure names another run.
 
 ## 1. Description
 
@@ -142,63 +142,64 @@ beyond the limit: they are printed as missed and do not fail the sign-off.
 <!-- rows of signoff/pavsc.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
 | Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4115 | V | typical | 2.4115 | 2.4115 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4151 | V | slow_cold | 2.399 | 2.4151 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 2.5381 | mV | fast_hot | 0.61025 | 2.5381 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.209 | mV | fast_hot | 0.41011 | 1.209 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 5.9718 | mV | typical sample 7 | 0.74775 | 5.9718 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.4874 | mV | typical sample 1 | 0.096265 | 1.4874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 131.75 | us | slow_cold | 109.75 | 131.75 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within 1% of 2.400 V (whole circuit, transistors) | main_typical | at least 2.376, at most 2.424 | 2.4112 | V | typical | 2.4112 | 2.4112 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF at code 15, settled, within half a 120 mV step of 2.400 V at every corner | main_corners | at least 2.34, at most 2.46 | 2.4153 | V | slow_cold | 2.3987 | 2.4153 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V_REF - 2.0*V_BG\| at code 15, after offset calibration | prog_err_code15 | at most 12 | 2.5497 | mV | fast_hot | 0.61518 | 2.5497 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V_REF - 0.5*V_BG\| at code 0, after offset calibration | prog_err_code0 | at most 12 | 1.2117 | mV | fast_hot | 0.40845 | 1.2117 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 15, every sample of a fixed-seed mismatch run | prog_err_code15_mismatch | at most 12 | 4.973 | mV | typical sample 7 | 0.32376 | 4.973 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0, every sample of a fixed-seed mismatch run | prog_err_code0_mismatch | at most 12 | 1.5229 | mV | typical sample 1 | 0.011417 | 1.5229 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15 | settle_code15 | at most 150 | 131.95 | us | slow_cold | 109.75 | 131.95 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | from enable to V_REF within 12 mV of its final value, code 0 | settle_code0 | at most 150 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
-| output noise at code 15, stretch | noise_stretch | at most 250 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| output noise at code 15, rms, estimated from .noise plus kT/C | noise | at most 400 | 195.5 | uV | fast_hot | 129.7 | 195.5 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| output noise at code 15, stretch | noise_stretch | at most 250 | 195.5 | uV | fast_hot | 129.7 | 195.5 | met on the schematic (stretch) | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
 | V_REF droop over one 50 us refresh period at code 15 | droop | at most 500 | 3 | uV | fast_hot | 3 | 3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 41.06 | ppm/C | slow_cold | 8.301 | 41.06 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 41.06 | ppm/C | slow_cold | 8.301 | 41.06 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.839 | uA | typical | 4.839 | 4.839 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| phase margin of the bandgap's amplifier loop | bandgap_stability | at least 60 | 83.352 | deg | fast_hot | 83.352 | 86.489 | met on the schematic | bandgap schematic |
-| phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | buffer_stability | at least 60 | 86.14 | deg | fast_hot | 86.14 | 87.751 | met on the schematic | bandgap and buffer schematic |
+| V_REF at code 15, box method over -40 to 105 C, at each process corner | tc | at most 60 | 39.37 | ppm/C | slow_cold | 8.518 | 39.37 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF drift at code 15, stretch | tc_stretch | at most 30 | 39.37 | ppm/C | slow_cold | 8.518 | 39.37 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| average current from the analog supply over a steady refresh period, logic excluded | idd | at most 5 | 4.7698 | uA | typical | 4.7698 | 4.7698 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| phase margin of the bandgap's amplifier loop | bandgap_stability | at least 60 | 83.739 | deg | fast_hot | 83.739 | 86.751 | met on the schematic | bandgap schematic |
+| phase margin of the unity-gain buffer driving C_S (worst of codes 0 and 15) | buffer_stability | at least 60 | 86.208 | deg | fast_hot | 86.208 | 87.767 | met on the schematic | bandgap and buffer schematic |
 | phase margin of the OTA in amplify and refresh (worst of codes 0 and 15, with and without C_L) | ota_stability | at least 60 | 77.66 | deg | fast_hot | 77.66 | 79.592 | met | OTA, bias and ramp sink, extracted |
-| from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | bandgap_startup | at most 20 | 7.9106 | us | slow_cold | 4.0794 | 7.9106 | met on the schematic | bandgap and buffer schematic |
+| from the bandgap's enable, from fully discharged nodes, to V_BG within 0.5 mV of its final value | bandgap_startup | at most 20 | 4.8555 | us | slow_cold | 2.7965 | 4.8555 | met on the schematic | bandgap and buffer schematic |
 | from the OTA bias's enable to its current within 1% of final | bias_startup | at most 5 | 2.4617 | us | slow_cold | 1.5992 | 2.4617 | met on the schematic | OTA, bias and ramp sink extracted; ramp reference schematic |
-| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.5315 | mV | slow_cold | 0.3389 | 1.5315 | met on the schematic | the model, from block benches, against one whole-circuit run |
+| \|settled V_REF at code 15, model - transistors\|, parameters from block benches at the same corner | model_agreement | at most 2 | 1.5137 | mV | slow_cold | 0.3308 | 1.5137 | met on the schematic | the model, from block benches, against one whole-circuit run |
 | failed checks of the controller's self-checking bench around the model | ctrl_bench | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL around the model (Icarus) |
 | outputs unknown after reset in Icarus | ctrl_reset | at most 0 | 0 | count | typical | 0 | 0 | met | controller RTL (Icarus) |
 | worst setup slack over the slow and fast corners, 5% derate | flow_setup | at least 0 | 498.74 | ns | typical | 498.74 | 498.74 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | worst hold slack over the slow and fast corners, 5% derate | flow_hold | at least 0 | 0.1068 | ns | typical | 0.1068 | 0.1068 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
 | violations left by the router and the kit's DRC on the routed controller | flow_route | at most 0 | 0 | count | typical | 0 | 0 | met | the controller routed by the stock flow (OpenSTA, router, kit DRC) |
-| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 85.407 | us | slow_cold | 63 | 85.407 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| code 0 to 15 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_up | at most 150 | 85 | us | slow_cold | 63 | 85 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | code 15 to 0 in sleep: from the step to V_REF within 12 mV of its new settled value | code_step_down | at most 150 | 75.607 | us | slow_cold | 55.607 | 75.607 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| output noise at code 15, the project's target: 10% under the specification's stretch | noise_target | at most 225 | 195.9 | uV | fast_hot | 129.8 | 195.9 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
-| average current from the analog supply over a steady period, the project's target | idd_target | at most 4 | 4.839 | uA | typical | 4.839 | 4.839 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at every corner, against the specification's 5 uA | idd_every_corner | at most 5 | 6.6126 | uA | fast_hot | 3.5435 | 6.6126 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| from enable to V_REF within 12 mV of its final value, code 15, the project's target | settle_code15_target | at most 125 | 131.75 | us | slow_cold | 109.75 | 131.75 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| output noise at code 15, the project's target: 10% under the specification's stretch | noise_target | at most 225 | 195.5 | uV | fast_hot | 129.7 | 195.5 | met on the schematic | OTA, bias, ramp sink and array extracted; bandgap and buffer schematic (.noise plus kT/C), weighted by the hold measured on the whole circuit |
+| average current from the analog supply over a steady period, the project's target | idd_target | at most 4 | 4.7698 | uA | typical | 4.7698 | 4.7698 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at every corner, against the specification's 5 uA | idd_every_corner | at most 5 | 6.3996 | uA | fast_hot | 3.6101 | 6.3996 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15, the project's target | settle_code15_target | at most 125 | 131.95 | us | slow_cold | 109.75 | 131.95 | missed on the schematic (stretch) | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | the same at code 0 | bp_at_s4_code0_target | at most 125 | 122.85 | us | slow_cold | 102.56 | 122.85 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 15, every sample of the fixed-seed mismatch run | settle_code15_target_mismatch | at most 125 | 123.95 | us | typical sample 7 | 116.85 | 123.95 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0, every sample of the fixed-seed mismatch run | settle_code0_target_mismatch | at most 125 | 115.86 | us | typical sample 7 | 109.06 | 115.86 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15, the project's target | bp_at_s4_code15_target | at most 7 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same at code 0 | bp_at_s4_code0_target | at most 7 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.89157 | mV | fast_hot | 0.12781 | 0.89157 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.53416 | mV | fast_hot | 0.31165 | 0.53416 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 0.92994 | mV | slow_cold | 0.060441 | 0.92994 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 0.18874 | mV | slow_cold | 0.0068154 | 0.18874 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 15, every sample of the fixed-seed mismatch run | settle_code15_target_mismatch | at most 125 | 121.3 | us | typical sample 8 | 115.95 | 121.3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0, every sample of the fixed-seed mismatch run | settle_code0_target_mismatch | at most 125 | 114.32 | us | typical sample 8 | 107.65 | 114.32 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15, the project's target | bp_at_s4_code15_target | at most 7 | 0.92922 | mV | slow_cold | 0.060399 | 0.92922 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same at code 0 | bp_at_s4_code0_target | at most 7 | 0.18862 | mV | slow_cold | 0.006809 | 0.18862 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 15 | startup_err_code15 | at most 2 | 0.92003 | mV | slow_cold | 0.13028 | 0.92003 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| V_REF when the start-up period ends against its settled value, code 0 | startup_err_code0 | at most 2 | 0.53411 | mV | fast_hot | 0.31139 | 0.53411 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 15 | bp_at_s4_code15 | at most 10 | 0.92922 | mV | slow_cold | 0.060399 | 0.92922 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| highest selected bottom plate when its s4 closes, code 0 | bp_at_s4_code0 | at most 10 | 0.18862 | mV | slow_cold | 0.006809 | 0.18862 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | BP0 from 1.2 V to 10 mV at the ramp sink's unit current: inside the steady ramp's 18 clocks, two to spare | ramp_in_window | at most 16 | 11.433 | us | slow_cold | 6.9727 | 11.433 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
 | the same at SLOW: inside the start-up ramp's 62 clocks, two to spare | slow_ramp_in_window | at most 60 | 46.681 | us | slow_cold | 28.61 | 46.681 | met on the schematic | bias and ramp sink extracted; ramp reference schematic |
-| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.082094 | V | typical | -0.082094 | -0.080109 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| lowest V(X) while s2 is open, code 15 | x_min_code15 | at least -0.1 | -0.082089 | V | typical | -0.082089 | -0.080106 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | lowest V(X) while s2 is open, code 0 | x_min_code0 | at least -0.1 | -0.019412 | V | fast_hot | -0.019412 | -0.016657 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.27902 | mV | typical | 0.17592 | 0.27902 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31783 | mV | typical | 0.13526 | 0.31783 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.29682 | mV | typical sample 6 | 0.0030693 | 0.29682 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.33484 | mV | typical sample 6 | 0.03167 | 0.33484 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 15 | residual_code15 | at most 0.5 | 0.27904 | mV | typical | 0.17589 | 0.27904 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| \|V(X)\| over the last clock of amplify after calibration, code 0 | residual_code0 | at most 0.5 | 0.31783 | mV | typical | 0.13525 | 0.31783 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same, code 15, every sample of the fixed-seed mismatch run | residual_code15_mismatch | at most 0.5 | 0.237 | mV | typical sample 8 | 0.0026508 | 0.237 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the same, code 0, every sample of the fixed-seed mismatch run | residual_code0_mismatch | at most 0.5 | 0.2715 | mV | typical sample 8 | 0.0041517 | 0.2715 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | the OTA's input offset before calibration (trim at mid-code) lies inside the trim's range | ota_offset_in_range | at most 7.5 | 0.20903 | mV | typical | 0.14916 | 0.20903 | met | OTA, bias and ramp sink, extracted |
 | the same, every sample of a fixed-seed mismatch run | ota_offset_in_range_mismatch | at most 7.5 | 2.9143 | mV | typical sample 8 | 0.35921 | 2.9143 | met | OTA, bias and ramp sink, extracted |
 | a trim decision 0.25 mV above the OTA's null reads high, 6 us after the auto-zero | cal_decision_pos | at least 0.9 | 1 | VDDL | typical | 1 | 1 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
 | a trim decision 0.25 mV below the OTA's null reads low, 6 us after the auto-zero | cal_decision_neg | at most 0.1 | 2.4094e-07 | VDDL | fast_hot | 2.1735e-11 | 2.4094e-07 | met on the schematic | OTA, bias and ramp sink extracted; comparator shifter schematic |
-| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.1694 | mV | fast_hot | 0.0222 | 0.1694 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.10494 | mV | fast_hot | 0.05606 | 0.10494 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-15 figures are taken settled | vref_step_code15 | at most 1 | 0.1693 | mV | fast_hot | 0.0226 | 0.1693 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| the last two refresh reads of V_REF agree: the code-0 figures are taken settled | vref_step_code0 | at most 1 | 0.10495 | mV | fast_hot | 0.05604 | 0.10495 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 | V_REF at the start of the droop run is the 2.4 V held (the droop is not read from an empty C_L) | droop_start | at least 2.39, at most 2.41 | 2.4001 | V | fast_hot | 2.4001 | 2.4001 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
-| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner | vce_max | at most 1.5 | 1.0389 | V | slow_cold | 0.90427 | 1.0389 | met on the schematic | bandgap and buffer schematic |
-| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run | bandgap_startup_mismatch | at most 20 | 7.0429 | us | typical sample 3 | 5.8093 | 7.0429 | met on the schematic | bandgap and buffer schematic |
+| largest collector-emitter voltage of the bandgap's HBTs, VDD at the corner | vce_max | at most 1.5 | 1.1002 | V | slow_cold | 0.8991 | 1.1002 | met on the schematic | bandgap and buffer schematic |
+| bandgap wake-up to 0.5 mV, every sample of a fixed-seed mismatch run | bandgap_startup_mismatch | at most 20 | 3.896 | us | typical sample 8 | 3.6235 | 3.896 | met on the schematic | bandgap and buffer schematic |
+| VB within 0.3 mV of its final value by the freeze, 17 us after the wake, every sample | buffer_settled_at_freeze | at most 17 | 8.3049 | us | typical sample 2 | 7.6237 | 8.3049 | met on the schematic | bandgap and buffer schematic |
 <!-- end of rows of signoff/pavsc.toml -->
 
 ### 4.2 The drawn cells alone
@@ -223,13 +224,13 @@ mean current in the phase and its share of the period's average.
 
 | phase | clocks | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| sample (bandgap and buffer on, s1 closed) | 18 | 6.20 uA, 2.23 uA | 4.49 uA, 1.61 uA | 8.44 uA, 3.04 uA |
-| amplify (OTA on, ramp, s4) | 20 | 5.67 uA, 2.27 uA | 4.21 uA, 1.69 uA | 7.74 uA, 3.10 uA |
+| sample (bandgap and buffer on, s1 closed) | 18 | 6.00 uA, 2.16 uA | 4.67 uA, 1.68 uA | 7.84 uA, 2.82 uA |
+| amplify (OTA on, ramp, s4) | 20 | 5.68 uA, 2.27 uA | 4.22 uA, 1.69 uA | 7.75 uA, 3.10 uA |
 | refresh (s3 closed) | 2 | 5.09 uA, 0.20 uA | 3.60 uA, 0.14 uA | 7.18 uA, 0.29 uA |
 | sleep (from s3 opening to the next wake) | 10 | 0.68 uA, 0.14 uA | 0.50 uA, 0.10 uA | 0.96 uA, 0.19 uA |
-| the period | 50 | 4.84 uA | 3.54 uA | 6.61 uA |
+| the period | 50 | 4.77 uA | 3.61 uA | 6.40 uA |
 
-At fast_hot every phase draws about 1.4 times typical's, because the bias of the OTA, the ramp
+At fast_hot every phase draws about 1.3 to 1.4 times typical's, because the bias of the OTA, the ramp
 sink's PTAT share and the bandgap's core current, which the buffer's tail mirrors, are PTAT. The
 specification's 5 uA holds at typical (row idd); the project's idd_every_corner and its 4.0 uA
 target at typical are stretch rows, missed (design review I3, I4).
@@ -263,6 +264,13 @@ released by the core's own current, so that every wake reaches the working core 
 review M2; note "Bandgap: the start-up let go before the core conducted").
 
 <!-- rows of signoff/pavsc_crossing.toml: written by pavsc.sheet from the sign-off run's spec/table.md -->
+| Row | Name | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
+|---|---|---|---|---|---|---|---|---|---|
+| bandgap wake-up to V_BG within 0.5 mV, worse wake, every sample (locked row bandgap_startup) | bandgap_startup | at most 20 | 4.4847 | us | ff_cold_3v0_hbt_bcs sample 8 | 4.1753 | 4.4847 | met on the schematic | bandgap and buffer schematic |
+| VB within 0.3 mV of its final value by the freeze, 17 us after the wake, every sample (project row) | buffer_settled_at_freeze | at most 17 | 9.3815 | us | ff_cold_3v0 sample 2 | 8.1128 | 9.3815 | met on the schematic | bandgap and buffer schematic |
+| largest collector-emitter voltage of the bandgap's HBTs (project row vce_max) | vce_max | at most 1.5 | 1.1438 | V | ff_cold_3v0 | 1.1273 | 1.1438 | met on the schematic | bandgap and buffer schematic |
+| \|V_REF - 2.0*V_BG\| at code 15 after calibration, every sample (locked row prog_err_code15) | prog_err_code15 | at most 12 | 3.3447 | mV | ff_cold_3v0 sample 1 | 0.14116 | 3.3447 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
+| from enable to V_REF within 12 mV of its final value, code 15, every sample (locked row settle_code15) | settle_code15 | at most 150 | 137.3 | us | ff_cold_3v0 sample 1 | 132.55 | 137.3 | met on the schematic | whole circuit: the core's five cells extracted; bandgap, buffer, ramp reference and level shifters schematic; controller RTL |
 <!-- end of rows of signoff/pavsc_crossing.toml -->
 
 ## 5. Behaviour on a code change
@@ -274,10 +282,10 @@ brings them to the new level. The code-step benches (whole circuit) give, from t
 
 | change | lowest V_REF during the change (typical / slow_cold / fast_hot) | to within 12 mV of the new level (row at most 150 us) |
 |---|---|---|
-| code 0 to 15 (0.6 V to 2.4 V) | 0.22 / 0.20 / 0.24 V | 73.7 / 93.4 / 59.1 us |
-| code 15 to 0 (2.4 V to 0.6 V) | 0.33 / 0.31 / 0.35 V | 65.2 / 85.9 / 51.8 us |
+| code 0 to 15 (0.6 V to 2.4 V) | 0.22 / 0.23 / 0.23 V | 72.0 / 85.0 / 63.0 us |
+| code 15 to 0 (2.4 V to 0.6 V) | 0.34 / 0.36 / 0.31 V | 63.5 / 75.6 / 55.6 us |
 
-A load on VREF therefore sees V_REF fall to about 0.2-0.35 V for tens of microseconds on a code
+A load on VREF therefore sees V_REF fall to about 0.2-0.36 V for tens of microseconds on a code
 change between these two codes, and must wait for ready; a one-code change was not run.
 
 ## 6. Curves
@@ -487,7 +495,8 @@ The model bench (pavsc.characterise) takes every quantity from a block bench at 
 and C_A as capacitances measured on the extracted array. It runs the model at all 16 codes to
 2014 us, where its V_REF has settled, and one whole-circuit run at code 15, whose settled V_REF is
 extrapolated from its refresh reads (note "Settled V_REF from the refreshes' geometric approach"),
-and prints err_mv. The quantities of the run named at the top are listed below.
+and prints err_mv. The quantities below are those of the sign-off of 06f9f11; the run named at the
+top gives err_mv 0.57 / 1.51 / 0.33 mV at typical / slow_cold / fast_hot.
 
 | quantity | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -569,32 +578,32 @@ largest step, and use KLU and trapezoidal integration, neither of which the bloc
 
 The benches of signoff/pavsc.toml, signoff/pavsc_core.toml and signoff/pavsc_crossing.toml and the figures they print are listed
 below. A bench's core-minutes are the CPU time (user and system) of its processes in the run named
-at the top, read from /proc every 2 s while it ran: 247.1 of the run's 251.5 core-minutes; the
+at the top, read from /proc every 2 s while it ran: 362.1 of the run's 364.7 core-minutes; the
 rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
-processes. Benches that did not change since the run of 42732f4 took 28 to 100% more CPU in this
-one (ota_loop 6.4 and 7.3 against 5.0 and 5.6 core-minutes, cal_decision 0.9 against 0.5, the
-flow 4.0 against 2.6), while the whole-circuit runs hold 14% fewer time points (note "Sign-off time
-of the whole-circuit runs").
+processes. In that run the decks that signoff runs itself (top15, top0, the code steps, droop) ran
+two ngspice threads each; they now run one, which took 14% less CPU for a top15 deck alone (note
+"Sign-off time of the whole-circuit runs").
 
 | bench | what runs | figures | core-minutes |
 |---|---|---|---|
-| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 42.8, 42.6 |
-| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 15.9, 16.0 |
-| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 61.4 |
-| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 1.0 |
-| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 20.5 |
-| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 22.4 |
+| top15, top0 | the whole circuit from enable at code 15 or 0 to 264 us: the start-up period and two steady refreshes (pavsc.top); 3 corners and 8 mismatch samples each | vref_v (V_REF settled, extrapolated from the last three reads 1 us after s3 opens), vref_extrap_mv (the extrapolation's size), vref_step_mv (the last two reads), err_mv (against G x V_BG over the last wake clock), startup_err_mv, settle_us (from enable to the last time V_REF is 12 mV from its settled value), idd_ua (mean VDD current over the last steady period), x_min_v (lowest V(X) while s2 is open), residual_mv (mean V(X) over the last amplify clock), bp_at_s4_mv (highest selected plate 20 ns before its s4 closes), trim | 69.7, 67.9 |
+| top15 in signoff/pavsc_crossing.toml | the whole circuit from enable at code 15 to 264 us at ff MOS, wcs passives and HBTs, -40 C, 3.0 V; nominal and 3 samples | as top15 | 19.7 |
+| code_step_up, code_step_down | enabled at code 0 or 15, the code changed in the first steady sleep at 165 us, to 377 us: the new start-up period and two refreshes (pavsc.codestep) | settle_us (from the step), vref_min_v, vref_v (extrapolated as above), vref_extrap_mv, vref_step_mv, err_mv | 21.4, 21.3 |
+| tc | the whole circuit at -40, 0, 27, 65 and 105 C at code 15 to 264 us (pavsc.tcrun) | tc_ppm (box method), V_REF at each temperature (extrapolated), tc_step_mv (the worst step of the last two reads), tc_extrap_mv (the largest extrapolation) | 72.3 |
+| droop | the macro asleep with C_L charged to 2.4 V by a bench PMOS that turns off at 4 us | droop_uv (V_REF at 5 us against 55 us), vref_start_v | 1.2 |
+| noise | .noise of the bandgap and buffer driving C_S = 8 pF, and of the OTA in refresh onto C_L; the whole circuit at code 15 to 414 us with 250 fC taken from C_L after the start-up and five refreshes read (bench/noise_alpha.inc); kT/C (pavsc.noise) | vn_uv and its terms, alpha and alpha_1..alpha_3, f_h_hz, w, kick_mv, cl_kick_pf, hold_tau_us, t_10pct_us, q_1mv_fc, standing_uv_per_uv (section 6.5) | 27.3 |
+| model | block benches model_array, model_sample, model_ota, model_freeze, ota_loop and switches_droop at the corner, the model at 16 codes, one whole-circuit run at code 15 to 264 us (pavsc.characterise) | err_mv and the model's quantities (section 8) | 23.7 |
 | bg_loop | the bandgap's loop broken at RT by a Norton injection, loaded by the buffer and C_S = 8 pF | pm_deg, ugf_hz, a0_db, vbg_op_v | under 0.1 |
 | buf_loop | two buffers on one bandgap, each with C_S behind s1 (2 and 8 pF), broken at the feedback resistor | pm_deg (worse of pm_2p_deg and pm_8p_deg) | under 0.1 |
-| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 6.4, and 7.3 in signoff/pavsc_core.toml |
-| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples, and in signoff/pavsc_crossing.toml the two crossing corners and 8 samples each | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us (VB to 0.3 mV of its final value), vb_err_mv (VB - V_BG at the freeze, 17 us after the wake), vce_max_v | 0.5 |
-| bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.2 |
-| ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 2.1 |
-| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 1.6 |
-| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 0.9 |
+| ota_loop | six copies of the OTA loop, amplify, refresh and start-up at BOOST at codes 0 and 15, Middlebrook double injection at OUT | pm_deg (worst of six), a0_db (worse of OUT = 0.6 and 2.4 V), a0_boost_db | 7.7, and 10.4 in signoff/pavsc_core.toml |
+| bg_start | the bandgap and buffer woken twice as in the steady period, C_S = 8 pF behind s1; 3 corners and 8 samples, and in signoff/pavsc_crossing.toml the two crossing corners and 8 samples each | wake_us (to V_BG within 0.5 mV, worse wake), vb_settle_us (VB to 0.3 mV of its final value), vb_err_mv (VB - V_BG at the freeze, 17 us after the wake), vce_max_v | 1.0, and 1.9 in signoff/pavsc_crossing.toml |
+| bias_start | pavsc_ibias and pavsc_rampref from EN, loaded by the OTA and the ramp sink | wake_us (to their current within 1 %), ibias_ua, ioff_na, iota_ua, iota_off_na, ibr_na, ibrwake_us | 1.5 |
+| ramp_time | the bias, the ramp reference and the ramp sink from EN, BP0 (five MIM units) precharged to 1.2 V and discharged from RAMP, then from RAMP with SLOW | ramp_us, slow_us (to 10 mV), unit_na, slowunit_na, ibr_na, ibrmp_na, ibota_na, rampwake_us | 2.9 |
+| ota_offset | the OTA at trim 16 in closed loop with OUT at 1.2 V; 3 corners and 8 samples | ota_offset_mv, ota_offset_abs_mv, lsb_mv, cal_shift_lsb | 2.2 |
+| cal_decision | one trim decision, X stepped 0.25 mV either side of the OTA's null, CMP read 6 us after the auto-zero through pavsc_lvldn | cmp_pos_frac, cmp_neg_frac (V(CMP)/VDDL), out_pos_v, out_neg_v | 1.5 |
 | ctrl_reset | bench/ctrl_reset_tb.sv in Icarus through reset and a whole enable sequence | unknown_outputs | under 0.1 |
 | ctrl_bench | bench/ctrl_bench.sv, the controller around the model, every output checked every clock | failures | under 0.1 |
-| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 4.0 |
+| flow | the controller through the stock OpenROAD flow, OpenSTA at the slow and fast corners, the kit's DRC | setup_slack_ns, hold_slack_ns, route_violations | about 5.3 |
 | array_ratio | 1 V AC on X of the extracted array, every bottom plate held at 0 V by its own source | cs_pf, ca_pf, ratio_err_pct | under 0.1 |
 | switches_droop | C_L = 50 pF at 2.4 V held by the extracted switches alone through one 50 us sleep | droop_uv | under 0.1 |
 
@@ -622,24 +631,23 @@ The Makefile's targets are listed below.
 
 ## 11. Open items
 
-Nothing stands in signoff/pending: every row of the specification and of the drawn core is built
-and met in the run named at the top. What is still open, and why:
+Nothing stands in signoff/pending: every row of the specification, of the drawn core and of the
+cold crossing is built and met in the run named at the top. What is still open, and why:
 
-- The current: 4.84 uA at typical against the project's 4.0 uA target, and 6.61 uA at fast_hot
+- The current: 4.77 uA at typical against the project's 4.0 uA target, and 6.40 uA at fast_hot
   against 5 uA at every corner (section 4.3). Both stretch rows are missed after two recorded
   attempts (note "A ramp current flat in temperature leaves the cold corner slow"); the next is a
   ramp that ends when the plates reach VSS (design review I4, J4, L3).
-- Settling at code 15: 131.75 us at slow_cold against the project's 125 us target (stretch); the
+- Settling at code 15: 131.95 us at slow_cold against the project's 125 us target (stretch); the
   start-up ramp now outruns the OTA at BOOST with C_L there.
-- The drift stretch: 41.06 ppm/C at ss against 30. It is a goal beyond the row, which is met;
+- The drift stretch: 39.37 ppm/C at ss against 30. It is a goal beyond the row, which is met;
   the drift is the untrimmed bandgap's, mostly a slope at ss (design review I6).
-- model_agreement: 1.53 mV of 2 at slow_cold, where the model and the transistors land one trim
+- model_agreement: 1.51 mV of 2 at slow_cold, where the model and the transistors land one trim
   step apart (section 8; design review J2).
-- CI's time: 34.5 minutes and 251.5 core-minutes in the run named at the top (30.9 minutes and
-  224.3 core-minutes for 4084784 earlier the same day), against the 30 minutes and 200
-  core-minutes that CI is kept to, on a day when unchanged benches took 28 to 100% more CPU than
-  in the run of 42732f4 (199.0 core-minutes). Section 10 gives each bench's share,
-  and the note "Sign-off time of the whole-circuit runs" the economies made and those left.
+- CI's time: 49.8 minutes and 364.7 core-minutes in the run named at the top, against the 30
+  minutes and 200 core-minutes that CI is kept to (31.5 minutes and 231.2 core-minutes for 45dcbfd,
+  before the cold crossing's configuration). Section 10 gives each bench's share, and the note
+  "Sign-off time of the whole-circuit runs" the economies made and those left.
 - Under mismatch at the outer corners (`make corner-samples`, note "Mismatch samples at slow_cold
   and fast_hot"), rows that CI holds only at typical's samples or at the nominal corners are
   missed in some samples; the note lists them.

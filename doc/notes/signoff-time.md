@@ -155,3 +155,23 @@ A third run, of 45dcbfd (the datasheet of f680394 added, no source changed), too
 231.2 core-minutes (13776.7 s user, 97.7 s system), SIGNOFF PASS for both: tc 55.2, top15 42.4,
 top0 39.1, model 19.3, noise 19.2, code_step_down 14.3, code_step_up 13.3, ota_loop 6.8 in the
 drawn core's configuration.
+
+## The cold crossing's configuration, and one thread a whole-circuit run
+
+**Seen:** a clean-clone run of 70bdc77, which adds signoff/pavsc_crossing.toml (bg_start at two
+corners with 8 samples each, top15 nominal and 3 samples) beside the other two configurations,
+took 49.8 minutes on 8 cores and 364.7 core-minutes (21759.3 s user, 120.1 s system), SIGNOFF PASS
+for all three. By bench, read from /proc every 2 s: tc 72.3, top15 69.7, top0 67.9, noise 27.3,
+model 23.7, code_step_up 21.4, code_step_down 21.3, the crossing's top15 19.7, ota_loop 7.7 and
+10.4 in the drawn core's configuration, the flow 5.3 core-minutes.
+
+**Cause:** the decks that signoff runs itself (top15, top0, the code steps, droop) never set
+ngspice's threads, and each ran two: a top15 deck at typical alone on the machine took 422.8 s of
+CPU in 214.3 s with two threads and 365.0 s in 367.4 s with one, for the same 14,833 accepted time
+points. The commands (tc, model, noise) already ran one thread each. Every unchanged bench also took
+more CPU than in the run of 45dcbfd (ota_loop 10.4 against 6.8 core-minutes in the drawn core's
+configuration, the flow 5.3 against about 4). The new bandgap is not the cause: the same deck with
+the earlier bandgap took 417.0 s with 14,897 accepted and 2,616 rejected points, against 422.8 s,
+14,833 and 2,598.
+
+**Change:** top_run.inc, code_step.inc and droop.sp set one thread, as every other bench does.
