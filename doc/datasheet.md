@@ -581,8 +581,8 @@ below. A bench's core-minutes are the CPU time (user and system) of its processe
 at the top, read from /proc every 2 s while it ran: 362.1 of the run's 364.7 core-minutes; the
 rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
 processes. In that run the decks that signoff runs itself (top15, top0, the code steps, droop) ran
-two ngspice threads each; they now run one, which took 14% less CPU for a top15 deck alone (note
-"Sign-off time of the whole-circuit runs").
+two ngspice threads each; they now run one, which took 14% less CPU for a top15 deck alone but no
+less under CI's load in the run of 159d6f6 (note "Sign-off time of the whole-circuit runs").
 
 | bench | what runs | figures | core-minutes |
 |---|---|---|---|
@@ -644,7 +644,8 @@ cold crossing is built and met in the run named at the top. What is still open, 
   the drift is the untrimmed bandgap's, mostly a slope at ss (design review I6).
 - model_agreement: 1.51 mV of 2 at slow_cold, where the model and the transistors land one trim
   step apart (section 8; design review J2).
-- CI's time: 49.8 minutes and 364.7 core-minutes in the run named at the top, against the 30
+- CI's time: 49.8 minutes and 364.7 core-minutes in the run named at the top, and 53.8 minutes and
+  393.4 core-minutes for 159d6f6 (one ngspice thread a deck, the same figures), against the 30
   minutes and 200 core-minutes that CI is kept to (31.5 minutes and 231.2 core-minutes for 45dcbfd,
   before the cold crossing's configuration). Section 10 gives each bench's share, and the note
   "Sign-off time of the whole-circuit runs" the economies made and those left.
