@@ -176,11 +176,11 @@ the earlier bandgap took 417.0 s with 14,897 accepted and 2,616 rejected points,
 
 **Change:** top_run.inc, code_step.inc and droop.sp set one thread, as every other bench does.
 
-**Result:** the clean-clone run of 159d6f6 (one thread; sources otherwise those of 70bdc77, the
-same figures in every row) took 53.8 minutes and 393.4 core-minutes (23469.6 s user, 136.5 s
-system), SIGNOFF PASS for all three. The one-thread decks took as much CPU as with two threads
-under CI's load (top15 70.4, top0 66.8, the crossing's top15 20.1, the code steps 20.1 and 21.1
-core-minutes), while the larger benches that did not change took 18 to 60% more than in the run of 70bdc77 an
-hour earlier (tc 87.1 against 72.3, noise 32.3 against 27.3, model 28.9 against 23.7, ota_loop 12.3
+**Result:** the clean-clone run of 159d6f6 (one thread; sources otherwise those of 70bdc77, the same
+figures in every row) took 53.8 minutes and 393.4 core-minutes (23469.6 s user, 136.5 s system),
+SIGNOFF PASS for all three. The one-thread decks took as much CPU as with two threads under CI's
+load (top15 70.4, top0 66.8, the crossing's top15 20.1, the code steps 20.1 and 21.1 core-minutes),
+while the larger benches that did not change took 18 to 60% more than in the run of 70bdc77 an hour
+earlier (tc 87.1 against 72.3, noise 32.3 against 27.3, model 28.9 against 23.7, ota_loop 12.3
 against 7.7). Neither run keeps CI's 30 minutes or 200 core-minutes; the one thread brought no
 measurable economy on this machine, and the next economies are those listed above.
