@@ -578,11 +578,12 @@ largest step, and use KLU and trapezoidal integration, neither of which the bloc
 
 The benches of signoff/pavsc.toml, signoff/pavsc_core.toml and signoff/pavsc_crossing.toml and the
 figures they print are listed below. A bench's core-minutes are the CPU time (user and system) of
-its processes in the run named at the top, read from /proc every 2 s while it ran: 362.1 of the run's 364.7 core-minutes; the
-rest is the builds, the tests and signoff itself. The flow's are those of its OpenROAD and KLayout
-processes. In that run the decks that signoff runs itself (top15, top0, the code steps, droop) ran
-two ngspice threads each; they now run one, which took 14% less CPU for a top15 deck alone but no
-less under CI's load in the run of 159d6f6 (note "Sign-off time of the whole-circuit runs").
+its processes in the run named at the top, read from /proc every 2 s while it ran: 362.1 of the
+run's 364.7 core-minutes; the rest is the builds, the tests and signoff itself. The flow's are those
+of its OpenROAD and KLayout processes. In that run the decks that signoff runs itself (top15, top0,
+the code steps, droop) ran two ngspice threads each; they now run one, which took 14% less CPU for a
+top15 deck alone but no less under CI's load in the run of 159d6f6 (note "Sign-off time of the
+whole-circuit runs").
 
 | bench | what runs | figures | core-minutes |
 |---|---|---|---|
