@@ -26,15 +26,9 @@ XCSB bpb 0 cap_cmim w=73u l=73u m=1
 * ---- Injection -----------------------------------------------------------------------------------
 IINJA vba xba.inm DC 0 AC 1u
 IINJB vbb xbb.inm DC 0 AC 0
-* Feed 10 nA into SU to remove the zero-current operating point. Running, MSN holds SU near 0 V
-* with the core sense's current, so nothing else moves.
-IHELP vdd xbg.su DC 10n
-* Start the operating point at the running bandgap, because beside the zero-current solution
-* ngspice's homotopies fail at some corners from zero.
-.nodeset v(vbg)=1.205 v(xbg.base)=1.043 v(xbg.qb)=1.043 v(xbg.c1)=1.19 v(xbg.c2)=1.19
-+ v(xbg.cs)=1.31 v(xbg.d1)=2.05 v(xbg.e2)=0.47 v(xbg.ec)=0.39 v(xbg.gs)={vdd-0.75} v(xbg.k)=0.7
-+ v(xbg.su)=0 v(xbg.vcg)=2.12 v(ibp)={vdd-1.2}
-+ v(xba.xa)=0.9 v(xba.t)=1.95 v(vba)=1.205 v(bpa)=1.205
+.include $ROOT/bench/bg_op.inc
+* the buffer's nodes, running
+.nodeset v(xba.xa)=0.9 v(xba.t)=1.95 v(vba)=1.205 v(bpa)=1.205
 + v(xbb.xa)=0.9 v(xbb.t)=1.95 v(vbb)=1.205 v(bpb)=1.205
 .option reltol=1e-4
 
